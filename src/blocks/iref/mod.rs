@@ -1,0 +1,112 @@
+//! The threshold-referenced current reference.
+
+pub mod sizes;
+
+use crate::netlist::{Circuit, MosPins, Net, NWell, PSub, Rail, ResPins};
+use sizes::*;
+
+pub fn circuit() -> Circuit {
+    let vdd: Rail<NWell> = Rail::new("VDD");
+    let vss: Rail<PSub> = Rail::new("VSS");
+    let (en, iout) = (Net::new("EN"), Net::new("IOUT"));
+    let (pg, nd, nx) = (Net::new("PG"), Net::new("ND"), Net::new("NX"));
+    let (enb, su, sx) = (Net::new("ENB"), Net::new("SU"), Net::new("SX"));
+    let mut c = Circuit::new("iref", &[vdd.net(), vss.net(), &en, &iout]);
+
+    // reference branch
+    c.add(Mn1::new("MN1", MosPins { d: &nd, g: &nx, s: vss.net(), b: &vss }));
+    let taps: Vec<Net> = (1..RREF_SEGMENTS).map(|i| Net::new(&format!("NR{i}"))).collect();
+    for i in 0..RREF_SEGMENTS {
+        let top = if i == 0 { &nx } else { &taps[i - 1] };
+        let bottom = if i + 1 == RREF_SEGMENTS { vss.net() } else { &taps[i] };
+        c.add(RrefSegment::new(&format!("RREF{}", i + 1), ResPins { p: top, n: bottom, b: &vss }));
+    }
+
+    // clamp
+    c.add(Mn2::new("MN2", MosPins { d: &pg, g: &nd, s: &nx, b: &vss }));
+
+    // mirror and output
+    c.add(Mirror::new("MP1", MosPins { d: &pg, g: &pg, s: vdd.net(), b: &vdd }));
+    c.add(Mirror::new("MP2", MosPins { d: &nd, g: &pg, s: vdd.net(), b: &vdd }));
+    c.add(Mirror::new("MP3", MosPins { d: &iout, g: &pg, s: vdd.net(), b: &vdd }));
+
+    // enable: EN low holds PG high and ND, NX low, and opens the start-up path
+    c.add(EnablePmos::new("MENP", MosPins { d: &enb, g: &en, s: vdd.net(), b: &vdd }));
+    c.add(EnableNmos::new("MENN", MosPins { d: &enb, g: &en, s: vss.net(), b: &vss }));
+    c.add(EnablePmos::new("MEN1", MosPins { d: &pg, g: &en, s: vdd.net(), b: &vdd }));
+    c.add(EnableNmos::new("MEN2", MosPins { d: &nd, g: &enb, s: vss.net(), b: &vss }));
+    c.add(EnableNmos::new("MEN3", MosPins { d: &nx, g: &enb, s: vss.net(), b: &vss }));
+    c.add(EnableNmos::new("MEN4", MosPins { d: &sx, g: &en, s: vss.net(), b: &vss }));
+
+    // start-up: SU is high only while ND and NX sit at zero
+    c.add(Msp::new("MSP", MosPins { d: &su, g: &nd, s: vdd.net(), b: &vdd }));
+    c.add(Msn::new("MSN", MosPins { d: &su, g: &nx, s: vss.net(), b: &vss }));
+    c.add(Msu::new("MSU", MosPins { d: &pg, g: &su, s: &sx, b: &vss }));
+    c
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::netlist::Device;
+
+    fn mos<'a>(c: &'a Circuit, name: &str) -> &'a crate::netlist::Mos {
+        match c.device(name) {
+            Some(Device::Mos(m)) => m,
+            other => panic!("{name}: expected a transistor, got {other:?}"),
+        }
+    }
+
+    #[test]
+    fn loop_is_closed_as_drawn() {
+        let c = circuit();
+        let mn1 = mos(&c, "MN1");
+        assert_eq!((mn1.d.name(), mn1.g.name(), mn1.s.name()), ("ND", "NX", "VSS"));
+        let mn2 = mos(&c, "MN2");
+        assert_eq!((mn2.d.name(), mn2.g.name(), mn2.s.name()), ("PG", "ND", "NX"));
+        let mp1 = mos(&c, "MP1");
+        assert_eq!((mp1.d.name(), mp1.g.name()), ("PG", "PG"));
+        assert_eq!(mos(&c, "MP2").d.name(), "ND");
+        assert_eq!(mos(&c, "MP3").d.name(), "IOUT");
+    }
+
+    #[test]
+    fn mn1_is_not_a_diode() {
+        let c = circuit();
+        let mn1 = mos(&c, "MN1");
+        assert_ne!(mn1.d, mn1.g);
+    }
+
+    #[test]
+    fn enable_holds_all_three_loop_nets() {
+        let c = circuit();
+        let held = |net: &str, gate: &str, rail: &str| {
+            c.devices.iter().any(|d| match d {
+                Device::Mos(m) => m.d.name() == net && m.g.name() == gate && m.s.name() == rail,
+                _ => false,
+            })
+        };
+        assert!(held("PG", "EN", "VDD"));
+        assert!(held("ND", "ENB", "VSS"));
+        assert!(held("NX", "ENB", "VSS"));
+        let cut = mos(&c, "MEN4");
+        assert_eq!((cut.g.name(), cut.d.name()), ("EN", "SX"));
+        assert_eq!(mos(&c, "MSU").s.name(), "SX");
+    }
+
+    #[test]
+    fn rref_is_one_chain_from_nx_to_vss() {
+        let c = circuit();
+        let mut net = "NX".to_string();
+        for i in 1..=RREF_SEGMENTS {
+            match c.device(&format!("RREF{i}")) {
+                Some(Device::Res(r)) => {
+                    assert_eq!(r.p.name(), net);
+                    net = r.n.name().to_string();
+                }
+                other => panic!("RREF{i}: {other:?}"),
+            }
+        }
+        assert_eq!(net, "VSS");
+    }
+}

@@ -1,0 +1,23 @@
+//! GDS layer and datatype numbers of SG13G2.
+
+pub type Layer = (i16, i16);
+
+pub const ACTIV: Layer = (1, 0);
+pub const GATPOLY: Layer = (5, 0);
+pub const CONT: Layer = (6, 0);
+pub const NSD: Layer = (7, 0);
+pub const METAL1: Layer = (8, 0);
+pub const METAL1_PIN: Layer = (8, 2);
+pub const METAL1_TEXT: Layer = (8, 25);
+pub const METAL2: Layer = (10, 0);
+pub const METAL2_PIN: Layer = (10, 2);
+pub const METAL2_TEXT: Layer = (10, 25);
+pub const PSD: Layer = (14, 0);
+pub const VIA1: Layer = (19, 0);
+pub const SALBLOCK: Layer = (28, 0);
+pub const VIA2: Layer = (29, 0);
+pub const METAL3: Layer = (30, 0);
+pub const NWELL: Layer = (31, 0);
+pub const EXTBLOCK: Layer = (111, 0);
+pub const POLYRES: Layer = (128, 0);
+pub const TOPMETAL2: Layer = (134, 0);

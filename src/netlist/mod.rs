@@ -1,0 +1,274 @@
+//! Typed devices and nets. Device sizes are const generics in nm, so an illegal size fails the build.
+
+use std::marker::PhantomData;
+
+use crate::kit;
+
+pub mod spice;
+
+#[derive(Debug, Clone, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub struct Net(String);
+
+impl Net {
+    pub fn new(name: &str) -> Net {
+        Net(name.to_string())
+    }
+
+    pub fn name(&self) -> &str {
+        &self.0
+    }
+}
+
+// wells a bulk net can sit on
+#[derive(Debug, Clone, Copy)]
+pub struct PSub;
+#[derive(Debug, Clone, Copy)]
+pub struct NWell;
+
+/// A supply net whose type names the well it biases.
+#[derive(Debug, Clone)]
+pub struct Rail<W> {
+    net: Net,
+    well: PhantomData<W>,
+}
+
+impl<W> Rail<W> {
+    pub fn new(name: &str) -> Rail<W> {
+        Rail { net: Net::new(name), well: PhantomData }
+    }
+
+    pub fn net(&self) -> &Net {
+        &self.net
+    }
+}
+
+pub struct MosPins<'a, W> {
+    pub d: &'a Net,
+    pub g: &'a Net,
+    pub s: &'a Net,
+    pub b: &'a Rail<W>,
+}
+
+pub struct ResPins<'a> {
+    pub p: &'a Net,
+    pub n: &'a Net,
+    pub b: &'a Rail<PSub>,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum MosKind {
+    Nmos,
+    Pmos,
+}
+
+impl MosKind {
+    pub fn model(self) -> &'static str {
+        match self {
+            MosKind::Nmos => "sg13_lv_nmos",
+            MosKind::Pmos => "sg13_lv_pmos",
+        }
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Mos {
+    pub name: String,
+    pub kind: MosKind,
+    pub d: Net,
+    pub g: Net,
+    pub s: Net,
+    pub b: Net,
+    pub w_nm: u32,
+    pub l_nm: u32,
+    pub nf: u32,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Res {
+    pub name: String,
+    pub p: Net,
+    pub n: Net,
+    pub b: Net,
+    pub w_nm: u32,
+    pub l_nm: u32,
+    pub bends: u32,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub enum Device {
+    Mos(Mos),
+    Res(Res),
+}
+
+impl Device {
+    pub fn name(&self) -> &str {
+        match self {
+            Device::Mos(m) => &m.name,
+            Device::Res(r) => &r.name,
+        }
+    }
+}
+
+const fn check_mos(w: u32, l: u32, nf: u32) {
+    assert!(w % kit::GRID_NM == 0, "W is off the 5 nm grid");
+    assert!(l % kit::GRID_NM == 0, "L is off the 5 nm grid");
+    assert!(l >= kit::L_MIN_NM, "L is under 130 nm");
+    assert!(l <= kit::L_MAX_NM, "L is over 10 um");
+    assert!(nf >= 1, "NF must be 1 or more");
+    assert!(w % nf == 0, "NF does not divide W");
+    let finger = w / nf;
+    assert!(finger >= kit::FINGER_W_MIN_NM, "finger width is under 150 nm");
+    assert!(finger <= kit::FINGER_W_MAX_NM, "finger width is over 10 um");
+    assert!(
+        finger >= kit::FINGER_W_FINE_NM || finger % kit::FINGER_W_FINE_STEP_NM == 0,
+        "a finger under 300 nm must be a multiple of 10 nm"
+    );
+    assert!(finger % kit::GRID_NM == 0, "finger width is off the 5 nm grid");
+}
+
+const fn check_rppd(w: u32, l: u32, _bends: u32) {
+    assert!(w % kit::GRID_NM == 0, "W is off the 5 nm grid");
+    assert!(l % kit::GRID_NM == 0, "L is off the 5 nm grid");
+    assert!(w >= kit::RPPD_W_MIN_NM, "rppd W is under 0.5 um");
+    assert!(l >= kit::RPPD_L_MIN_NM, "rppd L is under 0.5 um");
+}
+
+pub struct Nmos<const W: u32, const L: u32, const NF: u32>(Mos);
+
+impl<const W: u32, const L: u32, const NF: u32> Nmos<W, L, NF> {
+    const LEGAL: () = check_mos(W, L, NF);
+
+    pub fn new(name: &str, pins: MosPins<'_, PSub>) -> Self {
+        let () = Self::LEGAL;
+        Nmos(mos(name, MosKind::Nmos, pins.d, pins.g, pins.s, pins.b.net(), W, L, NF))
+    }
+}
+
+pub struct Pmos<const W: u32, const L: u32, const NF: u32>(Mos);
+
+impl<const W: u32, const L: u32, const NF: u32> Pmos<W, L, NF> {
+    const LEGAL: () = check_mos(W, L, NF);
+
+    pub fn new(name: &str, pins: MosPins<'_, NWell>) -> Self {
+        let () = Self::LEGAL;
+        Pmos(mos(name, MosKind::Pmos, pins.d, pins.g, pins.s, pins.b.net(), W, L, NF))
+    }
+}
+
+pub struct Rppd<const W: u32, const L: u32, const B: u32>(Res);
+
+impl<const W: u32, const L: u32, const B: u32> Rppd<W, L, B> {
+    const LEGAL: () = check_rppd(W, L, B);
+
+    pub fn new(name: &str, pins: ResPins<'_>) -> Self {
+        let () = Self::LEGAL;
+        Rppd(Res {
+            name: name.to_string(),
+            p: pins.p.clone(),
+            n: pins.n.clone(),
+            b: pins.b.net().clone(),
+            w_nm: W,
+            l_nm: L,
+            bends: B,
+        })
+    }
+}
+
+#[allow(clippy::too_many_arguments)]
+fn mos(name: &str, kind: MosKind, d: &Net, g: &Net, s: &Net, b: &Net, w: u32, l: u32, nf: u32) -> Mos {
+    Mos {
+        name: name.to_string(),
+        kind,
+        d: d.clone(),
+        g: g.clone(),
+        s: s.clone(),
+        b: b.clone(),
+        w_nm: w,
+        l_nm: l,
+        nf,
+    }
+}
+
+impl<const W: u32, const L: u32, const NF: u32> From<Nmos<W, L, NF>> for Device {
+    fn from(device: Nmos<W, L, NF>) -> Device {
+        Device::Mos(device.0)
+    }
+}
+
+impl<const W: u32, const L: u32, const NF: u32> From<Pmos<W, L, NF>> for Device {
+    fn from(device: Pmos<W, L, NF>) -> Device {
+        Device::Mos(device.0)
+    }
+}
+
+impl<const W: u32, const L: u32, const B: u32> From<Rppd<W, L, B>> for Device {
+    fn from(device: Rppd<W, L, B>) -> Device {
+        Device::Res(device.0)
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Circuit {
+    pub name: String,
+    pub ports: Vec<Net>,
+    pub devices: Vec<Device>,
+}
+
+impl Circuit {
+    pub fn new(name: &str, ports: &[&Net]) -> Circuit {
+        Circuit {
+            name: name.to_string(),
+            ports: ports.iter().map(|&net| net.clone()).collect(),
+            devices: Vec::new(),
+        }
+    }
+
+    /// Adds a device. Device names must be unique within the circuit.
+    pub fn add(&mut self, device: impl Into<Device>) {
+        let device = device.into();
+        assert!(
+            self.device(device.name()).is_none(),
+            "device {} is already in {}",
+            device.name(),
+            self.name
+        );
+        self.devices.push(device);
+    }
+
+    pub fn device(&self, name: &str) -> Option<&Device> {
+        self.devices.iter().find(|device| device.name() == name)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn legal_devices_keep_their_sizes() {
+        let (d, g) = (Net::new("D"), Net::new("G"));
+        let vss: Rail<PSub> = Rail::new("VSS");
+        let vdd: Rail<NWell> = Rail::new("VDD");
+        let n = Nmos::<20_000, 1000, 4>::new("MN2", MosPins { d: &d, g: &g, s: vss.net(), b: &vss });
+        let p = Pmos::<150, 10_000, 1>::new("MP", MosPins { d: &d, g: &g, s: vdd.net(), b: &vdd });
+        match (Device::from(n), Device::from(p)) {
+            (Device::Mos(n), Device::Mos(p)) => {
+                assert_eq!((n.w_nm, n.l_nm, n.nf, n.kind), (20_000, 1000, 4, MosKind::Nmos));
+                assert_eq!(n.b.name(), "VSS");
+                assert_eq!((p.w_nm, p.l_nm, p.kind), (150, 10_000, MosKind::Pmos));
+                assert_eq!(p.b.name(), "VDD");
+            }
+            _ => panic!("expected two transistors"),
+        }
+    }
+
+    #[test]
+    #[should_panic(expected = "already in")]
+    fn duplicate_device_names_are_refused() {
+        let a = Net::new("A");
+        let vss: Rail<PSub> = Rail::new("VSS");
+        let mut circuit = Circuit::new("dup", &[&a]);
+        circuit.add(Nmos::<1000, 1000, 1>::new("M1", MosPins { d: &a, g: &a, s: &a, b: &vss }));
+        circuit.add(Nmos::<1000, 1000, 1>::new("M1", MosPins { d: &a, g: &a, s: &a, b: &vss }));
+    }
+}
