@@ -30,6 +30,13 @@ pub fn circuit() -> Circuit {
     c.add(Mirror::new("MP2", MosPins { d: &nd, g: &pg, s: vdd.net(), b: &vdd }));
     c.add(Mirror::new("MP3", MosPins { d: &iout, g: &pg, s: vdd.net(), b: &vdd }));
 
+    // compensation
+    // Without this capacitor the start-up kick overshoots, MN1 pulls ND to zero
+    // before NX discharges through RREF, and the loop falls back to zero and is
+    // kicked again: a 50 ns relaxation cycle at tt and ff (2 ns step). Half the
+    // area still settled at every corner, a quarter did not at ff, 125 C, 1.32 V.
+    c.add(Compensation::new("MCP", MosPins { d: vdd.net(), g: &pg, s: vdd.net(), b: &vdd }));
+
     // enable: EN low holds PG high and ND, NX low, and opens the start-up path
     c.add(EnablePmos::new("MENP", MosPins { d: &enb, g: &en, s: vdd.net(), b: &vdd }));
     c.add(EnableNmos::new("MENN", MosPins { d: &enb, g: &en, s: vss.net(), b: &vss }));

@@ -3,7 +3,7 @@ use crate::netlist::{Nmos, Pmos, Rppd};
 
 // reference branch
 pub type Mn1 = Nmos<1000, 5000, 1>;
-pub type RrefSegment = Rppd<500, 36_000, 0>;
+pub type RrefSegment = Rppd<500, 38_000, 0>;
 pub const RREF_SEGMENTS: usize = 12;
 
 // clamp
@@ -11,6 +11,7 @@ pub type Mn2 = Nmos<20_000, 1000, 4>;
 
 // mirror and output
 pub type Mirror = Pmos<8000, 1000, 2>;
+pub type Compensation = Pmos<10_000, 10_000, 1>;
 
 // enable
 pub type EnablePmos = Pmos<500, 130, 1>;
