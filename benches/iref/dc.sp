@@ -27,7 +27,7 @@ let isupply_end = -isupply_tran * 1e6
 let iout_gap = abs($iout_op - iout_end) / iout_end
 let isupply_gap = abs($isupply_op - isupply_end) / isupply_end
 if iout_gap > 0.02 or isupply_gap > 0.02
-  echo "dc: operating point gives $iout_op uA, the transient $&iout_end uA"
+  echo "dc: operating point and transient disagree, iout $iout_op against $&iout_end uA, isupply $isupply_op against $&isupply_end uA"
   quit 1
 end
 

@@ -11,6 +11,10 @@ let iout = i(vload)
 meas dc iout_min min iout
 meas dc iout_max max iout
 meas dc iout_nom find iout at=1.2
+if iout_nom < 1e-9
+  echo "line: no output current at 1.2 V"
+  quit 1
+end
 let change_pct = 100 * (iout_max - iout_min) / iout_nom
 echo change_pct = $&change_pct
 .endc

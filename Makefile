@@ -1,0 +1,25 @@
+export PDK := ihp-sg13g2
+export OMP_NUM_THREADS := 1
+
+TOOL := target/release/kumbiasizer
+KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: all build signoff test clean
+
+all: build signoff
+
+build:
+	cargo build --release --locked
+	$(TOOL) netlist iref
+	$(TOOL) leaves iref
+	KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -rd leaves=build/leaf/iref.leaves -rd out=build/leaf -r scripts/leaf.py
+	$(TOOL) layout iref
+
+signoff:
+	signoff run signoff/iref.toml
+
+test:
+	cargo test --locked
+
+clean:
+	rm -rf build

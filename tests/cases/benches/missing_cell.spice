@@ -1,0 +1,1 @@
+* deliberately empty: a cell file without the iref subcircuit
