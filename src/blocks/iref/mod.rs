@@ -31,11 +31,12 @@ pub fn circuit() -> Circuit {
     c.add(Mirror::new("MP3", MosPins { d: &iout, g: &pg, s: vdd.net(), b: &vdd }));
 
     // compensation
-    // Without this capacitor the start-up kick overshoots, MN1 pulls ND to zero
-    // before NX discharges through RREF, and the loop falls back to zero and is
-    // kicked again: a 50 ns relaxation cycle at tt and ff (2 ns step). Half the
-    // area still settled at every corner, a quarter did not at ff, 125 C, 1.32 V.
+    // Without these capacitors the loop has 10 to 18 degrees of phase margin at
+    // MN2's gate, and after the start-up kick it relaxes back to zero and is
+    // kicked again every 50 ns at tt and ff. MCD on ND sets the dominant pole,
+    // and MCP on PG shorts the positive path through the mirror at high frequency.
     c.add(Compensation::new("MCP", MosPins { d: vdd.net(), g: &pg, s: vdd.net(), b: &vdd }));
+    c.add(Compensation::new("MCD", MosPins { d: vdd.net(), g: &nd, s: vdd.net(), b: &vdd }));
 
     // enable: EN low holds PG high and ND, NX low, and opens the start-up path
     c.add(EnablePmos::new("MENP", MosPins { d: &enb, g: &en, s: vdd.net(), b: &vdd }));
@@ -99,6 +100,15 @@ mod tests {
         let cut = mos(&c, "MEN4");
         assert_eq!((cut.g.name(), cut.d.name()), ("EN", "SX"));
         assert_eq!(mos(&c, "MSU").s.name(), "SX");
+    }
+
+    #[test]
+    fn compensation_sits_on_pg_and_nd() {
+        let c = circuit();
+        for (name, net) in [("MCP", "PG"), ("MCD", "ND")] {
+            let cap = mos(&c, name);
+            assert_eq!((cap.g.name(), cap.d.name(), cap.s.name()), (net, "VDD", "VDD"));
+        }
     }
 
     #[test]
