@@ -1,4 +1,4 @@
-// picked from the architecture's trial operating point, not by the sizer: the gm/ID sizer replaces this file
+// picked from the architecture's trial and, for MCP and MCD, from the loop study in the review table's section "Found while building"; not sizer output, which replaces this file
 use crate::netlist::{Nmos, Pmos, Rppd};
 
 // reference branch
