@@ -1,5 +1,6 @@
 //! The threshold-referenced current reference.
 
+pub mod layout;
 pub mod sizes;
 
 use crate::netlist::{Circuit, MosPins, Net, NWell, PSub, Rail, ResPins};

@@ -1,0 +1,200 @@
+use std::collections::BTreeMap;
+
+use super::geometry::{bounding, snap, Rect};
+use super::place::{Item, Shape, Side};
+use crate::kit::layers;
+
+// routing, in nm: Metal1 runs vertically, Metal2 horizontally
+pub const TRACK_WIDTH: i32 = 300;
+pub const TRACK_PITCH: i32 = 560;
+const TRACK_END: i32 = 150;
+const TRACK_LEAST: i32 = 600;
+const VIA: i32 = 190;
+const PAD_HEIGHT: i32 = 290;
+const PAD_LEAST: i32 = 210;
+const STUB_MOST: i32 = 300;
+pub const CLEARANCE: i32 = 450;
+pub const CHANNEL_LEAST: i32 = 1500;
+const SPINE_WIDTH: i32 = 300;
+const SPINE_PITCH: i32 = 560;
+const SPINE_GAP: i32 = 1200;
+
+pub const M1_SPACE: i32 = 180;
+pub const M2_SPACE: i32 = 210;
+
+/// One Metal2 track: a net's run through one channel.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Track {
+    pub net: String,
+    pub y: i32,
+    pub rect: Rect,
+}
+
+type Run = (String, i32, Vec<i32>);
+
+fn run_of(net: &str, y: i32, runs: &mut Vec<Run>) -> usize {
+    match runs.iter().position(|(n, at, _)| n == net && *at == y) {
+        Some(index) => index,
+        None => {
+            runs.push((net.to_string(), y, Vec::new()));
+            runs.len() - 1
+        }
+    }
+}
+
+#[derive(Debug, Default)]
+pub struct Routing {
+    pub shapes: Vec<Shape>,
+    pub tracks: Vec<Track>,
+}
+
+/// The nets that a channel carries: those wired up from the row below it and those wired
+/// down from the row above it. Each group keeps its own tracks, so that no stub from
+/// below meets one from above.
+#[derive(Debug, Default, Clone)]
+pub struct Channel {
+    pub from_below: Vec<String>,
+    pub from_above: Vec<String>,
+}
+
+impl Channel {
+    pub fn height(&self) -> i32 {
+        let tracks = (self.from_below.len() + self.from_above.len()) as i32;
+        if tracks == 0 {
+            return CHANNEL_LEAST;
+        }
+        (2 * CLEARANCE + (tracks - 1) * TRACK_PITCH).max(CHANNEL_LEAST)
+    }
+}
+
+fn nets_by_position(items: &[Item], side: Side) -> Vec<String> {
+    let mut first: BTreeMap<String, i32> = BTreeMap::new();
+    for pin in items.iter().flat_map(|item| &item.pins).filter(|pin| pin.side == side) {
+        let x = pin.rect.x0;
+        first.entry(pin.net.clone()).and_modify(|known| *known = (*known).min(x)).or_insert(x);
+    }
+    let mut nets: Vec<(i32, String)> = first.into_iter().map(|(net, x)| (x, net)).collect();
+    nets.sort();
+    nets.into_iter().map(|(_, net)| net).collect()
+}
+
+/// Channels of rows listed top to bottom: one above the first row, one between each pair
+/// and one below the last.
+pub fn channels(rows: &[Vec<Item>]) -> Vec<Channel> {
+    (0..=rows.len())
+        .map(|i| Channel {
+            from_above: if i > 0 { nets_by_position(&rows[i - 1], Side::Down) } else { Vec::new() },
+            from_below: rows.get(i).map(|row| nets_by_position(row, Side::Up)).unwrap_or_default(),
+        })
+        .collect()
+}
+
+/// Wires every pin of `rows` to its track, and joins the tracks of a net that has more
+/// than one by a Metal1 spine left of the rows. `spans` holds each channel's (bottom, top).
+pub fn route(rows: &[Vec<Item>], channels: &[Channel], spans: &[(i32, i32)], left: i32) -> Routing {
+    let mut routing = Routing::default();
+    let mut runs: Vec<Run> = Vec::new();
+
+    // channel tracks in order from the top of the cell down
+    for (index, channel) in channels.iter().enumerate() {
+        let (bottom, top) = spans[index];
+        for (j, net) in channel.from_above.iter().enumerate() {
+            run_of(net, top - CLEARANCE - j as i32 * TRACK_PITCH, &mut runs);
+        }
+        for (j, net) in channel.from_below.iter().enumerate().rev() {
+            run_of(net, bottom + CLEARANCE + j as i32 * TRACK_PITCH, &mut runs);
+        }
+    }
+
+    // stubs, pads and vias
+    for (r, row) in rows.iter().enumerate() {
+        for pin in row.iter().flat_map(|item| &item.pins) {
+            let y = match pin.side {
+                Side::Up => {
+                    let j =
+                        channels[r].from_below.iter().position(|n| *n == pin.net).expect("every up pin has a track");
+                    spans[r].0 + CLEARANCE + j as i32 * TRACK_PITCH
+                }
+                Side::Down => {
+                    let j = channels[r + 1]
+                        .from_above
+                        .iter()
+                        .position(|n| *n == pin.net)
+                        .expect("every down pin has a track");
+                    spans[r + 1].1 - CLEARANCE - j as i32 * TRACK_PITCH
+                }
+            };
+            let width = pin.rect.width().min(STUB_MOST);
+            let x = pin.rect.centre_x();
+            let x0 = snap(x - width / 2);
+            let stub = match pin.side {
+                Side::Up => Rect::new(x0, pin.rect.y0, x0 + width, y + PAD_HEIGHT / 2),
+                Side::Down => Rect::new(x0, y - PAD_HEIGHT / 2, x0 + width, pin.rect.y1),
+            };
+            let net = Some(pin.net.as_str());
+            routing.shapes.push(Shape::new(layers::METAL1, stub, net));
+            routing.shapes.push(Shape::new(layers::METAL1, Rect::centred(x, y, width.max(PAD_LEAST), PAD_HEIGHT), net));
+            routing.shapes.push(Shape::new(layers::VIA1, Rect::centred(x, y, VIA, VIA), None));
+            let index = run_of(&pin.net, y, &mut runs);
+            runs[index].2.push(x);
+        }
+    }
+
+    // spines for nets on more than one track
+    let mut spines: Vec<String> = Vec::new();
+    for (net, _, _) in &runs {
+        if !spines.contains(net) && runs.iter().filter(|(n, _, _)| n == net).count() > 1 {
+            spines.push(net.clone());
+        }
+    }
+    for (k, net) in spines.iter().enumerate() {
+        let x = left - SPINE_GAP - k as i32 * SPINE_PITCH;
+        let ys: Vec<i32> = runs.iter().filter(|(n, _, _)| n == net).map(|(_, y, _)| *y).collect();
+        let (low, high) = (*ys.iter().min().unwrap(), *ys.iter().max().unwrap());
+        let spine = Rect::new(x - SPINE_WIDTH / 2, low - PAD_HEIGHT / 2, x + SPINE_WIDTH / 2, high + PAD_HEIGHT / 2);
+        routing.shapes.push(Shape::new(layers::METAL1, spine, Some(net)));
+        for (n, y, xs) in runs.iter_mut() {
+            if n == net {
+                routing.shapes.push(Shape::new(layers::VIA1, Rect::centred(x, *y, VIA, VIA), None));
+                xs.push(x);
+            }
+        }
+    }
+
+    // the tracks themselves
+    for (net, y, xs) in runs {
+        if xs.is_empty() {
+            continue;
+        }
+        let (low, high) = (*xs.iter().min().unwrap(), *xs.iter().max().unwrap());
+        let x1 = (high + TRACK_END).max(low - TRACK_END + TRACK_LEAST);
+        let rect = Rect::new(low - TRACK_END, y - TRACK_WIDTH / 2, x1, y + TRACK_WIDTH / 2);
+        routing.shapes.push(Shape::new(layers::METAL2, rect, Some(&net)));
+        routing.tracks.push(Track { net, y, rect });
+    }
+    routing
+}
+
+/// The first pair of shapes of different nets on one layer that sit closer than that
+/// layer's spacing, or that touch.
+pub fn spacing_fault(shapes: &[Shape]) -> Option<String> {
+    for (layer, space, name) in [(layers::METAL1, M1_SPACE, "Metal1"), (layers::METAL2, M2_SPACE, "Metal2")] {
+        let on: Vec<&Shape> = shapes.iter().filter(|s| s.layer == layer && s.net.is_some()).collect();
+        for (i, a) in on.iter().enumerate() {
+            for b in &on[i + 1..] {
+                if a.net != b.net && a.rect.gap(&b.rect) < space {
+                    let at = bounding(&[a.rect, b.rect]).unwrap();
+                    return Some(format!(
+                        "{name} of {} and {} are {} nm apart near ({:.3}, {:.3}) um",
+                        a.net.as_deref().unwrap_or_default(),
+                        b.net.as_deref().unwrap_or_default(),
+                        a.rect.gap(&b.rect),
+                        at.x0 as f64 / 1000.0,
+                        at.y0 as f64 / 1000.0
+                    ));
+                }
+            }
+        }
+    }
+    None
+}

@@ -1,0 +1,131 @@
+use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
+use lef21::{
+    LefDecimal, LefForeign, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin,
+    LefPinDirection, LefPinUse, LefPoint, LefPort, LefShape,
+};
+
+use super::geometry::Rect;
+use super::{Direction, Drawing};
+use crate::kit::layers;
+
+fn boundary(layer: (i16, i16), rect: &Rect) -> GdsElement {
+    GdsElement::GdsBoundary(GdsBoundary {
+        layer: layer.0,
+        datatype: layer.1,
+        xy: GdsPoint::vec(&[
+            (rect.x0, rect.y0),
+            (rect.x1, rect.y0),
+            (rect.x1, rect.y1),
+            (rect.x0, rect.y1),
+            (rect.x0, rect.y0),
+        ]),
+        ..Default::default()
+    })
+}
+
+/// The drawing as GDS: the top cell placing one structure per leaf.
+pub fn gds(drawing: &Drawing) -> Result<Vec<u8>, String> {
+    let mut library = GdsLibrary::new(drawing.name.as_str());
+    library.units = GdsUnits::new(1e-3, 1e-9);
+    for leaf in &drawing.leaves {
+        let mut cell = GdsStruct::new(leaf.name.as_str());
+        cell.elems = leaf.elements.clone();
+        library.structs.push(cell);
+    }
+    let mut top = GdsStruct::new(drawing.name.as_str());
+    for placed in &drawing.instances {
+        top.elems.push(GdsElement::GdsStructRef(GdsStructRef {
+            name: placed.leaf.clone(),
+            xy: GdsPoint::new(placed.at.dx, placed.at.dy),
+            strans: placed.at.turned.then(|| GdsStrans { angle: Some(90.0), ..Default::default() }),
+            ..Default::default()
+        }));
+    }
+    for shape in &drawing.shapes {
+        top.elems.push(boundary(shape.layer, &shape.rect));
+    }
+    for label in &drawing.labels {
+        top.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+            string: label.text.clone(),
+            layer: label.layer.0,
+            texttype: label.layer.1,
+            xy: GdsPoint::new(label.x, label.y),
+            ..Default::default()
+        }));
+    }
+    library.structs.push(top);
+    let mut bytes = Vec::new();
+    library.write(&mut bytes).map_err(|e| format!("GDS of {} was not written: {e}", drawing.name))?;
+    Ok(bytes)
+}
+
+fn micron(nm: i32) -> LefDecimal {
+    LefDecimal::new(nm as i64, 3).normalize()
+}
+
+fn lef_rect(rect: &Rect) -> LefGeometry {
+    LefGeometry::Shape(LefShape::Rect(
+        LefPoint::new(micron(rect.x0), micron(rect.y0)),
+        LefPoint::new(micron(rect.x1), micron(rect.y1)),
+    ))
+}
+
+fn on_layer(name: &str, rects: &[Rect]) -> LefLayerGeometries {
+    LefLayerGeometries {
+        layer_name: name.to_string(),
+        geometries: rects.iter().map(lef_rect).collect(),
+        vias: Vec::new(),
+        except_pg_net: None,
+        spacing: None,
+        width: None,
+    }
+}
+
+/// The abstract: ports as Metal2 pins, every other Metal2 shape and all of Metal1 as obstruction.
+pub fn lef(drawing: &Drawing) -> Result<String, String> {
+    let mut cell = LefMacro::new(drawing.name.as_str());
+    cell.class = Some(LefMacroClass::Block { tp: None });
+    cell.foreign = Some(LefForeign { cell_name: drawing.name.clone(), pt: None, orient: Default::default() });
+    cell.origin = Some(LefPoint::new(micron(0), micron(0)));
+    cell.size = Some((micron(drawing.bbox.width()), micron(drawing.bbox.height())));
+
+    for (port, direction) in &drawing.ports {
+        let rects: Vec<Rect> = drawing
+            .shapes
+            .iter()
+            .filter(|s| s.layer == layers::METAL2_PIN && s.net.as_deref() == Some(port))
+            .map(|s| s.rect)
+            .collect();
+        if rects.is_empty() {
+            return Err(format!("port {port} has no Metal2 pin"));
+        }
+        let (direction, use_) = match direction {
+            Direction::Power => (LefPinDirection::Inout, Some(LefPinUse::Power)),
+            Direction::Ground => (LefPinDirection::Inout, Some(LefPinUse::Ground)),
+            Direction::Input => (LefPinDirection::Input, Some(LefPinUse::Signal)),
+            Direction::Output => (LefPinDirection::Output { tristate: false }, Some(LefPinUse::Signal)),
+        };
+        cell.pins.push(LefPin {
+            name: port.clone(),
+            ports: vec![LefPort { class: None, layers: vec![on_layer("Metal2", &rects)] }],
+            direction: Some(direction),
+            use_,
+            ..Default::default()
+        });
+    }
+
+    let is_port = |net: &Option<String>| drawing.ports.iter().any(|(port, _)| net.as_deref() == Some(port.as_str()));
+    let blocked: Vec<Rect> =
+        drawing.shapes.iter().filter(|s| s.layer == layers::METAL2 && !is_port(&s.net)).map(|s| s.rect).collect();
+    cell.obs.push(on_layer("Metal1", &[drawing.bbox]));
+    if !blocked.is_empty() {
+        cell.obs.push(on_layer("Metal2", &blocked));
+    }
+
+    let mut library = LefLibrary::new();
+    library.version = Some(LefDecimal::new(58, 1));
+    library.bus_bit_chars = Some(('[', ']'));
+    library.divider_char = Some('/');
+    library.macros.push(cell);
+    library.to_string().map_err(|e| format!("LEF of {} was not written: {e:?}", drawing.name))
+}
