@@ -285,3 +285,92 @@ fn put(item: Item, placed: &mut Vec<Item>, x: &mut i32) {
     *x = item.footprint.x1 + ITEM_GAP;
     placed.push(item);
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::netlist::{MosPins, NWell, Nmos, PSub, Rail, ResPins, Rppd};
+
+    fn block(name: &str, width: i32, height: i32) -> Item {
+        Item {
+            name: name.to_string(),
+            instances: Vec::new(),
+            shapes: Vec::new(),
+            wires: Vec::new(),
+            pins: vec![Pin { net: "A".into(), rect: Rect::new(100, 200, 260, height), side: Side::Down }],
+            footprint: Rect::new(-50, -300, width - 50, height - 300),
+        }
+    }
+
+    fn tie_block(_: usize) -> Result<Item, String> {
+        Ok(block("tie", 1000, 1000))
+    }
+
+    #[test]
+    fn row_sits_on_one_baseline_and_keeps_the_tallest_item() {
+        for order in [[("low", 3000), ("tall", 9000)], [("tall", 9000), ("low", 3000)]] {
+            let items = order.iter().map(|(name, height)| block(name, 2000, *height)).collect();
+            let row = row(items, &tie_block).unwrap();
+            assert!(row.iter().all(|item| item.footprint.y0 == 0));
+            let outline = bounding(row.iter().map(|item| &item.footprint)).unwrap();
+            assert_eq!(outline.height(), 9000, "{order:?}");
+            for pair in row.windows(2) {
+                assert_eq!(pair[1].footprint.x0 - pair[0].footprint.x1, ITEM_GAP);
+            }
+        }
+    }
+
+    #[test]
+    fn long_rows_get_ties_between_devices() {
+        let items: Vec<Item> = (0..6).map(|i| block(&format!("d{i}"), 4000, 1000)).collect();
+        let row = row(items, &tie_block).unwrap();
+        let names: Vec<&str> = row.iter().map(|item| item.name.as_str()).collect();
+        assert_eq!(names, ["tie", "d0", "d1", "d2", "tie", "d3", "d4", "d5", "tie"]);
+        let short = row_of_two();
+        assert_eq!(short, ["tie", "d0", "d1", "tie"]);
+    }
+
+    fn row_of_two() -> Vec<String> {
+        let items: Vec<Item> = (0..2).map(|i| block(&format!("d{i}"), 1000, 1000)).collect();
+        row(items, &tie_block).unwrap().into_iter().map(|item| item.name).collect()
+    }
+
+    fn ladder(extra: bool) -> Circuit {
+        let (top, a, b, tap) = (Net::new("TOP"), Net::new("A"), Net::new("B"), Net::new("TAP"));
+        let vss: Rail<PSub> = Rail::new("VSS");
+        let vdd: Rail<NWell> = Rail::new("VDD");
+        let mut c = Circuit::new("ladder", &[vdd.net(), vss.net(), &top]);
+        c.add(Rppd::<500, 2000, 0>::new("R1", ResPins { p: &top, n: &a, b: &vss }));
+        c.add(Rppd::<500, 2000, 0>::new("R2", ResPins { p: &b, n: &a, b: &vss }));
+        c.add(Rppd::<500, 2000, 0>::new("R3", ResPins { p: &b, n: vss.net(), b: &vss }));
+        if extra {
+            c.add(Rppd::<500, 2000, 0>::new("R4", ResPins { p: &a, n: &tap, b: &vss }));
+        }
+        c.add(Nmos::<1000, 1000, 1>::new("M1", MosPins { d: &top, g: &top, s: vss.net(), b: &vss }));
+        c
+    }
+
+    #[test]
+    fn chain_follows_the_series_nets_whichever_way_a_segment_points() {
+        let c = ladder(false);
+        let links = chain(&c, "TOP").unwrap();
+        let walk: Vec<(&str, &str, &str)> =
+            links.iter().map(|l| (l.device.name.as_str(), l.from.name(), l.to.name())).collect();
+        assert_eq!(walk, [("R1", "TOP", "A"), ("R2", "A", "B"), ("R3", "B", "VSS")]);
+    }
+
+    #[test]
+    fn chain_refuses_a_branch_and_a_missing_start() {
+        let (top, a) = (Net::new("TOP"), Net::new("A"));
+        let vss: Rail<PSub> = Rail::new("VSS");
+        let mut fork = Circuit::new("fork", &[vss.net(), &top]);
+        fork.add(Rppd::<500, 2000, 0>::new("R1", ResPins { p: &top, n: &a, b: &vss }));
+        fork.add(Rppd::<500, 2000, 0>::new("R2", ResPins { p: &top, n: vss.net(), b: &vss }));
+        let err = chain(&fork, "TOP").unwrap_err();
+        assert!(err.contains("net TOP joins 2 rppd segments"), "{err}");
+        let err = chain(&ladder(true), "TOP").unwrap_err();
+        assert!(err.contains("R2 is not in the rppd chain from TOP"), "{err}");
+        let err = chain(&ladder(false), "NOWHERE").unwrap_err();
+        assert!(err.contains("no rppd starts at net NOWHERE"), "{err}");
+    }
+}

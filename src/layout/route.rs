@@ -198,3 +198,47 @@ pub fn spacing_fault(shapes: &[Shape]) -> Option<String> {
     }
     None
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn metal1(net: &str, rect: Rect) -> Shape {
+        Shape::new(layers::METAL1, rect, Some(net))
+    }
+
+    #[test]
+    fn spacing_is_judged_just_past_the_limit_in_either_order() {
+        let a = metal1("A", Rect::new(0, 0, 160, 1000));
+        let at_limit = metal1("B", Rect::new(160 + M1_SPACE, 0, 500, 1000));
+        let inside = metal1("B", Rect::new(160 + M1_SPACE - 5, 0, 500, 1000));
+        assert_eq!(spacing_fault(&[a.clone(), at_limit.clone()]), None);
+        assert_eq!(spacing_fault(&[at_limit, a.clone()]), None);
+        for shapes in [[a.clone(), inside.clone()], [inside, a.clone()]] {
+            let fault = spacing_fault(&shapes).unwrap();
+            assert!(fault.contains("Metal1") && fault.contains("175 nm"), "{fault}");
+        }
+        let same_net = metal1("A", Rect::new(100, 0, 500, 1000));
+        assert_eq!(spacing_fault(&[a, same_net]), None);
+    }
+
+    #[test]
+    fn metal2_has_its_own_spacing() {
+        let a = Shape::new(layers::METAL2, Rect::new(0, 0, 1000, 300), Some("A"));
+        let b = Shape::new(layers::METAL2, Rect::new(0, 300 + M2_SPACE - 5, 1000, 800), Some("B"));
+        assert!(spacing_fault(&[a.clone(), b.clone()]).unwrap().contains("Metal2"));
+        let c = Shape::new(layers::METAL2, Rect::new(0, 300 + M2_SPACE, 1000, 800), Some("B"));
+        assert_eq!(spacing_fault(&[c, a]), None);
+    }
+
+    #[test]
+    fn channel_height_grows_with_both_groups() {
+        let empty = Channel::default();
+        assert_eq!(empty.height(), CHANNEL_LEAST);
+        let nets = |n: usize| (0..n).map(|i| format!("N{i}")).collect::<Vec<_>>();
+        let below = Channel { from_below: nets(5), from_above: nets(2) };
+        let above = Channel { from_below: nets(2), from_above: nets(5) };
+        assert_eq!(below.height(), 2 * CLEARANCE + 6 * TRACK_PITCH);
+        assert_eq!(below.height(), above.height());
+    }
+}

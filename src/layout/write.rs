@@ -127,5 +127,12 @@ pub fn lef(drawing: &Drawing) -> Result<String, String> {
     library.bus_bit_chars = Some(('[', ']'));
     library.divider_char = Some('/');
     library.macros.push(cell);
-    library.to_string().map_err(|e| format!("LEF of {} was not written: {e:?}", drawing.name))
+    let text = library.to_string().map_err(|e| format!("LEF of {} was not written: {e:?}", drawing.name))?;
+    // lef21 0.2 ends the MACRO line with a semicolon, which LEF (and lef21's own reader) refuses
+    let lines: Vec<&str> = text
+        .lines()
+        .map(|line| if line.starts_with("MACRO ") { line.trim_end().trim_end_matches(';') } else { line })
+        .map(str::trim_end)
+        .collect();
+    Ok(lines.join("\n") + "\n")
 }
