@@ -214,6 +214,12 @@ pub fn chain<'a>(circuit: &'a Circuit, start: &str) -> Result<Vec<Link<'a>>, Str
 /// Straps alternate between the right and the left ends, the first link's free end is wired
 /// up and the last one's down.
 pub fn serpentine(links: &[Link], cell: &LeafCell) -> Result<Item, String> {
+    if let Some(bent) = links.iter().find(|l| l.device.bends != 0) {
+        return Err(format!(
+            "{} has b={}, the serpentine takes straight segments",
+            bent.device.name, bent.device.bends
+        ));
+    }
     let turn = Transform::turn(0, 0);
     let shapes: Vec<(Layer, Rect)> = cell.shapes.iter().map(|(layer, rect)| (*layer, turn.rect(rect))).collect();
     let body = match cell.on(layers::POLYRES).as_slice() {
@@ -225,6 +231,9 @@ pub fn serpentine(links: &[Link], cell: &LeafCell) -> Result<Item, String> {
     let [left, right] = heads.as_slice() else {
         return Err(format!("leaf {} has {} Metal1 heads, expected two", cell.name, heads.len()));
     };
+    if !(left.x1 <= body.x0 && body.x1 <= right.x0) {
+        return Err(format!("leaf {} does not have its Metal1 heads at the two ends of its body", cell.name));
+    }
     let outline = bounding(shapes.iter().map(|(_, r)| r)).expect("a leaf holds at least one box");
     let pitch = body.height() + SEGMENT_GAP;
     let last = links.len() - 1;
@@ -357,6 +366,22 @@ mod tests {
         let walk: Vec<(&str, &str, &str)> =
             links.iter().map(|l| (l.device.name.as_str(), l.from.name(), l.to.name())).collect();
         assert_eq!(walk, [("R1", "TOP", "A"), ("R2", "A", "B"), ("R3", "B", "VSS")]);
+    }
+
+    #[test]
+    fn serpentine_takes_only_straight_segments() {
+        let (top, a) = (Net::new("TOP"), Net::new("A"));
+        let vss: Rail<PSub> = Rail::new("VSS");
+        let mut c = Circuit::new("bent", &[vss.net(), &top]);
+        c.add(Rppd::<500, 2000, 1>::new("R1", ResPins { p: &top, n: &a, b: &vss }));
+        c.add(Rppd::<500, 2000, 1>::new("R2", ResPins { p: &a, n: vss.net(), b: &vss }));
+        let cell = LeafCell {
+            name: "rppd_bent".into(),
+            shapes: vec![(layers::POLYRES, Rect::new(0, 0, 500, 2000))],
+            elements: Vec::new(),
+        };
+        let err = serpentine(&chain(&c, "TOP").unwrap(), &cell).unwrap_err();
+        assert!(err.contains("R1 has b=1"), "{err}");
     }
 
     #[test]
