@@ -149,7 +149,10 @@ def main():
     layout.dbu = 0.001
     cells = [(name, draw(library, layout, name, pcell, params)) for name, pcell, params in leaves]
 
-    os.makedirs(folder, exist_ok=True)
+    try:
+        os.makedirs(folder, exist_ok=True)
+    except OSError as error:
+        fail(f"{folder}: {error.strerror}")
     options = pya.SaveLayoutOptions()
     options.format = "GDS2"
     options.write_context_info = False
