@@ -205,6 +205,14 @@ fn a_garbled_leaf_fails() {
     fs::write(&broken, &whole[..whole.len() / 2]).unwrap();
     let err = layout::generate(&circuit, &iref::layout::recipe(), &folder).unwrap_err();
     assert!(err.contains("not a readable GDS"), "{err}");
+
+    // month 0 in the library's modification date, which gds21 meets with a panic
+    let mut dated = whole.clone();
+    assert_eq!(&dated[8..10], &[0x01, 0x02], "BGNLIB follows the HEADER record");
+    dated[13] = 0;
+    fs::write(&broken, &dated).unwrap();
+    let err = layout::generate(&circuit, &iref::layout::recipe(), &folder).unwrap_err();
+    assert!(err.contains("not a readable GDS"), "{err}");
     fs::remove_dir_all(folder.parent().unwrap()).unwrap();
 }
 

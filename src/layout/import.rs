@@ -50,8 +50,12 @@ pub fn read_leaf(folder: &Path, name: &str) -> Result<LeafCell, String> {
     let shown = path.display();
     let bytes =
         std::fs::read(&path).map_err(|e| format!("{shown}: cannot read the leaf ({e}); run scripts/leaf.py first"))?;
-    // gds21 can panic on a truncated record instead of returning an error
+    // gds21 panics on some corrupt records (a month 0 in a date) instead of returning an
+    // error, so the panic is caught and its message kept off the terminal
+    let hook = std::panic::take_hook();
+    std::panic::set_hook(Box::new(|_| {}));
     let parsed = std::panic::catch_unwind(|| GdsLibrary::from_bytes(bytes));
+    std::panic::set_hook(hook);
     let library = match parsed {
         Ok(Ok(library)) => library,
         Ok(Err(e)) => return Err(format!("{shown}: not a readable GDS ({e})")),

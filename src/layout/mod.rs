@@ -16,8 +16,8 @@ use import::LeafCell;
 use leaves::Tie;
 use place::{Item, Placed, Shape};
 
-// The deck grows an nBuLay 1 um inside every wide NWell and merges it with the ntap1's own,
-// so the NWell reaches 1 um past the row to keep each tap's nBuLay inside the grown one.
+// the deck grows an nBuLay 1 um inside every wide NWell and merges it with the ntap1's own,
+// and the NWell reaches 1 um past the row to keep each tap's nBuLay inside the grown one
 const WELL_MARGIN: i32 = 1000;
 
 /// What goes into one row, listed from the top of the cell down.
