@@ -1,6 +1,7 @@
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::Command;
+use std::sync::OnceLock;
 
 use gds21::{GdsElement, GdsLibrary, GdsStruct};
 use kumbiasizer::blocks::iref;
@@ -11,8 +12,32 @@ use kumbiasizer::netlist::Circuit;
 
 const NETS: [&str; 7] = ["VDD", "VSS", "EN", "IOUT", "PG", "ND", "NX"];
 
+// the leaves of the committed sizes, drawn once per test run by the same two steps as make build
 fn fixtures() -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/fixtures/leaf")
+    static DRAWN: OnceLock<PathBuf> = OnceLock::new();
+    DRAWN
+        .get_or_init(|| {
+            let dir = std::env::temp_dir().join(format!("kz-layout-{}-drawn", std::process::id()));
+            let _ = fs::remove_dir_all(&dir);
+            let run = kumbiasizer(&["leaves", "iref", "--out", dir.to_str().unwrap()], None);
+            assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
+            let kit = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the folder that holds ihp-sg13g2");
+            let run = Command::new("klayout")
+                .env("KLAYOUT_PATH", Path::new(&kit).join("ihp-sg13g2/libs.tech/klayout"))
+                .arg("-zz")
+                .arg("-rd")
+                .arg(format!("leaves={}", dir.join("iref.leaves").display()))
+                .arg("-rd")
+                .arg(format!("out={}", dir.display()))
+                .arg("-r")
+                .arg(Path::new(env!("CARGO_MANIFEST_DIR")).join("scripts/leaf.py"))
+                .output()
+                .expect("klayout must be on PATH");
+            assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
+            fs::remove_file(dir.join("iref.leaves")).unwrap();
+            dir
+        })
+        .clone()
 }
 
 fn case(name: &str) -> PathBuf {
