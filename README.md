@@ -41,5 +41,6 @@ Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGN
 | `scripts/leaf.py` | KLayout Python that draws the leaf devices |
 | `benches/iref/` | ngspice testbenches |
 | `cells/iref.spice` | the generated netlist, compared with the built one by signoff |
+| `views/iref.lef` | the generated LEF abstract, compared with the built one by signoff |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `docs/review.md` | the design review's findings and what covers each |
