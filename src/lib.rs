@@ -1,4 +1,5 @@
 pub mod blocks;
+pub mod equations;
 pub mod files;
 pub mod kit;
 pub mod layout;
