@@ -109,28 +109,70 @@ impl Device {
     }
 }
 
-const fn check_mos(w: u32, l: u32, nf: u32) {
-    assert!(w % kit::GRID_NM == 0, "W is off the 5 nm grid");
-    assert!(l % kit::GRID_NM == 0, "L is off the 5 nm grid");
-    assert!(l >= kit::L_MIN_NM, "L is under 130 nm");
-    assert!(l <= kit::L_MAX_NM, "L is over 10 um");
-    assert!(nf >= 1, "NF must be 1 or more");
-    assert!(w % nf == 0, "NF does not divide W");
+/// The first rule that an lv transistor of W, L and NF breaks, if any. The same rules
+/// fail the build through `check_mos` and are asked at run time by the sizer.
+pub const fn mos_fault(w: u32, l: u32, nf: u32) -> Option<&'static str> {
+    if w % kit::GRID_NM != 0 {
+        return Some("W is off the 5 nm grid");
+    }
+    if l % kit::GRID_NM != 0 {
+        return Some("L is off the 5 nm grid");
+    }
+    if l < kit::L_MIN_NM {
+        return Some("L is under 130 nm");
+    }
+    if l > kit::L_MAX_NM {
+        return Some("L is over 10 um");
+    }
+    if nf < 1 {
+        return Some("NF must be 1 or more");
+    }
+    if w % nf != 0 {
+        return Some("NF does not divide W");
+    }
     let finger = w / nf;
-    assert!(finger >= kit::FINGER_W_MIN_NM, "finger width is under 150 nm");
-    assert!(finger <= kit::FINGER_W_MAX_NM, "finger width is over 10 um");
-    assert!(
-        finger >= kit::FINGER_W_FINE_NM || finger % kit::FINGER_W_FINE_STEP_NM == 0,
-        "a finger under 300 nm must be a multiple of 10 nm"
-    );
-    assert!(finger % kit::GRID_NM == 0, "finger width is off the 5 nm grid");
+    if finger < kit::FINGER_W_MIN_NM {
+        return Some("finger width is under 150 nm");
+    }
+    if finger > kit::FINGER_W_MAX_NM {
+        return Some("finger width is over 10 um");
+    }
+    if finger < kit::FINGER_W_FINE_NM && finger % kit::FINGER_W_FINE_STEP_NM != 0 {
+        return Some("a finger under 300 nm must be a multiple of 10 nm");
+    }
+    if finger % kit::GRID_NM != 0 {
+        return Some("finger width is off the 5 nm grid");
+    }
+    None
+}
+
+/// The first rule that an rppd segment of W and L breaks, if any.
+pub const fn rppd_fault(w: u32, l: u32) -> Option<&'static str> {
+    if w % kit::GRID_NM != 0 {
+        return Some("W is off the 5 nm grid");
+    }
+    if l % kit::GRID_NM != 0 {
+        return Some("L is off the 5 nm grid");
+    }
+    if w < kit::RPPD_W_MIN_NM {
+        return Some("rppd W is under 0.5 um");
+    }
+    if l < kit::RPPD_L_MIN_NM {
+        return Some("rppd L is under 0.5 um");
+    }
+    None
+}
+
+const fn check_mos(w: u32, l: u32, nf: u32) {
+    if let Some(rule) = mos_fault(w, l, nf) {
+        panic!("{}", rule);
+    }
 }
 
 const fn check_rppd(w: u32, l: u32, _bends: u32) {
-    assert!(w % kit::GRID_NM == 0, "W is off the 5 nm grid");
-    assert!(l % kit::GRID_NM == 0, "L is off the 5 nm grid");
-    assert!(w >= kit::RPPD_W_MIN_NM, "rppd W is under 0.5 um");
-    assert!(l >= kit::RPPD_L_MIN_NM, "rppd L is under 0.5 um");
+    if let Some(rule) = rppd_fault(w, l) {
+        panic!("{}", rule);
+    }
 }
 
 pub struct Nmos<const W: u32, const L: u32, const NF: u32>(Mos);
@@ -243,6 +285,23 @@ impl Circuit {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn run_time_rules_match_each_limit() {
+        assert_eq!(mos_fault(1000, 130, 1), None);
+        assert_eq!(mos_fault(1000, 125, 1), Some("L is under 130 nm"));
+        assert_eq!(mos_fault(1000, 10_005, 1), Some("L is over 10 um"));
+        assert_eq!(mos_fault(1003, 1000, 1), Some("W is off the 5 nm grid"));
+        assert_eq!(mos_fault(20_000, 1000, 3), Some("NF does not divide W"));
+        assert_eq!(mos_fault(145, 1000, 1), Some("finger width is under 150 nm"));
+        assert_eq!(mos_fault(10_005, 1000, 1), Some("finger width is over 10 um"));
+        assert_eq!(mos_fault(295, 1000, 1), Some("a finger under 300 nm must be a multiple of 10 nm"));
+        assert_eq!(mos_fault(290, 1000, 1), None);
+        assert_eq!(mos_fault(300, 1000, 1), None);
+        assert_eq!(rppd_fault(500, 38_000), None);
+        assert_eq!(rppd_fault(495, 38_000), Some("rppd W is under 0.5 um"));
+        assert_eq!(rppd_fault(500, 495), Some("rppd L is under 0.5 um"));
+    }
 
     #[test]
     fn legal_devices_keep_their_sizes() {
