@@ -3,7 +3,8 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 
-use kumbiasizer::{blocks, files, kit::Kit, layout, netlist::spice};
+use kumbiasizer::kit::corners::{self, Corner};
+use kumbiasizer::{blocks, files, gmid, kit::Kit, layout, netlist::spice};
 
 #[derive(Parser)]
 #[command(name = "kumbiasizer", version, about = "Sizes, netlists and lays out SG13G2 lv bias blocks")]
@@ -35,6 +36,14 @@ enum Command {
         gds: PathBuf,
         #[arg(long, default_value = "build/lef")]
         lef: PathBuf,
+    },
+    /// Sweep both lv devices at the locked corners into gm/ID tables
+    Tables {
+        #[arg(long, default_value = "build/gmid")]
+        out: PathBuf,
+        /// Only this corner, such as ss_m40 (repeatable, all 15 when left out)
+        #[arg(long)]
+        corner: Vec<String>,
     },
 }
 
@@ -75,6 +84,21 @@ fn run(cli: Cli) -> Result<(), String> {
             // the pair is one result, so a LEF that cannot be written takes the GDS with it
             write(&lef_path, text.as_bytes()).inspect_err(|_| {
                 let _ = std::fs::remove_file(&gds_path);
+            })
+        }
+        Command::Tables { out, corner } => {
+            let kit = Kit::from_env().map_err(|e| e.to_string())?;
+            let corners = if corner.is_empty() {
+                corners::LOCKED.to_vec()
+            } else {
+                corner.iter().map(|name| Corner::find(name)).collect::<Result<_, _>>()?
+            };
+            gmid::sweep::tables(&kit, &out, &corners, &|corner, outcome, seconds| {
+                let what = match outcome {
+                    gmid::sweep::Outcome::Written => "written",
+                    gmid::sweep::Outcome::Kept => "kept, models unchanged",
+                };
+                println!("tables: {} {what} ({seconds:.1} s)", corner.name);
             })
         }
     }

@@ -1,6 +1,7 @@
 use std::fmt;
 use std::path::PathBuf;
 
+pub mod corners;
 pub mod layers;
 
 pub const NAME: &str = "ihp-sg13g2";
