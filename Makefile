@@ -4,7 +4,7 @@ export OMP_NUM_THREADS := 1
 TOOL := target/release/kumbiasizer
 KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all build signoff test clean
+.PHONY: all build tables signoff test clean
 
 all: build signoff
 
@@ -14,6 +14,11 @@ build:
 	$(TOOL) leaves iref
 	KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -rd leaves=build/leaf/iref.leaves -rd out=build/leaf -r scripts/leaf.py
 	$(TOOL) layout iref
+	$(TOOL) budget iref
+
+tables:
+	cargo build --release --locked
+	$(TOOL) tables
 
 signoff:
 	signoff run signoff/iref.toml

@@ -1,4 +1,5 @@
 pub mod blocks;
+pub mod budget;
 pub mod equations;
 pub mod files;
 pub mod gmid;

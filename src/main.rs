@@ -4,7 +4,7 @@ use std::process::ExitCode;
 use clap::{Parser, Subcommand};
 
 use kumbiasizer::kit::corners::{self, Corner};
-use kumbiasizer::{blocks, files, gmid, kit::Kit, layout, netlist::spice};
+use kumbiasizer::{blocks, budget, files, gmid, kit::Kit, layout, netlist::spice};
 
 #[derive(Parser)]
 #[command(name = "kumbiasizer", version, about = "Sizes, netlists and lays out SG13G2 lv bias blocks")]
@@ -44,6 +44,15 @@ enum Command {
         /// Only this corner, such as ss_m40 (repeatable, all 15 when left out)
         #[arg(long)]
         corner: Vec<String>,
+    },
+    /// List VDS minus VDSAT of every transistor of the built netlist at every corner and VDD
+    Budget {
+        block: String,
+        /// The netlist to read, build/netlist/BLOCK.spice when left out
+        #[arg(long)]
+        netlist: Option<PathBuf>,
+        #[arg(long, default_value = "build/reports")]
+        out: PathBuf,
     },
 }
 
@@ -100,6 +109,18 @@ fn run(cli: Cli) -> Result<(), String> {
                 };
                 println!("tables: {} {what} ({seconds:.1} s)", corner.name);
             })
+        }
+        Command::Budget { block, netlist, out } => {
+            let kit = Kit::from_env().map_err(|e| e.to_string())?;
+            blocks::circuit(&block)?;
+            let netlist = netlist.unwrap_or_else(|| PathBuf::from(format!("build/netlist/{block}.spice")));
+            let runs = budget::measure(&kit, &netlist, &block)?;
+            let origin = format!(
+                "Written by `kumbiasizer budget {block}` on {} from `{}`.",
+                budget::today(),
+                netlist.display()
+            );
+            write(&out.join(format!("{block}-budget.md")), budget::report(&block, &origin, &runs).as_bytes())
         }
     }
 }
