@@ -73,16 +73,10 @@ pub fn transistors(text: &str, block: &str) -> Result<(Vec<String>, Vec<Transist
     for line in text.lines() {
         let fields: Vec<&str> = line.split_whitespace().collect();
         match fields.first().map(|f| f.to_ascii_lowercase()) {
-            Some(first) if first == ".subckt" => {
-                if fields.get(1).is_some_and(|name| name.eq_ignore_ascii_case(block)) {
-                    ports = Some(fields[2..].iter().map(|p| p.to_string()).collect::<Vec<_>>());
-                }
+            Some(first) if first == ".subckt" && fields.get(1).is_some_and(|name| name.eq_ignore_ascii_case(block)) => {
+                ports = Some(fields[2..].iter().map(|p| p.to_string()).collect::<Vec<_>>());
             }
-            Some(first) if first == ".ends" => {
-                if ports.is_some() {
-                    break;
-                }
-            }
+            Some(first) if first == ".ends" && ports.is_some() => break,
             Some(first) if first.starts_with('x') && ports.is_some() => {
                 let kind = match fields.get(5).copied() {
                     Some("sg13_lv_nmos") => MosKind::Nmos,

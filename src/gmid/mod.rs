@@ -264,7 +264,7 @@ impl Table {
 }
 
 fn locate_vgs(vgs: f64) -> Result<(usize, f64), String> {
-    if !vgs.is_finite() || vgs < -SLACK || vgs > VGS_MAX + SLACK {
+    if !(-SLACK..=VGS_MAX + SLACK).contains(&vgs) {
         return Err(format!("VGS of {vgs} V is outside the table's 0 to {VGS_MAX} V"));
     }
     let scaled = vgs.clamp(0.0, VGS_MAX) / VGS_MAX * VGS_STEPS as f64;
