@@ -9,7 +9,7 @@ use crate::ngspice;
 pub const VDD: [f64; 3] = [1.08, 1.2, 1.32];
 pub const TARGET_V: f64 = 0.150;
 
-// A device carrying less than this share of IOUT is a switch, a start-up sense device or held
+// a device carrying less than this share of IOUT is a switch, a start-up sense device or held
 // off, and gets no margin rank. Branch devices carry about IOUT, so a branch device that leaves
 // saturation still carries its current and keeps its rank.
 pub const IDLE_SHARE: f64 = 0.2;

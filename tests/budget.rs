@@ -50,9 +50,9 @@ fn mn2_drain_matches_the_clamp_path() {
     let mp1 = row(&report, "ss_m40", "1.08", "MP1");
     let mn1 = row(&report, "ss_m40", "1.08", "MN1");
     let mn2 = row(&report, "ss_m40", "1.08", "MN2");
-    let by_hand = 1080.0 - millivolts(&mp1[4]) - millivolts(&mn1[4]);
+    let clamp_path = 1080.0 - millivolts(&mp1[4]) - millivolts(&mn1[4]);
     let printed = millivolts(&mn2[5]);
-    assert!((printed - by_hand).abs() <= 1.0, "VDS(MN2) {printed} mV against {by_hand} mV");
+    assert!((printed - clamp_path).abs() <= 1.0, "VDS(MN2) {printed} mV against {clamp_path} mV");
     assert!(printed > 0.0 && printed < 1080.0);
     // each printed figure is rounded to 0.1 mV
     assert!((millivolts(&mn2[7]) - (printed - millivolts(&mn2[6]))).abs() <= 0.11);
