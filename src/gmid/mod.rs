@@ -4,6 +4,7 @@
 use std::fs;
 use std::io::Read;
 use std::path::{Path, PathBuf};
+use std::sync::Mutex;
 
 use sha2::{Digest, Sha256};
 
@@ -116,7 +117,7 @@ impl Table {
     /// kit's current models.
     pub fn load(dir: &Path, kind: MosKind, corner: &str) -> Result<Table, String> {
         let kit = Kit::from_env().map_err(|e| e.to_string())?;
-        Table::read(&path(dir, kind, corner), kind, corner, &model_hash(&kit)?)
+        Table::read(&path(dir, kind, corner), kind, corner, &current_hash(&kit)?)
     }
 
     pub fn read(path: &Path, kind: MosKind, corner: &str, models: &str) -> Result<Table, String> {
@@ -289,6 +290,18 @@ pub fn model_files(kit: &Kit) -> Result<Vec<PathBuf>, String> {
     files.push(kit.root.join("libs.tech").join("ngspice").join("osdi").join("psp103.osdi"));
     files.push(kit.spiceinit());
     Ok(files)
+}
+
+// the sizer loads every table in one process, so the kit's hash is taken once per process
+fn current_hash(kit: &Kit) -> Result<String, String> {
+    static KNOWN: Mutex<Vec<(PathBuf, String)>> = Mutex::new(Vec::new());
+    let mut known = KNOWN.lock().unwrap_or_else(|e| e.into_inner());
+    if let Some((_, hash)) = known.iter().find(|(root, _)| *root == kit.root) {
+        return Ok(hash.clone());
+    }
+    let hash = model_hash(kit)?;
+    known.push((kit.root.clone(), hash.clone()));
+    Ok(hash)
 }
 
 /// SHA-256 over the names and contents of the model files, as `sha256:HEX`.
