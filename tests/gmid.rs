@@ -182,6 +182,7 @@ fn table_without_a_column_is_refused() {
     });
     let err = Table::load(&dir, MosKind::Nmos, "tt_27").unwrap_err();
     assert!(err.contains("no column gds"), "{err}");
+    std::fs::remove_dir_all(&dir).unwrap();
 }
 
 #[test]
@@ -196,6 +197,7 @@ fn table_of_other_models_is_refused() {
     });
     let err = Table::load(&dir, MosKind::Nmos, "tt_27").unwrap_err();
     assert!(err.contains("other models"), "{err}");
+    std::fs::remove_dir_all(&dir).unwrap();
 }
 
 #[test]
@@ -203,9 +205,11 @@ fn garbled_line_is_refused() {
     let dir = edited("garbled", |i, line| if i == 1000 { line.replacen('e', "e+e", 1) } else { line.to_string() });
     let err = Table::load(&dir, MosKind::Nmos, "tt_27").unwrap_err();
     assert!(err.contains("line 1001 is garbled"), "{err}");
+    std::fs::remove_dir_all(&dir).unwrap();
 
     let dir = edited("short", |i, line| if i > 20_000 { String::new() } else { line.to_string() });
     assert!(Table::load(&dir, MosKind::Nmos, "tt_27").is_err());
+    std::fs::remove_dir_all(&dir).unwrap();
 }
 
 #[test]
