@@ -12,7 +12,9 @@ build:
 	cargo build --release --locked
 	$(TOOL) netlist iref
 	$(TOOL) leaves iref
-	KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -rd leaves=build/leaf/iref.leaves -rd out=build/leaf -r scripts/leaf.py
+	# the kit's PCell library writes fixed names under the temporary folder, so each run gets its own
+	mkdir -p build/leaf/tmp
+	TMPDIR=$(CURDIR)/build/leaf/tmp KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -rd leaves=build/leaf/iref.leaves -rd out=build/leaf -r scripts/leaf.py
 	$(TOOL) layout iref
 	$(TOOL) budget iref
 

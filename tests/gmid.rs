@@ -113,12 +113,23 @@ fn table_matches_a_direct_operating_point() {
 }
 
 #[test]
-#[ignore = "listed miss: linear interpolation over the 0.2 V VSB step puts the PMOS gm/ID 2.0% low at VSB 0.1 V, VSG 0.455 V, L 2 um (tt_27), over the 1% limit"]
+#[test]
 fn interpolated_point_stays_close_to_a_direct_operating_point() {
     for kind in [MosKind::Nmos, MosKind::Pmos] {
         let table = Table::load(typical(), kind, "tt_27").unwrap();
         let point = table.at(2000, 0.5, 0.1, 0.455).unwrap();
         let op = direct(kind, "2u", 0.5, 0.1, 0.455);
+        within(point.gm_over_id(), op.gm_over_id(), 0.01, "gm/ID between grid points");
+        within(point.vdss, op.vdss, 0.01, "vdss between grid points");
+    }
+}
+
+#[test]
+fn point_between_body_bias_steps_stays_close_to_a_direct_operating_point() {
+    for kind in [MosKind::Nmos, MosKind::Pmos] {
+        let table = Table::load(typical(), kind, "tt_27").unwrap();
+        let point = table.at(2000, 0.5, 0.15, 0.455).unwrap();
+        let op = direct(kind, "2u", 0.5, 0.15, 0.455);
         within(point.gm_over_id(), op.gm_over_id(), 0.01, "gm/ID between grid points");
         within(point.vdss, op.vdss, 0.01, "vdss between grid points");
     }
@@ -136,7 +147,7 @@ fn interpolation_lies_between_neighbours_and_stops_at_the_grid() {
     assert!(table.at(500, 0.3, 0.2, 1.2).is_ok());
     assert!(table.at(500, 0.3, 0.2, 1.2001).is_err());
     assert!(table.at(500, 0.0499, 0.2, 0.5).is_err());
-    assert!(table.at(500, 0.3, 0.4001, 0.5).is_err());
+    assert!(table.at(500, 0.3, 0.6001, 0.5).is_err());
     assert!(table.at(510, 0.3, 0.2, 0.5).is_err());
 
     let vgs = table.vgs_for(500, 0.3, 0.2, middle.ids).unwrap();

@@ -22,7 +22,11 @@ fn fixtures() -> PathBuf {
             let run = kumbiasizer(&["leaves", "iref", "--out", dir.to_str().unwrap()], None);
             assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
             let kit = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the folder that holds ihp-sg13g2");
+            // the kit's PCell library writes fixed names under the temporary folder, so this run gets its own
+            let private = dir.join("tmp");
+            fs::create_dir_all(&private).unwrap();
             let run = Command::new("klayout")
+                .env("TMPDIR", &private)
                 .env("KLAYOUT_PATH", Path::new(&kit).join("ihp-sg13g2/libs.tech/klayout"))
                 .arg("-zz")
                 .arg("-rd")
@@ -35,6 +39,7 @@ fn fixtures() -> PathBuf {
                 .expect("klayout must be on PATH");
             assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
             fs::remove_file(dir.join("iref.leaves")).unwrap();
+            fs::remove_dir_all(&private).unwrap();
             dir
         })
         .clone()

@@ -17,7 +17,11 @@ fn scratch(tag: &str) -> PathBuf {
 // KLayout and the kit must be present: a missing tool fails the test instead of skipping it
 fn leaf_py(list: &Path, out: &Path) -> Output {
     let kit = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the folder that holds ihp-sg13g2");
+    // the kit's PCell library writes fixed names under the temporary folder, so each run gets its own
+    let private = PathBuf::from(format!("{}-tmp", out.display()));
+    fs::create_dir_all(&private).unwrap();
     Command::new("klayout")
+        .env("TMPDIR", &private)
         .env("KLAYOUT_PATH", Path::new(&kit).join("ihp-sg13g2/libs.tech/klayout"))
         .arg("-zz")
         .arg("-rd")

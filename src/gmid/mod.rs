@@ -17,7 +17,7 @@ pub mod sweep;
 // sweep grid
 pub const L_NM: [u32; 7] = [130, 260, 500, 1000, 2000, 5000, 10_000];
 pub const VDS: [f64; 9] = [0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.8, 1.0, 1.2];
-pub const VSB: [f64; 3] = [0.0, 0.2, 0.4];
+pub const VSB: [f64; 7] = [0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6];
 pub const VGS_STEPS: usize = 120;
 pub const VGS_MAX: f64 = 1.2;
 pub const W_REF_NM: u32 = 2000;
@@ -360,8 +360,8 @@ mod tests {
         assert!((p.vdss - (0.1 + 0.455 / 2.0)).abs() < 1e-12);
         assert!((p.vth - 0.31).abs() < 1e-12);
         assert_eq!(p.cgg, 1e-15);
-        let corner = t.at(130, 1.2, 0.4, 1.2).unwrap();
-        assert!((corner.ids - 1.2 * 2.2 * 1.4e-6).abs() < 1e-15);
+        let corner = t.at(130, 1.2, 0.6, 1.2).unwrap();
+        assert!((corner.ids - 1.2 * 2.2 * 1.6e-6).abs() < 1e-15);
     }
 
     #[test]
@@ -370,7 +370,7 @@ mod tests {
         assert!(t.at(1000, 0.049, 0.0, 0.5).unwrap_err().contains("VDS"));
         assert!(t.at(1000, 1.201, 0.0, 0.5).unwrap_err().contains("VDS"));
         assert!(t.at(1000, 0.6, -0.001, 0.5).unwrap_err().contains("VSB"));
-        assert!(t.at(1000, 0.6, 0.401, 0.5).unwrap_err().contains("VSB"));
+        assert!(t.at(1000, 0.6, 0.601, 0.5).unwrap_err().contains("VSB"));
         assert!(t.at(1000, 0.6, 0.0, 1.201).unwrap_err().contains("VGS"));
         assert!(t.at(1000, 0.6, 0.0, -0.001).unwrap_err().contains("VGS"));
         assert!(t.at(1000, 0.6, 0.0, f64::NAN).is_err());
