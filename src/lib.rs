@@ -6,4 +6,5 @@ pub mod gmid;
 pub mod kit;
 pub mod layout;
 pub mod netlist;
+pub mod sizer;
 pub mod ngspice;

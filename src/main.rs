@@ -4,7 +4,7 @@ use std::process::ExitCode;
 use clap::{Parser, Subcommand};
 
 use kumbiasizer::kit::corners::{self, Corner};
-use kumbiasizer::{blocks, budget, files, gmid, kit::Kit, layout, netlist::spice};
+use kumbiasizer::{blocks, budget, files, gmid, kit::Kit, layout, netlist::spice, sizer};
 
 #[derive(Parser)]
 #[command(name = "kumbiasizer", version, about = "Sizes, netlists and lays out SG13G2 lv bias blocks")]
@@ -44,6 +44,15 @@ enum Command {
         /// Only this corner, such as ss_m40 (repeatable, all 15 when left out)
         #[arg(long)]
         corner: Vec<String>,
+    },
+    /// Size the block from the gm/ID tables and write its sizes.rs
+    Size {
+        block: String,
+        #[arg(long, default_value = "build/gmid")]
+        tables: PathBuf,
+        /// Folder for sizes.rs (default build/BLOCK)
+        #[arg(long)]
+        out: Option<PathBuf>,
     },
     /// List VDS minus VDSAT of every transistor of the built netlist at every corner and VDD
     Budget {
@@ -109,6 +118,13 @@ fn run(cli: Cli) -> Result<(), String> {
                 };
                 println!("tables: {} {what} ({seconds:.1} s)", corner.name);
             })
+        }
+        Command::Size { block, tables, out } => {
+            let kit = Kit::from_env().map_err(|e| e.to_string())?;
+            blocks::circuit(&block)?;
+            let out = out.unwrap_or_else(|| PathBuf::from(format!("build/{block}")));
+            let text = sizer::size_block(&kit, &block, &tables)?;
+            write(&out.join("sizes.rs"), text.as_bytes())
         }
         Command::Budget { block, netlist, out } => {
             let kit = Kit::from_env().map_err(|e| e.to_string())?;

@@ -13,6 +13,7 @@ cbias iout 0 1p
 
 .option method=gear
 .control
+set num_threads=1
 op
 let iout_op = i(vload) * 1e6
 let isupply_op = -i(vdd) * 1e6

@@ -6,6 +6,7 @@ vload iout load 0
 xload load load 0 0 sg13_lv_nmos w=2u l=1u ng=1
 
 .control
+set num_threads=1
 dc vdd 1.08 1.32 0.01
 let iout = i(vload)
 meas dc iout_min min iout

@@ -1,6 +1,7 @@
 //! The threshold-referenced current reference.
 
 pub mod layout;
+pub mod recipe;
 pub mod sizes;
 
 use crate::netlist::{Circuit, MosPins, Net, NWell, PSub, Rail, ResPins};
@@ -32,10 +33,10 @@ pub fn circuit() -> Circuit {
     c.add(Mirror::new("MP3", MosPins { d: &iout, g: &pg, s: vdd.net(), b: &vdd }));
 
     // compensation
-    // Without these capacitors the loop has 10 to 18 degrees of phase margin at
-    // MN2's gate, and after the start-up kick it relaxes back to zero and is
-    // kicked again every 50 ns at tt and ff. MCD on ND sets the dominant pole,
-    // and MCP on PG shorts the positive path through the mirror at high frequency.
+    // Without these capacitors the loop keeps under 45 degrees of phase margin at
+    // MN2's gate, and after the start-up kick it falls back to zero and is kicked
+    // again every 50 ns at ff. MCD on ND sets the dominant pole, and MCP on PG
+    // shorts the positive path through the mirror at high frequency.
     c.add(Compensation::new("MCP", MosPins { d: vdd.net(), g: &pg, s: vdd.net(), b: &vdd }));
     c.add(Compensation::new("MCD", MosPins { d: vdd.net(), g: &nd, s: vdd.net(), b: &vdd }));
 

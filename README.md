@@ -2,7 +2,7 @@
 
 kumbiasizer sizes low-voltage bias circuits for the IHP SG13G2 `sg13_lv_nmos` and `sg13_lv_pmos` devices at 1.2 V. It emits netlists whose device sizes and terminals are checked by the Rust compiler, draws the layout from the kit's own PCells, and hands both to `signoff` for DRC, LVS, extraction and the specification's benches.
 
-The first block is `iref`, a threshold-referenced current reference that sources about 2 uA into a diode-connected NMOS. The gm/ID sizer, the remaining benches and the LNA that `iref` biases are still to come. `signoff/pending` lists every row, cell and fault that is not built or not met yet.
+The first block is `iref`, a threshold-referenced current reference that sources about 2 uA into a diode-connected NMOS. Its sizes come from gm/ID tables that the tool sweeps with ngspice at the 15 locked corners. The remaining benches and the LNA that `iref` biases are still to come. `signoff/pending` lists every row, cell and fault that is not built or not met yet.
 
 ## Use
 
@@ -10,10 +10,10 @@ Two commands do all the set-up on a fresh machine, from the project's root:
 
 | Command | Does |
 |---|---|
-| `make` | builds the tool, writes the `iref` netlist, draws the leaves and the layout, and runs `signoff run signoff/iref.toml` |
-| `make test` | runs the unit and compile-fail tests (`cargo test`) |
+| `make` | sweeps the gm/ID tables, sizes `iref`, builds its netlist, leaves, layout and voltage budget, and runs `signoff run signoff/iref.toml` |
+| `make test` | sweeps the gm/ID tables (kept while the models are unchanged) and runs the unit, compile-fail and bench tests (`cargo test`) |
 
-`make build` stops before sign-off, and every fault entry rebuilds with it. `make signoff` runs sign-off alone on what was built.
+`make size` writes `build/iref/sizes.rs`, which sign-off compares with the committed `src/blocks/iref/sizes.rs`, so new sizes are copied over it and committed. `make build` builds from the committed sizes and stops before sign-off, and the fault entries rebuild with it. `make signoff` runs sign-off alone on what was built.
 
 Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
@@ -28,7 +28,7 @@ Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGN
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the specification's benches over corners and mismatch, rebuilt views and faults |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2`; the Makefile exports `PDK=ihp-sg13g2`, because the machine's default names another kit |
 
-`.ci/run` installs what is missing, runs `make test` and `make build`, runs sign-off whole and prints `signoff/pending`.
+`.ci/run` installs what is missing, runs `make test`, `make size` and `make build`, runs sign-off whole and prints `signoff/pending`.
 
 ## Layout of the project
 
@@ -36,11 +36,18 @@ Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGN
 |---|---|
 | `src/kit/` | SG13G2 lv device limits, grid and layer numbers |
 | `src/netlist/` | typed devices and nets, the SPICE writer |
-| `src/blocks/iref/` | the reference circuit and its sizes |
+| `src/ngspice.rs` | batch ngspice runs with strict reading of their output |
+| `src/gmid/` | table sweeps per corner, storage and interpolation |
+| `src/equations.rs` | square-law and gm/ID relations |
+| `src/sizer.rs` | table set and legal device sizes shared by the recipes |
+| `src/budget.rs` | VDS minus VDSAT of every device at every corner and supply |
+| `src/blocks/iref/` | the reference circuit, its sizing recipe, its layout recipe and its sizes |
 | `src/layout/` | leaf import, placement, routing, GDS and LEF writers |
 | `scripts/leaf.py` | KLayout Python that draws the leaf devices |
 | `benches/iref/` | ngspice testbenches |
 | `cells/iref.spice` | the generated netlist, compared with the built one by signoff |
 | `views/iref.lef` | the generated LEF abstract, compared with the built one by signoff |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `reports/iref-budget.md` | the voltage budget of the committed design |
+| `tests/faults/` | planted faults that sign-off must catch |
 | `docs/review.md` | the design review's findings and what covers each |
