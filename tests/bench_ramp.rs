@@ -4,23 +4,24 @@ use common::{figure, run_bench_with};
 
 const TRAMPS: [(&str, f64); 5] = [("1u", 1e-6), ("10u", 10e-6), ("100u", 100e-6), ("1m", 1e-3), ("10m", 10e-3)];
 
-// a few points more than the step rule gives, for the start of the run and the breakpoint at the end of the ramp
-const RAMP_BUDGET: f64 = 2050.0;
-const TAIL_BUDGET: f64 = 2050.0;
+// a few points more than the step gives, for the start of the run and the breakpoint at the end of the ramp
+const SPARE: f64 = 50.0;
 
 fn step(tramp: f64) -> f64 {
-    (tramp / 2000.0).max(10e-9)
+    tramp / 2000.0
 }
 
 #[test]
 fn ramp_points_stay_in_budget_on_the_committed_cell() {
+    // the longest ramp is the row's costliest run only in simulated time; 1 us pays most points, for its tail
     for (name, tramp) in TRAMPS {
         let run = run_bench_with("ramp.sp", "../../../cells/iref.spice", &format!("points-{name}"), &[("tramp", name)]);
         assert!(run.success, "{name}: {}", run.output);
         let ramp = figure(&run, "ramp_points");
         let tail = figure(&run, "tail_points");
-        assert!(ramp >= tramp / step(tramp) && ramp <= RAMP_BUDGET, "{name}: {ramp} points on the ramp");
-        assert!(tail >= 20e-6 / step(tramp) && tail <= TAIL_BUDGET, "{name}: {tail} points on the tail");
+        assert!(ramp >= 2000.0 && ramp <= 2000.0 + SPARE, "{name}: {ramp} points on the ramp");
+        let tail_steps = 20e-6 / step(tramp);
+        assert!(tail >= tail_steps && tail <= tail_steps + SPARE, "{name}: {tail} points on the tail");
         assert!((1.5..=2.5).contains(&figure(&run, "iout_end_ua")), "{name}: {}", run.output);
     }
 }

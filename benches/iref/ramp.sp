@@ -1,8 +1,8 @@
 iref ramp: VDD and EN rise together from 0 V over tramp
 
-* ngspice never steps further than the tran step, so the step is tramp/2000
-* with a floor of 10 ns that holds the 20 us tail to 2000 points, and ramps
-* shorter than 20 us get fewer points of their own
+* ngspice never steps further than the tran step, so tramp/2000 gives the
+* ramp 2000 points at every tramp. The 20 us tail costs 40000 more at 1 us
+* and 4000 at 10 us, and fewer than 500 from 100 us up.
 
 * t_start_us runs from the start of the ramp to the first accepted point where
 * IOUT reaches 90% of iout_end_ua, and an output that ends under 0.1 uA has
@@ -14,7 +14,7 @@ vload iout load 0
 xload load load 0 0 sg13_lv_nmos w=2u l=1u ng=1
 
 .csparam ramp_end={tramp}
-.tran {max(tramp/2000, 10n)} {tramp+20u}
+.tran {tramp/2000} {tramp+20u}
 
 .control
 set num_threads=1
