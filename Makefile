@@ -4,7 +4,13 @@ export OMP_NUM_THREADS := 1
 TOOL := target/release/kumbiasizer
 KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all size build tables signoff test clean
+VENV := build/venv
+MC_SAMPLES := 500
+MC_CORES := 2
+MC_DIR := build/mc
+MC_SIM := signoff sim signoff/iref.toml dc --corner tt_27 --samples $(MC_SAMPLES) -j $(MC_CORES) --out $(MC_DIR)/sim
+
+.PHONY: all size build tables signoff mc test clean
 
 all: size build signoff
 
@@ -29,8 +35,21 @@ build:
 signoff:
 	signoff run signoff/iref.toml
 
+# a sample outside the band makes signoff sim exit 1 with every value written,
+# so its status is only printed and the report script judges the values
+mc: build
+	$(VENV)/bin/python -c "import matplotlib" 2>/dev/null || { python3 -m venv $(VENV) && $(VENV)/bin/pip install --quiet matplotlib==3.11.2; }
+	mkdir -p $(MC_DIR)
+	start=$$(date +%s); \
+	$(MC_SIM) || echo "mc: signoff sim exited $$?"; \
+	echo $$(( $$(date +%s) - start )) > $(MC_DIR)/seconds
+	$(VENV)/bin/python scripts/mc_report.py $(MC_DIR)/sim/spec/values.csv --samples $(MC_SAMPLES) \
+		--limits signoff/iref.limits.toml --command "$(MC_SIM)" --seconds $$(cat $(MC_DIR)/seconds) \
+		--report reports/iref-mc.md --plot reports/iref-mc.png
+
 test: tables
 	cargo test --locked
+	python3 -m unittest discover -s tests/python -v
 
 clean:
 	rm -rf build
