@@ -36,9 +36,12 @@ signoff:
 	signoff run signoff/iref.toml
 
 # a sample outside the band makes signoff sim exit 1 with every value written,
-# so its status is only printed and the report script judges the values
+# so its status is only printed and the report script judges the values.
+# signoff leaves its folder alone when the configuration fails to load, so the
+# old one is removed first to keep a stale values.csv out of the report.
 mc: build
 	$(VENV)/bin/python -c "import matplotlib" 2>/dev/null || { python3 -m venv $(VENV) && $(VENV)/bin/pip install --quiet matplotlib==3.11.2; }
+	rm -rf $(MC_DIR)
 	mkdir -p $(MC_DIR)
 	start=$$(date +%s); \
 	$(MC_SIM) || echo "mc: signoff sim exited $$?"; \
