@@ -53,6 +53,7 @@ def read_limits(path):
         "unit": rows[SAMPLE_ROW].get("unit", ""),
         "ci_samples": rows[SAMPLE_ROW].get("samples"),
         "spread_max": float(rows[SPREAD_ROW]["max"]),
+        "spread_stretch": rows[SPREAD_ROW].get("stretch") is True,
         "corners": corners,
     }
 
@@ -163,7 +164,7 @@ def render(run, limits, stats, ci, picture):
         "",
         "Each sample is one run of the dc bench with its own mismatch seed, and IOUT is read from `dc.iout_ua`. "
         f"Every sample is held to the `{SAMPLE_ROW}` limits of {low:g} to {high:g} {unit}, "
-        f"and sigma/mean to at most {limits['spread_max']:g} (`{SPREAD_ROW}`, a stretch row). "
+        f"and sigma/mean to at most {limits['spread_max']:g} (`{SPREAD_ROW}`{', a stretch row' * limits['spread_stretch']}). "
         "Sigma is the sample standard deviation with n - 1 in the denominator, the form that signoff uses for its sigma/mean.",
         "",
         "## Results",
