@@ -31,6 +31,7 @@ signoff:
 
 test: tables
 	cargo test --locked
+	python3 -m unittest discover -s tests/python -v
 
 clean:
 	rm -rf build
