@@ -11,6 +11,7 @@ CELL = "iref"
 DRIVE_NET = "stb_drive"
 GATE_NET = "stb_gate"
 SWEEP = "dec 10 1 10g"
+SWEEP_POINTS = 101
 DEFAULT_CBIAS = "1p"
 
 # the operating point must carry this much at IOUT and agree with the end of
@@ -270,9 +271,15 @@ def tian(drive, gate, through):
     return -(drive + through) / (gate + through)
 
 
+def check_sweep(rows):
+    # an analysis that stops early still leaves its first rows behind
+    if len(rows) != SWEEP_POINTS or rows[0][0] != 1 or abs(rows[-1][0] / 1e10 - 1) > 1e-9:
+        raise StbError(f"the ac sweep holds {len(rows)} points from {rows[0][0]:g} to {rows[-1][0]:g} Hz")
+
+
 def loop_gains(voltage_rows, current_rows):
-    if len(voltage_rows) != len(current_rows):
-        raise StbError("the two probe runs have different sweeps")
+    for rows in (voltage_rows, current_rows):
+        check_sweep(rows)
     frequencies, gains = [], []
     for first, second in zip(voltage_rows, current_rows):
         if first[0] != second[0]:
@@ -323,7 +330,7 @@ def between(values, index, fraction):
     return values[index] + fraction * (values[index + 1] - values[index])
 
 
-def margins(frequencies, gains):
+def bode(frequencies, gains):
     if len(frequencies) < 2 or any(value <= 0 for value in frequencies):
         raise StbError("the sweep needs two or more positive frequencies")
     if any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
@@ -336,16 +343,20 @@ def margins(frequencies, gains):
         raise StbError(
             f"the loop gain has {phases[0]:.1f} deg at {frequencies[0]:g} Hz, so the loop is not negative there"
         )
+    return magnitudes, phases
 
+
+def phase_margin(frequencies, magnitudes, phases):
     unity = crossings(frequencies, magnitudes, 0.0)
     if not unity:
         raise StbError(
             f"the loop gain never crosses 0 dB between {frequencies[0]:g} and {frequencies[-1]:g} Hz "
             f"({magnitudes[0]:.1f} to {magnitudes[-1]:.1f} dB), phase margin undecided"
         )
-    phase_margins = [(180.0 + between(phases, index, fraction), frequency) for frequency, index, fraction in unity]
-    phase_margin, unity_frequency = min(phase_margins)
+    return min((180.0 + between(phases, index, fraction), frequency) for frequency, index, fraction in unity)
 
+
+def gain_margin(frequencies, magnitudes, phases):
     # the phase may pass any odd multiple of 180 deg
     flips = []
     low = math.floor((min(phases) - 180.0) / 360.0)
@@ -356,12 +367,16 @@ def margins(frequencies, gains):
         raise StbError(
             f"the phase never reaches -180 deg up to {frequencies[-1]:g} Hz, gain margin undecided"
         )
-    gain_margin = min(-between(magnitudes, index, fraction) for _, index, fraction in flips)
+    return min(-between(magnitudes, index, fraction) for _, index, fraction in flips)
 
+
+def margins(frequencies, gains):
+    magnitudes, phases = bode(frequencies, gains)
+    margin, unity_frequency = phase_margin(frequencies, magnitudes, phases)
     return {
         "loop_gain_db": magnitudes[0],
-        "pm_deg": phase_margin,
-        "gm_db": gain_margin,
+        "pm_deg": margin,
+        "gm_db": gain_margin(frequencies, magnitudes, phases),
         "unity_hz": unity_frequency,
     }
 

@@ -231,6 +231,35 @@ class TableTest(unittest.TestCase):
             stb_probe.read_table(self.write(" f v v\n 1.0 nan 0.0\n"), 3)
 
 
+def probe_rows(frequencies=SWEEP, across=1.0, left=0.0):
+    voltage = [[frequency, -0.9, 0.0, -0.9 + across, 0.0] for frequency in frequencies]
+    current = [[frequency, -1e-7, 0.0, 1e5, 0.0, 1e5 + left, 0.0] for frequency in frequencies]
+    return voltage, current
+
+
+class SweepTest(unittest.TestCase):
+    def test_reads_a_whole_sweep(self):
+        frequencies, gains = stb_probe.loop_gains(*probe_rows())
+        self.assertEqual(len(frequencies), 101)
+        self.assertAlmostEqual(gains[0].real, 9.0, delta=1e-4)
+
+    def test_refuses_a_sweep_that_stopped_early(self):
+        with self.assertRaisesRegex(StbError, "100 points"):
+            stb_probe.loop_gains(*probe_rows(SWEEP[:-1]))
+
+    def test_refuses_a_sweep_with_the_wrong_end(self):
+        with self.assertRaisesRegex(StbError, "to 2e\\+10 Hz"):
+            stb_probe.loop_gains(*probe_rows([2 * frequency for frequency in SWEEP]))
+
+    def test_refuses_a_voltage_run_without_1_volt_across_the_probe(self):
+        with self.assertRaisesRegex(StbError, "does not hold 1 V"):
+            stb_probe.loop_gains(*probe_rows(across=0.0))
+
+    def test_refuses_a_current_run_with_voltage_across_the_probe(self):
+        with self.assertRaisesRegex(StbError, "has a voltage across"):
+            stb_probe.loop_gains(*probe_rows(left=1.0))
+
+
 class OperatingPointTest(unittest.TestCase):
     def test_accepts_agreement_inside_two_percent(self):
         self.assertEqual(stb_probe.check_operating_point([[1.2, 2.03e-6]], [[0, 0], [21e-6, 2.0e-6]]), 2.03e-6)
