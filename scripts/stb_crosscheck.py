@@ -102,7 +102,12 @@ wrdata step.dat v({DRIVE_NET})
 """
     (folder / "step.sp").write_text(deck)
     stb_probe.run_ngspice(folder, "step.sp", ("step.dat",), log="step.log")
-    rows = stb_probe.read_table(folder / "step.dat", 2)
+    return overshoot(stb_probe.read_table(folder / "step.dat", 2), start, stop)
+
+
+def overshoot(rows, start, stop):
+    if abs(rows[-1][0] - stop) > 1e-3 * stop:
+        raise StbError(f"the step run stopped at {rows[-1][0]:g} s")
     before = [value for time, value in rows if time <= start]
     after = [value for time, value in rows if time > start]
     if not before or len(after) < 100:
@@ -112,12 +117,11 @@ wrdata step.dat v({DRIVE_NET})
     final = sum(response[-tail:]) / tail
     if final == 0:
         raise StbError("the step left ND where it was")
-    peak = max(value / final for value in response)
-    return peak - 1
+    return max(value / final for value in response) - 1
 
 
-def damping(overshoot):
-    logarithm = math.log(overshoot)
+def damping(peak):
+    logarithm = math.log(peak)
     return -logarithm / math.sqrt(math.pi**2 + logarithm**2)
 
 
@@ -137,14 +141,14 @@ def check(label, netlist_text, header, folder, vdd, cbias):
     iout_lc, lc = inductor_break(folder, header.resolve(), nets, vdd, cbias)
     if abs(iout_lc - iout_tian) > stb_probe.OP_AGREEMENT * iout_tian:
         raise StbError(f"{label}: the inductor break moved the operating point")
-    overshoot = step_response(folder, header.resolve(), nets, vdd, cbias, tian["unity_hz"])
+    peak = step_response(folder, header.resolve(), nets, vdd, cbias, tian["unity_hz"])
 
     print(f"{label}_pm_tian_deg = {tian['pm_deg']:.6g}")
     print(f"{label}_unity_hz = {tian['unity_hz']:.6g}")
     print(f"{label}_pm_lc_deg = {lc:.6g}")
-    print(f"{label}_overshoot_pct = {overshoot * 100:.6g}")
-    if overshoot >= READABLE_OVERSHOOT:
-        zeta = damping(overshoot)
+    print(f"{label}_overshoot_pct = {peak * 100:.6g}")
+    if peak >= READABLE_OVERSHOOT:
+        zeta = damping(peak)
         print(f"{label}_zeta = {zeta:.6g}")
         print(f"{label}_pm_step_deg = {phase_margin_of(zeta):.6g}")
     else:
