@@ -4,24 +4,42 @@ The design review of the architecture found eleven faults in the plan. This tabl
 
 | # | Finding | Built | Test or run | State |
 |---|---|---|---|---|
-| 1 | EN low latches the loop on | MEN1 holds PG at VDD, MEN2 and MEN3 hold ND and NX at VSS, and MEN4 opens the start-up device's source while EN is low | unit test `enable_holds_all_three_loop_nets`; the wake bench with both disabled states | circuit built and its unit test passes; the wake bench and the `isupply_off` row are not built yet |
-| 2 | The stb probe cannot be placed in the extracted netlist | nothing yet | `scripts/stb_probe.py` and its test on a small netlist | not built yet |
+| 1 | EN low latches the loop on | MEN1 holds PG at VDD, MEN2 and MEN3 hold ND and NX at VSS, and MEN4 opens the start-up device's source while EN is low | unit test `enable_holds_all_three_loop_nets`; the wake bench, whose `isupply_off_ua` is the greater of the supply current after a power-up with EN low and 20 us after EN falls | built; `isupply_off` met at 15 corners with 0.0019 to 0.212 uA (worst ff_125) in the sign-off run of 2026-12-25, and the schematic without MEN2 drew 168 to 185 uA in the same bench at tt_27, ss_m40 and ff_125 |
+| 2 | The stb probe cannot be placed in the extracted netlist | `scripts/stb_probe.py` copies the extracted netlist, moves the gates of MN2 (every `sg13_lv_nmos` between PG and NX) onto a net of its own and places a Tian probe between it and ND; it fails when MN2 is missing, gated from more than one net or from a net other than ND, when ngspice fails, when the operating point is the zero-current state and when a margin is undecided | `tests/python/test_stb_*.py` on the small netlists in `tests/cases/stb/`, one without MN2; the `phase_margin` row at 15 corners | built; 84.9 to 92.7 deg (worst ss_m40), and an inductor break and a closed-loop step agreed within 3.4 deg (`docs/stb.md`) |
 | 3 | The size step overwrote committed files | `kumbiasizer size iref` writes `build/iref/sizes.rs`; the netlist and layout are built from the committed `src/blocks/iref/sizes.rs`, and `[[rebuilt]]` compares it, `cells/iref.spice` and `views/iref.lef` with their built copies | fault `recipe_uncommitted`, which edits the recipe and rebuilds with `make size` only | built; the fault is caught by `rebuilt` |
 | 4 | A mirror L of twice the minimum broke two rows | the sizer takes the shortest mirror L whose predicted line change stays under 3% at every corner with IOUT in band at 1.08 to 1.32 V, and chose 1 um | test `a_mirror_at_twice_the_minimum_length_is_refused`; fault `mirror_lmin` | built; the sizer refuses 0.26 um with its predicted line change, and the fault is caught by `spec:line` (25 to 37%) |
 | 5 | The voltage budget named the wrong path | `kumbiasizer budget iref` lists VDS minus VDSAT of every device at 15 corners and 1.08, 1.2 and 1.32 V; the sizer widens the mirror until MN2's headroom comes within 10 mV of its best | budget test comparing MN2's VDS at ss_m40 and 1.08 V with VDD minus VSG(MP1) minus VGS(MN1) | built; MN2 (52.5 mV at ss_m40, 1.08 V), MP1 (59.7 mV at ff_125, 1.08 V) and MP2 (64.9 mV at ss_m40, 1.08 V) stay under the 150 mV target |
-| 6 | The ramp row's cost was not counted | nothing yet | ramp bench with a tramp/2000 step and a test of its point count | not built yet |
-| 7 | Fault builds had no target short of sign-off | `make build` runs cargo, the netlist, the leaves, the layout and the budget, and never calls signoff | faults check within the sign-off budget | built; `rref_cut` and `mirror_lmin` rebuild with `make build`, `recipe_uncommitted` with `make size` |
-| 8 | The startup row cannot catch a missing start-up device | nothing yet | startup_shrunk as two entries, failing `spec:wake` and `spec:recovery` | not built yet |
-| 9 | The kick did not reach the zero-current state | nothing yet | recovery row at 15 corners with `iout_end_of_pulse_ua` near zero | not built yet |
+| 6 | The ramp row's cost was not counted | the ramp bench steps at tramp/2000 at every tramp, so the ramp takes 2000 points; the 20 us tail adds 40000 points at 1 us, 4000 at 10 us and under 500 from 100 us up | `ramp_points_stay_in_budget_on_the_committed_cell` counts the ramp and tail points of every tramp against the step | built; the 10 ms ramp takes 2015 points, and a 1 us run about 10 s on one core |
+| 7 | Fault builds had no target short of sign-off | `make build` runs cargo, the netlist, the leaves, the layout and the budget, and never calls signoff | faults check within the sign-off budget | built; `rref_cut`, `mirror_lmin` and both `startup_shrunk` entries rebuild with `make build`, `recipe_uncommitted` with `make size`, and the five took 87 s of a whole sign-off run on 8 cores |
+| 8 | The startup row cannot catch a missing start-up device | fault `startup_shrunk`, in two entries; MSU at the smallest legal size (0.15/10 um) still started the loop within 1.2 us at every corner, so the patch leaves MSU out | faults `startup_shrunk_wake` and `startup_shrunk_recovery` | built; caught by `spec:wake` (2.99 to 20 us, 15 corners outside) and by `spec:recovery` (down to 1.2e-6 uA at fs_m40, 8 corners outside) |
+| 9 | The kick did not reach the zero-current state | the kick bench holds `xdut.pg` at VDD and `xdut.nd`, `xdut.nx` at VSS with bench switches for 200 ns, and fails when a held net of a running cell already sits at its hold level, which means the net is not in the cell | `recovery` row at 15 corners; `tests/bench_wake.rs` | built; IOUT at the pin was 0.002 to 0.026 uA at the end of the pulse and 1.74 to 2.29 uA 20 us after it |
 | 10 | A project row cannot carry `out_of_reach` for a locked row | no row is out of reach | none until a row is out of reach | nothing to do yet |
 | 11 | The resistor crossing cannot fit the band | RREF is rppd only | `make crossings` report | not built yet |
 
 ## Found while building
 
-The first layout-free runs of the dc bench showed the self-bias loop oscillating after EN rose. At tt and ff the start-up kick overshot to about 16 uA, MN1 pulled ND to zero before NX could discharge through RREF, and the loop fell back into its zero-current state, where the start-up device kicked it again about every 50 ns. A 20 ns transient step hid the cycle, while 5 ns and 2 ns steps showed it. A loop gain broken at MN2's gate with a Tian probe gave 10 to 18 degrees of phase margin at ff 125 C, tt 27 C, ss -40 C and ff 27 C. Two 10/10 um PMOS capacitors were added, MCD from ND to VDD, which sets the dominant pole, and MCP from PG to VDD, which shorts the positive path through the mirror at high frequency. The same probe then gave 88 to 95 degrees at those corners, and the start-up transient settled at all six corners tried. With the sizes the sizer chose later, the probe gave 84 to 93 degrees at seven corners with the capacitors and 39 to 43 degrees without them, and without them the start-up transient again cycled at ff and fs. These figures come from ngspice runs of the schematic on 2026-12-25 with decks that were not kept in the project, so the stb bench must repeat them on the extracted netlist before they count. An NMOS capacitor on PG was tried and dropped, because its gate leakage moved IOUT by 10% at ff and 125 C.
+The first layout-free runs of the dc bench showed the self-bias loop oscillating after EN rose. At tt and ff the start-up kick overshot to about 16 uA, MN1 pulled ND to zero before NX could discharge through RREF, and the loop fell back into its zero-current state, where the start-up device kicked it again about every 50 ns. A 20 ns transient step hid the cycle, while 5 ns and 2 ns steps showed it. A loop gain broken at MN2's gate with a Tian probe gave 10 to 18 degrees of phase margin at ff 125 C, tt 27 C, ss -40 C and ff 27 C. Two 10/10 um PMOS capacitors were added, MCD from ND to VDD, which sets the dominant pole, and MCP from PG to VDD, which shorts the positive path through the mirror at high frequency. The same probe then gave 88 to 95 degrees at those corners, and the start-up transient settled at all six corners tried. With the sizes the sizer chose later, the probe gave 84 to 93 degrees at seven corners with the capacitors and 39 to 43 degrees without them, and without them the start-up transient again cycled at ff and fs. The stb bench repeated the check on the extracted netlist, with 84.9 to 92.7 deg at 15 corners with the capacitors. Without them the extracted netlist kept 60 to 66 deg at tt_27, ss_m40 and ff_125 while the schematic fell to 43 deg at tt_27, probably because of the wiring capacitance on PG and ND (`docs/stb.md`). An NMOS capacitor on PG was tried and dropped, because its gate leakage moved IOUT by 10% at ff and 125 C.
+
+## Start-up without a start-up device
+
+The startup row passes without MSU. With MSU deleted from copies of the extracted netlist, all 75 ramp runs of the row stayed in band (1.694 to 2.289 uA). While VDD and EN rise together, PG stays near VSS, so MP2 is on and lifts ND with VDD. MN2 then conducts and the loop carries current from the start (IOUT passed 0.1 uA at a VDD of 0.27 V at tt_27 with the 10 ms ramp), so the zero-current state never forms. The wake and recovery rows start from the held zero-current state instead, and they catch the missing device (finding 8). These runs were made once with ngspice on 2026-12-25 in a scratch folder, and the edited netlists were not kept.
+
+## Cross-checks
+
+| Figure | Bench | Second method | Agreement |
+|---|---|---|---|
+| `pm_deg` | stb, Tian probe | inductor break and closed-loop step overshoot (`scripts/stb_crosscheck.py`) | within 3.4 deg at tt_27, ss_m40 and ff_125 (`docs/stb.md`) |
+| `t_settle_us` | wake | slowest time constant estimated from the operating point at tt_27 | 105 to 114 ns estimated against 107 ns fitted to the wake waveform |
+| `psrr_1k_db` | psrr, ac at 1 kHz | transient with a 10 mV, 1 kHz sine on VDD | 48.734 dB against 48.733 dB at tt_27 |
+
+The time constant was estimated from an ngspice operating point of the schematic at tt_27 after a 20 us enable transient. PG sat at 0.859 V, ND at 0.772 V and NX at 0.442 V, with gm of 15.9 uS for MN1, 39.0 uS for MN2 (gmb 4.14 uS, gds 1.63 uS) and 49.9 uS for MP1, and 1/RREF of 4.38 uS. MCP and MCD gave cgg of 0.636 and 0.951 pF, so PG carried 0.985 pF and ND 0.962 pF with the mirror gates. The follower gain of MN2 is 0.793, and C_ND / (0.793 (gm1 - 1/RREF)) gives 105 ns, while the slow root of the two-node model of PG and ND gives 114 ns. An exponential fitted to IOUT of the extracted wake run 0.3 to 0.8 us after the last edge gave 107 to 108 ns. Note that MCP and MCD give only about 55% of their oxide capacitance, because their gates sit 0.34 and 0.43 V below VDD, near the PMOS threshold. With the full oxide capacitance the estimate would be 192 to 212 ns.
+
+## Mismatch
+
+`make mc` runs the dc bench for 500 mismatch samples at tt_27 on the extracted netlist and writes `reports/iref-mc.md`. Its run on 2026-12-25 gave 1.9036 to 2.1282 uA with sigma/mean 0.0190, and no sample left 1.5 to 2.5 uA. Samples 1 to 40 share the seeds of the sign-off rows and give their 0.0189.
 
 ## Second review
 
 | Case | Held for the plan | State |
 |---|---|---|
-| Wake, recovery, off current and phase margin are never simulated at the supply limits | yes, the locked rows for wake, isupply_off, recovery, startup and phase_margin run only at each corner's 1.2 V, and the crossings run only the dc bench | not built yet: `unbuilt:study:supply_limits` holds the rule that `make crossings` runs the wake, kick, ramp and stb benches at 1.08 and 1.32 V at every process and temperature corner against the locked limits, kept in `signoff/iref-crossings.toml` |
+| Wake, recovery, off current and phase margin are never simulated at the supply limits | yes, the locked rows for wake, isupply_off, recovery, startup and phase_margin run only at each corner's 1.2 V | handled in `signoff/iref.toml` by five project rows, `wake_vdd`, `isupply_off_vdd`, `startup_vdd`, `recovery_vdd` and `phase_margin_vdd`, which hold the same benches to the locked limits at 1.08 and 1.32 V at all 15 corners in every sign-off run. All five were met in `signoff run signoff/iref.toml --only spec` on 2026-12-25 (worst wake 0.824 us and isupply_off 0.234 uA at ff_125 and 1.32 V, IOUT 1.72 to 2.31 uA after the ramp and the kick, phase margin 85.6 deg at tt_m40 and 1.08 V). The crossings of `make crossings` still run only the dc bench, and stand as `unbuilt:study:crossings` |
