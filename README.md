@@ -2,7 +2,7 @@
 
 kumbiasizer sizes low-voltage bias circuits for the IHP SG13G2 `sg13_lv_nmos` and `sg13_lv_pmos` devices at 1.2 V. It emits netlists whose device sizes and terminals are checked by the Rust compiler, draws the layout from the kit's own PCells, and hands both to `signoff` for DRC, LVS, extraction and the specification's benches.
 
-The first block is `iref`, a threshold-referenced current reference that sources about 2 uA into a diode-connected NMOS. Its sizes come from gm/ID tables that the tool sweeps with ngspice at the 15 locked corners. The remaining benches and the LNA that `iref` biases are still to come. `signoff/pending` lists every row, cell and fault that is not built or not met yet.
+The first block is `iref`, a threshold-referenced current reference that sources about 2 uA into a diode-connected NMOS. Its sizes come from gm/ID tables that the tool sweeps with ngspice at the 15 locked corners. Every row of its specification is measured on the extracted netlist at those corners, the mismatch rows with 40 samples. The wake, off-current, start-up, recovery and phase-margin rows are run again at 1.08 and 1.32 V as the project's own rows. The layout's matching structures, the own rule check, the symbol, model and datasheet views, the crossings study and the LNA that `iref` biases are still to come. `signoff/pending` lists every row, cell and fault that is not built or not met yet.
 
 ## Use
 
@@ -11,9 +11,9 @@ Two commands do all the set-up on a fresh machine, from the project's root:
 | Command | Does |
 |---|---|
 | `make` | sweeps the gm/ID tables, sizes `iref`, builds its netlist, leaves, layout and voltage budget, and runs `signoff run signoff/iref.toml` |
-| `make test` | sweeps the gm/ID tables (kept while the models are unchanged) and runs the unit, compile-fail and bench tests (`cargo test`) |
+| `make test` | sweeps the gm/ID tables (kept while the models are unchanged), runs the unit, compile-fail and bench tests (`cargo test`) and the script tests (`python3 -m unittest`) |
 
-`make size` writes `build/iref/sizes.rs`, which sign-off compares with the committed `src/blocks/iref/sizes.rs`, so new sizes are copied over it and committed. `make build` builds from the committed sizes and stops before sign-off, and the fault entries rebuild with it. `make signoff` runs sign-off alone on what was built.
+`make size` writes `build/iref/sizes.rs`, which sign-off compares with the committed `src/blocks/iref/sizes.rs`, so new sizes are copied over it and committed. `make build` builds from the committed sizes and stops before sign-off, and the fault entries rebuild with it. `make signoff` runs sign-off alone on what was built. `make mc` runs 500 mismatch samples of the dc bench at tt_27 on two cores and writes `reports/iref-mc.md` with its histogram. It installs matplotlib in `build/venv` on first use.
 
 Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
@@ -22,6 +22,7 @@ Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGN
 | Tool | Used for |
 |---|---|
 | Rust (cargo) | the tool itself, its tests and the compile-time size checks |
+| Python 3 | the loop-gain probe, its cross-check and the Monte Carlo report |
 | KLayout | drawing the SG13_dev PCells (`scripts/leaf.py`) |
 | ngspice | every bench |
 | Magic and Netgen | extraction and LVS, run by signoff |
@@ -44,10 +45,15 @@ Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGN
 | `src/blocks/iref/` | the reference circuit, its sizing recipe, its layout recipe and its sizes |
 | `src/layout/` | leaf import, placement, routing, GDS and LEF writers |
 | `scripts/leaf.py` | KLayout Python that draws the leaf devices |
-| `benches/iref/` | ngspice testbenches |
+| `benches/iref/` | ngspice testbenches: dc, line, ramp, temp, psrr, wake and kick |
+| `scripts/stb_probe.py` | the loop-gain bench, a Tian probe in the MN2 gate loop of the extracted netlist |
+| `scripts/stb_crosscheck.py` | phase margin from the overshoot of a step into ND, set beside the probe's figure |
+| `scripts/mc_report.py` | the Monte Carlo report and histogram |
 | `cells/iref.spice` | the generated netlist, compared with the built one by signoff |
 | `views/iref.lef` | the generated LEF abstract, compared with the built one by signoff |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `reports/iref-budget.md` | the voltage budget of the committed design |
+| `reports/iref-mc.md` | the 500-sample Monte Carlo run of IOUT |
 | `tests/faults/` | planted faults that sign-off must catch |
 | `docs/review.md` | the design review's findings and what covers each |
+| `docs/stb.md` | how the loop is broken and the cross-check of its phase margin |
