@@ -1,6 +1,6 @@
 # Design review findings
 
-The design review of the architecture found eleven faults in the architecture. This table names, for each, what the project has built against it, the test or run that covers it and its state. "Not built yet" findings stand in `signoff/pending` under an `unbuilt:` key.
+The design review found eleven faults in the architecture. This table names, for each, what the project has built against it, the test or run that covers it and its state. "Not built yet" findings stand in `signoff/pending` under an `unbuilt:` key.
 
 | # | Finding | Built | Test or run | State |
 |---|---|---|---|---|
