@@ -42,4 +42,4 @@ The time constant was estimated from an ngspice operating point of the schematic
 
 | Case | Held for the architecture | State |
 |---|---|---|
-| Wake, recovery, off current and phase margin are never simulated at the supply limits | yes, the locked rows for wake, isupply_off, recovery, startup and phase_margin run only at each corner's 1.2 V | handled in `signoff/iref.toml` by five project rows, `wake_vdd`, `isupply_off_vdd`, `startup_vdd`, `recovery_vdd` and `phase_margin_vdd`, which hold the same benches to the locked limits at 1.08 and 1.32 V at all 15 corners in every sign-off run. All five were met in `signoff run signoff/iref.toml --only spec` on 2026-12-25 (worst wake 0.824 us and isupply_off 0.234 uA at ff_125 and 1.32 V, IOUT 1.72 to 2.31 uA after the ramp and the kick, phase margin 85.6 deg at tt_m40 and 1.08 V). The crossings of `make crossings` still run only the dc bench, and stand as `unbuilt:study:crossings` |
+| Wake, recovery, off current and phase margin are never simulated at the supply limits | yes, the locked rows for wake, isupply_off, recovery, startup and phase_margin run only at each corner's 1.2 V | handled in `signoff/iref.toml` by five project rows, `wake_vdd`, `isupply_off_vdd`, `startup_vdd`, `recovery_vdd` and `phase_margin_vdd`, which hold the same benches to the locked limits at 1.08 and 1.32 V at all 15 corners in every sign-off run. All five were met in `signoff run signoff/iref.toml --only spec` on 2026-12-25 (worst wake 0.824 us and isupply_off 0.234 uA at ff_125 and 1.32 V, IOUT 1.72 to 2.31 uA after the ramp and the kick, phase margin 85.6 deg at tt_m40 and 1.08 V). `make crossings` is not built yet; its row `unbuilt:study:crossings` in `signoff/pending` now asks for the wake, kick, ramp and stb benches beside dc at 1.08 and 1.32 V |
