@@ -1,5 +1,6 @@
 use super::geometry::{bounding, snap, Rect, Transform};
 use super::import::LeafCell;
+use super::route::M1_SPACE;
 use crate::kit::layers::{self, Layer};
 use crate::netlist::{Circuit, Device, Mos, Net, Res};
 
@@ -7,7 +8,6 @@ use crate::netlist::{Circuit, Device, Mos, Net, Res};
 const CONT: i32 = 160;
 const POLY_ENCLOSURE: i32 = 70;
 const M1_ENDCAP: i32 = 50;
-const M1_SPACE: i32 = 180;
 
 // placement, in nm
 pub const ITEM_GAP: i32 = 500;
