@@ -10,6 +10,11 @@ MC_CORES := 2
 MC_DIR := build/mc
 MC_SIM := signoff sim signoff/iref.toml dc --corner tt_27 --samples $(MC_SAMPLES) -j $(MC_CORES) --out $(MC_DIR)/sim
 
+# the spot check of `make test`: random biases against direct operating points
+CHECK_POINTS := 40
+CHECK_SEED := 1
+CHECK_CORNERS := --corner tt_27 --corner ss_m40 --corner ff_125
+
 .PHONY: all size build tables signoff mc test clean
 
 all: size build signoff
@@ -51,6 +56,7 @@ mc: build
 		--report reports/iref-mc.md --plot reports/iref-mc.png
 
 test: tables
+	$(TOOL) tables --check $(CHECK_POINTS) --seed $(CHECK_SEED) $(CHECK_CORNERS)
 	cargo test --locked
 	python3 -m unittest discover -s tests/python -v
 

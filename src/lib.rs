@@ -1,4 +1,5 @@
 pub mod blocks;
+pub mod console;
 pub mod budget;
 pub mod equations;
 pub mod files;

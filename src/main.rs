@@ -4,6 +4,9 @@ use std::process::ExitCode;
 use clap::{Parser, Subcommand};
 
 use kumbiasizer::kit::corners::{self, Corner};
+use kumbiasizer::console::say;
+use kumbiasizer::gmid::{check, Table};
+use kumbiasizer::netlist::MosKind;
 use kumbiasizer::{blocks, budget, files, gmid, kit::Kit, layout, netlist::spice, sizer};
 
 #[derive(Parser)]
@@ -44,6 +47,36 @@ enum Command {
         /// Only this corner, such as ss_m40 (repeatable, all 15 when left out)
         #[arg(long)]
         corner: Vec<String>,
+        /// Then compare the tables with direct operating points at N random biases per corner
+        #[arg(long, value_name = "N")]
+        check: Option<usize>,
+        /// Seed of the random biases of --check
+        #[arg(long, value_name = "S", default_value_t = 1, requires = "check")]
+        seed: u64,
+        /// Only write each sweep deck with its start-up file into a folder of its own under DIR
+        #[arg(long, value_name = "DIR", conflicts_with = "check")]
+        decks: Option<PathBuf>,
+    },
+    /// Print the interpolated figures of one device at one bias, per um of width
+    Lookup {
+        /// nmos or pmos (or the model name, sg13_lv_nmos or sg13_lv_pmos)
+        device: String,
+        /// Corner, such as tt_27 or ss_m40
+        corner: String,
+        /// Channel length in um, one of the tables' lengths
+        #[arg(long)]
+        l: f64,
+        /// Gate-source voltage in V (VSG for pmos)
+        #[arg(long, allow_negative_numbers = true)]
+        vgs: f64,
+        /// Drain-source voltage in V (VSD for pmos)
+        #[arg(long, allow_negative_numbers = true)]
+        vds: f64,
+        /// Source-bulk voltage in V (VBS for pmos)
+        #[arg(long, default_value_t = 0.0, allow_negative_numbers = true)]
+        vsb: f64,
+        #[arg(long, default_value = "build/gmid")]
+        tables: PathBuf,
     },
     /// Size the block from the gm/ID tables and write its sizes.rs
     Size {
@@ -104,20 +137,71 @@ fn run(cli: Cli) -> Result<(), String> {
                 let _ = std::fs::remove_file(&gds_path);
             })
         }
-        Command::Tables { out, corner } => {
+        Command::Tables { out, corner, check, seed, decks } => {
             let kit = Kit::from_env().map_err(|e| e.to_string())?;
             let corners = if corner.is_empty() {
                 corners::LOCKED.to_vec()
             } else {
                 corner.iter().map(|name| Corner::find(name)).collect::<Result<_, _>>()?
             };
-            gmid::sweep::tables(&kit, &out, &corners, &|corner, outcome, seconds| {
+            if let Some(dir) = decks {
+                let start = kumbiasizer::ngspice::spiceinit(&kit)?;
+                for corner in &corners {
+                    for kind in [MosKind::Nmos, MosKind::Pmos] {
+                        let folder = dir.join(format!("{}_{}", kind.model(), corner.name));
+                        write(&folder.join("deck.sp"), gmid::sweep::deck(kind, corner).as_bytes())?;
+                        write(&folder.join(".spiceinit"), start.as_bytes())?;
+                    }
+                }
+                return Ok(());
+            }
+            gmid::sweep::tables(&kit, &out, &corners, &|corner, outcome, seconds, refused| {
                 let what = match outcome {
                     gmid::sweep::Outcome::Written => "written",
-                    gmid::sweep::Outcome::Kept => "kept, models unchanged",
+                    gmid::sweep::Outcome::Kept => "kept, key and checksum match",
                 };
-                println!("tables: {} {what} ({seconds:.1} s)", corner.name);
-            })
+                say(&format!("tables: {} {what} ({seconds:.1} s)", corner.name));
+                for reason in refused {
+                    say(&format!("tables: swept again, {reason}"));
+                }
+            })?;
+            match check {
+                Some(count) => spot_check(&kit, &out, &corners, count, seed),
+                None => Ok(()),
+            }
+        }
+        Command::Lookup { device, corner, l, vgs, vds, vsb, tables } => {
+            let kind = match device.as_str() {
+                "nmos" | "sg13_lv_nmos" => MosKind::Nmos,
+                "pmos" | "sg13_lv_pmos" => MosKind::Pmos,
+                other => return Err(format!("unknown device '{other}': use nmos or pmos")),
+            };
+            let corner = Corner::find(&corner)?;
+            if !(l.is_finite() && l > 0.0) {
+                return Err(format!("L of {l} um is not a length"));
+            }
+            let l_nm = (l * 1000.0).round() as u32;
+            let table = Table::load(&tables, kind, corner.name)?;
+            let p = table.at(l_nm, vds, vsb, vgs)?;
+            let (gate, drain, body) = match kind {
+                MosKind::Nmos => ("VGS", "VDS", "VSB"),
+                MosKind::Pmos => ("VSG", "VSD", "VBS"),
+            };
+            say(&format!("{} {} L {l} um {gate} {vgs} V {drain} {vds} V {body} {vsb} V, per um of width", kind.model(), corner.name));
+            for (name, value, unit) in [
+                ("ids/W", p.ids * 1e6, "uA/um"),
+                ("gm/W", p.gm * 1e6, "uS/um"),
+                ("gds/W", p.gds * 1e6, "uS/um"),
+                ("gmb/W", p.gmb * 1e6, "uS/um"),
+                ("gm/ID", p.gm_over_id(), "1/V"),
+                ("gds/ID", p.gds_over_id(), "1/V"),
+                ("vth", p.vth, "V"),
+                ("vdss", p.vdss, "V"),
+                ("cgg/W", p.cgg * 1e15, "fF/um"),
+            ] {
+                say(&format!("{name:<7} {value:>12.5e} {unit}"));
+            }
+            Ok(())
         }
         Command::Size { block, tables, out } => {
             let kit = Kit::from_env().map_err(|e| e.to_string())?;
@@ -138,6 +222,64 @@ fn run(cli: Cli) -> Result<(), String> {
             );
             write(&out.join(format!("{block}-budget.md")), budget::report(&block, &origin, &runs).as_bytes())
         }
+    }
+}
+
+/// Compares the tables with direct operating points at `count` random biases per corner and
+/// fails when a quantity with a limit is off by more than it.
+fn spot_check(kit: &Kit, dir: &Path, corners: &[Corner], count: usize, seed: u64) -> Result<(), String> {
+    if count == 0 {
+        return Err("--check needs at least one point".into());
+    }
+    let samples = check::draw(corners, count, seed);
+    let mut groups: Vec<(MosKind, Corner)> = Vec::new();
+    for sample in &samples {
+        if !groups.contains(&(sample.kind, sample.corner)) {
+            groups.push((sample.kind, sample.corner));
+        }
+    }
+    let loaded: Vec<Table> =
+        groups.iter().map(|(kind, corner)| Table::load(dir, *kind, corner.name)).collect::<Result<_, _>>()?;
+    let runs = kumbiasizer::ngspice::spread(&groups, |(kind, corner)| {
+        let group: Vec<check::Sample> =
+            samples.iter().filter(|s| s.kind == *kind && s.corner == *corner).copied().collect();
+        check::direct(kit, &group)
+    })?;
+
+    // back into the order of the draw
+    let mut ordered = Vec::with_capacity(samples.len());
+    let mut tables = Vec::with_capacity(samples.len());
+    let mut taken = vec![0usize; groups.len()];
+    for sample in &samples {
+        let group = groups.iter().position(|g| *g == (sample.kind, sample.corner)).unwrap_or(0);
+        ordered.push(runs[group][taken[group]]);
+        tables.push(&loaded[group]);
+        taken[group] += 1;
+    }
+
+    let lines = check::compare(&samples, &tables, &ordered)?;
+    let names: Vec<&str> = corners.iter().map(|c| c.name).collect();
+    say(&format!("check: {} points, {count} at each of {}, seed {seed}", samples.len(), names.join(", ")));
+    for line in &lines {
+        let judged = match line.limit {
+            Some(limit) => format!("limit {:.0}%  {}", limit * 100.0, if line.passed() { "pass" } else { "FAIL" }),
+            None => "no limit".to_string(),
+        };
+        say(&format!(
+            "check: {:<7} worst {:+.3}% at {}  {judged}",
+            line.name,
+            line.error * 100.0,
+            samples[line.at].describe()
+        ));
+    }
+    match lines.iter().find(|line| !line.passed()) {
+        None => Ok(()),
+        Some(line) => Err(format!(
+            "spot check failed: {} is off by {:+.3}% at {}",
+            line.name,
+            line.error * 100.0,
+            samples[line.at].describe()
+        )),
     }
 }
 

@@ -20,6 +20,16 @@ impl Drop for Output {
     }
 }
 
+/// The start-up file written beside every deck: the kit's own, which loads the OSDI models, and
+/// one thread. ngspice starts two OpenMP threads unless num_threads says otherwise, whatever
+/// OMP_NUM_THREADS holds.
+pub fn spiceinit(kit: &Kit) -> Result<String, String> {
+    let path = kit.spiceinit();
+    let mut start = fs::read_to_string(&path).map_err(|e| format!("{}: {e}", path.display()))?;
+    start.push_str("\nset num_threads=1\n");
+    Ok(start)
+}
+
 /// Runs `deck` (whose first line is its title) with ngspice in batch mode, in a folder of its own.
 /// `files` are copied beside the deck under the given names.
 pub fn run(kit: &Kit, title: &str, deck: &str, files: &[(&str, &Path)]) -> Result<Output, String> {
@@ -31,12 +41,7 @@ pub fn run(kit: &Kit, title: &str, deck: &str, files: &[(&str, &Path)]) -> Resul
     let dir = output.dir.clone();
     fs::create_dir_all(&dir).map_err(|e| format!("{}: {e}", dir.display()))?;
 
-    // the kit's start-up file loads the OSDI models. ngspice starts two OpenMP threads unless
-    // num_threads says otherwise, whatever OMP_NUM_THREADS holds, so the copy sets it to one.
-    let spiceinit = kit.spiceinit();
-    let mut start = fs::read_to_string(&spiceinit).map_err(|e| format!("{}: {e}", spiceinit.display()))?;
-    start.push_str("\nset num_threads=1\n");
-    fs::write(dir.join(".spiceinit"), start).map_err(|e| format!("{}: {e}", dir.display()))?;
+    fs::write(dir.join(".spiceinit"), spiceinit(kit)?).map_err(|e| format!("{}: {e}", dir.display()))?;
     for (name, source) in files {
         fs::copy(source, dir.join(name)).map_err(|e| format!("{}: {e}", source.display()))?;
     }
@@ -69,6 +74,35 @@ pub fn run(kit: &Kit, title: &str, deck: &str, files: &[(&str, &Path)]) -> Resul
     }
     output.stdout = stdout;
     Ok(output)
+}
+
+/// The version that `ngspice -v` prints, such as `ngspice-45`. It is asked once per process
+/// and search path.
+pub fn version() -> Result<String, String> {
+    static KNOWN: Mutex<Vec<(String, String)>> = Mutex::new(Vec::new());
+    let search = std::env::var("PATH").unwrap_or_default();
+    let mut known = KNOWN.lock().unwrap_or_else(|e| e.into_inner());
+    if let Some((_, version)) = known.iter().find(|(path, _)| *path == search) {
+        return Ok(version.clone());
+    }
+    let result = match Command::new("ngspice").arg("-v").output() {
+        Ok(result) => result,
+        Err(e) if e.kind() == ErrorKind::NotFound => return Err("ngspice is not on PATH".into()),
+        Err(e) => return Err(format!("ngspice could not start: {e}")),
+    };
+    let stdout = String::from_utf8_lossy(&result.stdout);
+    let version = parse_version(&stdout)
+        .filter(|_| result.status.success())
+        .ok_or_else(|| format!("`ngspice -v` printed no version: {}", stdout.lines().next().unwrap_or("no output").trim()))?;
+    known.push((search, version.clone()));
+    Ok(version)
+}
+
+fn parse_version(text: &str) -> Option<String> {
+    let word = text.split_whitespace().find(|word| word.starts_with("ngspice-"))?;
+    let number = &word["ngspice-".len()..];
+    let plain = !number.is_empty() && number.chars().all(|c| c.is_ascii_alphanumeric() || c == '.' || c == '+');
+    plain.then(|| word.to_string())
 }
 
 // ngspice exits 0 after many control-section errors, so the text decides as well
@@ -193,6 +227,16 @@ mod tests {
         assert!(value(out, "bad").unwrap_err().contains("'nan'"));
         assert!(value(out, "blank").is_err());
         assert!(value("x = 1\nx = 2\n", "x").unwrap_err().contains("twice"));
+    }
+
+    #[test]
+    fn version_is_the_ngspice_word() {
+        let printed = "******\n** ngspice-45 : Circuit level simulation program\n** Compiled with KLU\n";
+        assert_eq!(parse_version(printed), Some("ngspice-45".into()));
+        assert_eq!(parse_version("** ngspice-45.2+ : x"), Some("ngspice-45.2+".into()));
+        assert_eq!(parse_version("** ngspice- : x"), None);
+        assert_eq!(parse_version("garbled output"), None);
+        assert_eq!(parse_version(""), None);
     }
 
     #[test]

@@ -46,7 +46,7 @@ pub fn size_block(kit: &Kit, block: &str, dir: &Path) -> Result<String, String> 
         "iref" => {
             let outcome = recipe::size(&recipe::RECIPE, &tables)?;
             for line in recipe::summary(&recipe::RECIPE, &outcome) {
-                println!("size: {line}");
+                crate::console::say(&format!("size: {line}"));
             }
             Ok(recipe::render(&outcome, &hash))
         }

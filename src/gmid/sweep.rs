@@ -3,7 +3,7 @@ use std::path::Path;
 use std::sync::Mutex;
 use std::time::Instant;
 
-use super::{path, vgs_at, Point, Table, L_NM, VDS, VGS_MAX, VGS_STEPS, VSB, W_REF_NM};
+use super::{format, path, Key, Point, Table, L_NM, VDS_SWEEPS, VGS, VGS_MAX, VGS_STEPS, VSB, W_REF_NM};
 use crate::files::write_atomic;
 use crate::kit::corners::Corner;
 use crate::kit::{um, Kit};
@@ -20,8 +20,14 @@ fn probe(kind: MosKind, l: usize, vsb: usize, figure: &str) -> String {
     format!("@n.{}.n{}[{figure}]", instance(l, vsb), kind.model())
 }
 
-/// One deck per device and corner: an instance per L and VSB shares gate and drain, and a control
-/// loop steps VDS around a dc sweep of VGS.
+// six decimals, so a step such as 0.575 / 23 reads 0.025
+fn volts(value: f64) -> String {
+    let text = format!("{value:.6}");
+    text.trim_end_matches('0').trim_end_matches('.').to_string()
+}
+
+/// One deck per device and corner: an instance per L and VSB shares gate and drain, and one
+/// nested dc sweep per entry of `VDS_SWEEPS` steps VGS inside VDS.
 pub fn deck(kind: MosKind, corner: &Corner) -> String {
     let mut deck = format!("gm/ID sweep of {} at {}\n", kind.model(), corner.name);
     deck.push_str(&corner.header());
@@ -50,35 +56,44 @@ pub fn deck(kind: MosKind, corner: &Corner) -> String {
         }
     }
 
-    let probes: Vec<String> = (0..L_NM.len())
-        .flat_map(|l| (0..VSB.len()).flat_map(move |b| FIGURES.iter().map(move |f| probe(kind, l, b, f))))
-        .collect();
+    let mut probes = vec!["v(d)".to_string()];
+    probes.extend((0..L_NM.len()).flat_map(|l| (0..VSB.len()).flat_map(move |b| FIGURES.iter().map(move |f| probe(kind, l, b, f)))));
     deck.push_str(".control\nset wr_singlescale\nset wr_vecnames\n");
     deck.push_str(&format!("save {}\n", probes.join(" ")));
-    for (d, vds) in VDS.iter().enumerate() {
-        deck.push_str(&format!("alter vd dc={vds}\n"));
-        deck.push_str(&format!("dc vg 0 {VGS_MAX} {}\n", VGS_MAX / VGS_STEPS as f64));
-        deck.push_str(&format!("wrdata vds{d}.txt {}\n", probes.join(" ")));
+    for (s, (first, last, steps)) in VDS_SWEEPS.iter().enumerate() {
+        deck.push_str(&format!(
+            "dc vg 0 {} {} vd {} {} {}\n",
+            volts(VGS_MAX),
+            volts(VGS_MAX / VGS_STEPS as f64),
+            volts(*first),
+            volts(*last),
+            volts((last - first) / *steps as f64)
+        ));
+        deck.push_str(&format!("wrdata vds{s}.txt {}\n", probes.join(" ")));
     }
     deck.push_str(".endc\n.end\n");
     deck
 }
 
-/// Runs the sweep of one device at one corner and collects its table.
-pub fn sweep(kit: &Kit, kind: MosKind, corner: &Corner, models: &str) -> Result<Table, String> {
+/// Runs the sweep of one device at one corner and collects its points in table order.
+pub fn sweep(kit: &Kit, kind: MosKind, corner: &Corner) -> Result<Vec<Point>, String> {
     let title = format!("the {} sweep at {}", kind.model(), corner.name);
     let run = ngspice::run(kit, &title, &deck(kind, corner), &[])?;
     let scale = W_REF_NM as f64 / 1000.0;
     let mut points = vec![Point::default(); super::ROWS];
-    for d in 0..VDS.len() {
-        let file = run.dir.join(format!("vds{d}.txt"));
+    let mut first_vds = 0;
+    for (s, &(_, _, steps)) in VDS_SWEEPS.iter().enumerate() {
+        let file = run.dir.join(format!("vds{s}.txt"));
         let columns = ngspice::read_columns(&file).map_err(|e| format!("{title}: {e}"))?;
-        if columns.rows.len() != VGS_STEPS + 1 {
-            return Err(format!("{title}: {} points at VDS {} V where {} are expected", columns.rows.len(), VDS[d], VGS_STEPS + 1));
+        let expected = (steps + 1) * (VGS_STEPS + 1);
+        if columns.rows.len() != expected {
+            return Err(format!("{title}: {} points in VDS sweep {s} where {expected} are expected", columns.rows.len()));
         }
-        for (g, row) in columns.rows.iter().enumerate() {
-            if (row[0] - vgs_at(g)).abs() > 1e-6 {
-                return Err(format!("{title}: VGS step {g} reads {} V", row[0]));
+        let drain = columns.index("v(d)").map_err(|e| format!("{title}: {e}"))?;
+        for (r, row) in columns.rows.iter().enumerate() {
+            let (d, g) = (first_vds + r / (VGS_STEPS + 1), r % (VGS_STEPS + 1));
+            if (row[0] - VGS[g]).abs() > 1e-6 || (row[drain].abs() - super::VDS[d]).abs() > 1e-6 {
+                return Err(format!("{title}: point {r} of VDS sweep {s} reads VGS {} V, VDS {} V", row[0], row[drain]));
             }
         }
         for l in 0..L_NM.len() {
@@ -87,7 +102,8 @@ pub fn sweep(kit: &Kit, kind: MosKind, corner: &Corner, models: &str) -> Result<
                 for (slot, figure) in at.iter_mut().zip(FIGURES) {
                     *slot = columns.index(&probe(kind, l, b, figure)).map_err(|e| format!("{title}: {e}"))?;
                 }
-                for (g, row) in columns.rows.iter().enumerate() {
+                for (r, row) in columns.rows.iter().enumerate() {
+                    let (d, g) = (first_vds + r / (VGS_STEPS + 1), r % (VGS_STEPS + 1));
                     // PSP reports PMOS figures with the device type folded in, so they are
                     // magnitudes already and are kept with their sign
                     points[super::index(l, d, b, g)] = Point {
@@ -102,44 +118,60 @@ pub fn sweep(kit: &Kit, kind: MosKind, corner: &Corner, models: &str) -> Result<
                 }
             }
         }
+        first_vds += steps + 1;
     }
-    Table::from_points(kind, corner.name, models, points)
+    Ok(points)
 }
 
-#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+#[derive(Debug, Clone, PartialEq, Eq)]
 pub enum Outcome {
     Written,
     Kept,
 }
 
-/// Makes the tables of both devices at `corners` in `dir`, keeping every table already made from
-/// the current models. `progress` is called once per finished corner.
-pub fn tables(
-    kit: &Kit,
-    dir: &Path,
-    corners: &[Corner],
-    progress: &(dyn Fn(&Corner, Outcome, f64) + Sync),
-) -> Result<(), String> {
-    let models = super::model_hash(kit)?;
+/// Called once per finished corner with how it ended, the seconds since the start and the
+/// reasons why tables that were there were swept again.
+pub type Progress = dyn Fn(&Corner, Outcome, f64, &[String]) + Sync;
+
+// per corner: tables finished, whether all were kept, and the reasons of the refused ones
+#[derive(Default)]
+struct Tally {
+    done: usize,
+    kept: bool,
+    refused: Vec<String>,
+}
+
+/// Makes the tables of both devices at `corners` in `dir`, keeping every table whose key is the
+/// current one and whose body matches its checksum.
+pub fn tables(kit: &Kit, dir: &Path, corners: &[Corner], progress: &Progress) -> Result<(), String> {
     let jobs: Vec<(Corner, MosKind)> =
         corners.iter().flat_map(|c| [MosKind::Nmos, MosKind::Pmos].map(|kind| (*c, kind))).collect();
     let started = Instant::now();
-    let finished: Mutex<HashMap<&str, (usize, bool)>> = Mutex::new(HashMap::new());
+    let finished: Mutex<HashMap<&str, Tally>> = Mutex::new(HashMap::new());
 
     ngspice::spread(&jobs, |(corner, kind)| {
+        let key = Key::current(kit, *kind, corner.name)?;
         let file = path(dir, *kind, corner.name);
-        let kept = file.exists() && Table::read(&file, *kind, corner.name, &models).is_ok();
+        let refused = match file.exists() {
+            false => None,
+            true => Table::read(&file, *kind, corner.name, &key).err(),
+        };
+        let kept = file.exists() && refused.is_none();
         if !kept {
-            let table = sweep(kit, *kind, corner, &models)?;
-            write_atomic(&file, table.format().as_bytes()).map_err(|e| format!("{}: {e}", file.display()))?;
+            let points = sweep(kit, *kind, corner)?;
+            Table::from_points(*kind, corner.name, &key, &points)?;
+            let text = format(*kind, corner.name, &key, &points)?;
+            write_atomic(&file, text.as_bytes()).map_err(|e| format!("{}: {e}", file.display()))?;
         }
         let mut done = finished.lock().unwrap_or_else(|e| e.into_inner());
-        let entry = done.entry(corner.name).or_insert((0, true));
-        entry.0 += 1;
-        entry.1 &= kept;
-        if entry.0 == 2 {
-            let outcome = if entry.1 { Outcome::Kept } else { Outcome::Written };
-            progress(corner, outcome, started.elapsed().as_secs_f64());
+        let tally = done.entry(corner.name).or_insert(Tally { kept: true, ..Tally::default() });
+        tally.done += 1;
+        tally.kept &= kept;
+        tally.refused.extend(refused);
+        if tally.done == 2 {
+            let outcome = if tally.kept { Outcome::Kept } else { Outcome::Written };
+            tally.refused.sort();
+            progress(corner, outcome, started.elapsed().as_secs_f64(), &tally.refused);
         }
         Ok(())
     })?;

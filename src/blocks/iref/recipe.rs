@@ -188,11 +188,11 @@ pub fn solve(recipe: &Recipe, tables: &Tables, sizes: &Sizes, corner: &str, vdd:
         let vnd = vgs1 + vgs2;
 
         // MP2 and MP3 copy MP1 at their own VSD
-        let diode = pmos.at(lm, vsg, 0.0, vsg)?.ids;
-        let ratio_mp2 = pmos.at(lm, (vdd - vnd).clamp(0.05, 1.2), 0.0, vsg)?.ids / diode;
+        let diode = pmos.ids(lm, vsg, 0.0, vsg)?;
+        let ratio_mp2 = pmos.ids(lm, (vdd - vnd).clamp(0.05, 1.2), 0.0, vsg)? / diode;
         vgs1 = nmos.vgs_for(l1, vnd.clamp(0.05, 1.2), 0.0, per_um(ratio_mp2 * iref, &sizes.mn1))?;
 
-        let ratio_mp3 = pmos.at(lm, (vdd - vload).clamp(0.05, 1.2), 0.0, vsg)?.ids / diode;
+        let ratio_mp3 = pmos.ids(lm, (vdd - vload).clamp(0.05, 1.2), 0.0, vsg)? / diode;
         let iout = ratio_mp3 * iref;
         vload = nmos.vgs_for(recipe.load.l_nm, vload.clamp(0.05, 1.2), 0.0, per_um(iout, &recipe.load))?;
 

@@ -11,7 +11,9 @@ Two commands do all the set-up on a fresh machine, from the project's root:
 | Command | Does |
 |---|---|
 | `make` | sweeps the gm/ID tables, sizes `iref`, builds its netlist, leaves, layout and voltage budget, and runs `signoff run signoff/iref.toml` |
-| `make test` | sweeps the gm/ID tables (kept while the models are unchanged), runs the unit, compile-fail and bench tests (`cargo test`) and the script tests (`python3 -m unittest`) |
+| `make test` | sweeps the gm/ID tables (kept while their key and checksum match), compares them with direct operating points at 40 random biases at each of tt_27, ss_m40 and ff_125, runs the unit, compile-fail and bench tests (`cargo test`) and the script tests (`python3 -m unittest`) |
+
+`kumbiasizer lookup nmos tt_27 --l 5 --vgs 0.45 --vds 0.6` prints the tables' figures of one device at one bias, per um of width, and `kumbiasizer tables --check N --seed S` compares the tables with N direct operating points at each corner. `docs/gmid.md` gives the grid, the interpolation, its accuracy and when a table is swept again.
 
 `make size` writes `build/iref/sizes.rs`, which sign-off compares with the committed `src/blocks/iref/sizes.rs`, so new sizes are copied over it and committed. `make build` builds from the committed sizes and stops before sign-off, and the fault entries rebuild with it. `make signoff` runs sign-off alone on what was built. `make mc` runs 500 mismatch samples of the dc bench at tt_27 on two cores and writes `reports/iref-mc.md` with its histogram. It installs matplotlib in `build/venv` on first use.
 
@@ -38,7 +40,7 @@ Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGN
 | `src/kit/` | SG13G2 lv device limits, grid and layer numbers |
 | `src/netlist/` | typed devices and nets, the SPICE writer |
 | `src/ngspice.rs` | batch ngspice runs with strict reading of their output |
-| `src/gmid/` | table sweeps per corner, storage and interpolation |
+| `src/gmid/` | table sweeps per corner, storage, monotone cubic interpolation and the spot check |
 | `src/equations.rs` | square-law and gm/ID relations |
 | `src/sizer.rs` | table set and legal device sizes shared by the recipes |
 | `src/budget.rs` | VDS minus VDSAT of every device at every corner and supply |
@@ -49,6 +51,7 @@ Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGN
 | `scripts/stb_probe.py` | the loop-gain bench, a Tian probe in the MN2 gate loop of the extracted netlist |
 | `scripts/stb_crosscheck.py` | phase margin from the overshoot of a step into ND, set beside the probe's figure |
 | `scripts/mc_report.py` | the Monte Carlo report and histogram |
+| `scripts/table_time.sh` | cold and cached table times against bare ngspice on the same decks, on one core |
 | `cells/iref.spice` | the generated netlist, compared with the built one by signoff |
 | `views/iref.lef` | the generated LEF abstract, compared with the built one by signoff |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
@@ -57,3 +60,4 @@ Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGN
 | `tests/faults/` | planted faults that sign-off must catch |
 | `docs/review.md` | the design review's findings and what covers each |
 | `docs/stb.md` | how the loop is broken and the cross-check of its phase margin |
+| `docs/gmid.md` | the gm/ID tables: grid, interpolation, accuracy, cache key and commands |
