@@ -7,7 +7,7 @@ pub type RrefSegment = Rppd<500, 39_945, 0>;
 pub const RREF_SEGMENTS: usize = 11;
 
 // clamp
-pub type Mn2 = Nmos<2755, 1000, 1>;
+pub type Mn2 = Nmos<2780, 1000, 1>;
 
 // mirror and output
 pub type Mirror = Pmos<29_010, 1000, 6>;
