@@ -210,6 +210,10 @@ mod tests {
         Line { name, error, at: 0, limit }
     }
 
+    fn typical(l_nm: u32, vgs: f64, vds: f64, vsb: f64) -> Sample {
+        Sample { kind: MosKind::Nmos, corner: Corner::find("tt_27").unwrap(), l_nm, vgs, vds, vsb }
+    }
+
     #[test]
     fn limits_hold_just_inside_and_fail_just_past() {
         for name in ["ids/W", "gm/ID"] {
@@ -259,14 +263,7 @@ mod tests {
     #[test]
     fn a_sample_outside_the_table_fails_the_comparison() {
         let table = super::super::tests::exponential_table();
-        let inside = Sample {
-            kind: MosKind::Nmos,
-            corner: Corner::find("tt_27").unwrap(),
-            l_nm: 1000,
-            vgs: 0.5,
-            vds: 0.6,
-            vsb: 0.1,
-        };
+        let inside = typical(1000, 0.5, 0.6, 0.1);
         let op = table.at(1000, 0.6, 0.1, 0.5).unwrap();
         let lines = compare(&[inside], &[&table], &[op]).unwrap();
         assert!(lines.iter().all(|l| l.passed() && l.error.abs() < 1e-12));
@@ -283,14 +280,7 @@ mod tests {
     #[test]
     fn a_table_off_by_just_over_one_percent_fails() {
         let table = super::super::tests::exponential_table();
-        let sample = Sample {
-            kind: MosKind::Nmos,
-            corner: Corner::find("tt_27").unwrap(),
-            l_nm: 500,
-            vgs: 0.41,
-            vds: 0.33,
-            vsb: 0.25,
-        };
+        let sample = typical(500, 0.41, 0.33, 0.25);
         let exact = table.at(500, 0.33, 0.25, 0.41).unwrap();
         for (share, pass) in [(1.0099, true), (1.0101, false), (0.9901, true), (0.9899, false)] {
             let op = Point { ids: exact.ids / share, gm: exact.gm / (share * share), ..exact };
