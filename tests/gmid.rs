@@ -528,3 +528,31 @@ fn decks_are_written_and_nothing_runs() {
     assert_eq!(left_files(&dir).len(), 2);
     std::fs::remove_dir_all(&dir).unwrap();
 }
+
+fn table_time(tool: &str, args: &[&str]) -> Output {
+    Command::new("bash")
+        .arg(Path::new(env!("CARGO_MANIFEST_DIR")).join("scripts/table_time.sh"))
+        .args(args)
+        .env("TOOL", tool)
+        .output()
+        .unwrap()
+}
+
+#[test]
+fn table_time_pairs_the_tool_with_bare_ngspice() {
+    let run = table_time(env!("CARGO_BIN_EXE_kumbiasizer"), &["0", "tt_27"]);
+    let printed = String::from_utf8_lossy(&run.stdout);
+    assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
+    let line = printed.lines().last().unwrap_or_default();
+    assert!(line.starts_with("core 0: cold ") && line.contains(" s, bare ngspice ") && line.contains("; 2 tables, ") && line.ends_with(" MB"), "{line}");
+    let ratio: f64 = line.split("cold/bare ").nth(1).unwrap().split(';').next().unwrap().parse().unwrap();
+    // the tool runs the same decks, so it can neither beat ngspice by much nor take twice as long
+    assert!(ratio > 0.8 && ratio < 2.0, "{line}");
+}
+
+#[test]
+fn table_time_fails_without_its_tool_or_a_core() {
+    assert!(!table_time("/nonexistent/kumbiasizer", &["0", "tt_27"]).status.success());
+    assert!(!table_time(env!("CARGO_BIN_EXE_kumbiasizer"), &[]).status.success());
+    assert!(!table_time(env!("CARGO_BIN_EXE_kumbiasizer"), &["0", "tt_85"]).status.success());
+}

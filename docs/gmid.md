@@ -68,6 +68,6 @@ For example, `kumbiasizer lookup nmos tt_27 --l 5 --vgs 0.45 --vds 0.6` gives th
 
 ## Time and size
 
-`scripts/table_time.sh CORE` times `kumbiasizer tables` cold and then cached on one core, and bare ngspice running the decks of `--decks` on the same core, in one paired run. On core 5 at commit 3ea7570, while a CI run used cores 0 and 1, it gave 42.61 s cold, 1.35 s cached and 44.19 s for bare ngspice, so the tool's cold time is 0.964 of ngspice's own. The 30 tables take 204.8 MB.
+`scripts/table_time.sh CORE [CORNER ...]` times `kumbiasizer tables` cold and then cached on one core, and bare ngspice running the decks of `--decks` on the same core, in one paired run. On core 5 at commit 3ea7570, while a CI run used cores 0 and 1, it gave 42.61 s cold, 1.35 s cached and 44.19 s for bare ngspice, so the tool's cold time is 0.964 of ngspice's own. The 30 tables take 204.8 MB.
 
 On two cores (`taskset -c 2,3 kumbiasizer tables` into an empty folder, in the same conditions) the tables of commit 3ea7570 took 25.63 s cold and 0.68 s cached, against 28.53 s and 1.00 s for those of commit 270a619, which took 175.8 MB.
