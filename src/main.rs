@@ -7,7 +7,7 @@ use kumbiasizer::kit::corners::{self, Corner};
 use kumbiasizer::console::say;
 use kumbiasizer::gmid::{check, Table};
 use kumbiasizer::netlist::MosKind;
-use kumbiasizer::{blocks, budget, files, gmid, kit::Kit, layout, netlist::spice, sizer};
+use kumbiasizer::{blocks, budget, files, gmid, kit::Kit, layout, netlist::spice};
 
 #[derive(Parser)]
 #[command(name = "kumbiasizer", version, about = "Sizes, netlists and lays out SG13G2 lv bias blocks")]
@@ -207,7 +207,7 @@ fn run(cli: Cli) -> Result<(), String> {
             let kit = Kit::from_env().map_err(|e| e.to_string())?;
             blocks::circuit(&block)?;
             let out = out.unwrap_or_else(|| PathBuf::from(format!("build/{block}")));
-            let text = sizer::size_block(&kit, &block, &tables)?;
+            let text = blocks::size(&kit, &block, &tables)?;
             write(&out.join("sizes.rs"), text.as_bytes())
         }
         Command::Budget { block, netlist, out } => {

@@ -3,9 +3,8 @@
 use std::collections::BTreeMap;
 use std::path::Path;
 
-use crate::blocks::iref::recipe;
-use crate::gmid::{model_hash, Table};
-use crate::kit::{self, Kit};
+use crate::gmid::Table;
+use crate::kit;
 use crate::kit::corners::LOCKED;
 use crate::netlist::{mos_fault, MosKind};
 
@@ -34,23 +33,6 @@ impl Tables {
             MosKind::Pmos => &self.pmos,
         };
         set.get(corner).ok_or_else(|| format!("no table for corner {corner}"))
-    }
-}
-
-/// Sizes `block` from the tables in `dir`, prints what was chosen and predicted, and
-/// returns the text of its sizes.rs.
-pub fn size_block(kit: &Kit, block: &str, dir: &Path) -> Result<String, String> {
-    let hash = model_hash(kit)?;
-    let tables = Tables::load(dir)?;
-    match block {
-        "iref" => {
-            let outcome = recipe::size(&recipe::RECIPE, &tables)?;
-            for line in recipe::summary(&recipe::RECIPE, &outcome) {
-                crate::console::say(&format!("size: {line}"));
-            }
-            Ok(recipe::render(&outcome, &hash))
-        }
-        other => Err(format!("no sizing recipe for block '{other}'")),
     }
 }
 

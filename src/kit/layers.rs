@@ -1,4 +1,4 @@
-//! GDS layer and datatype numbers of SG13G2.
+//! GDS layer and datatype numbers of SG13G2, with the metal spacing rules.
 
 pub type Layer = (i16, i16);
 
@@ -21,3 +21,7 @@ pub const NWELL: Layer = (31, 0);
 pub const EXTBLOCK: Layer = (111, 0);
 pub const POLYRES: Layer = (128, 0);
 pub const TOPMETAL2: Layer = (134, 0);
+
+// least spacing of different nets, in nm
+pub const M1_SPACE: i32 = 180;
+pub const M2_SPACE: i32 = 210;

@@ -1,7 +1,6 @@
 use super::geometry::{bounding, snap, Rect, Transform};
 use super::import::LeafCell;
-use super::route::M1_SPACE;
-use crate::kit::layers::{self, Layer};
+use crate::kit::layers::{self, Layer, M1_SPACE};
 use crate::netlist::{Circuit, Device, Mos, Net, Res};
 
 // gate contact, in nm

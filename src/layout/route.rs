@@ -2,7 +2,7 @@ use std::collections::BTreeMap;
 
 use super::geometry::{bounding, snap, Rect};
 use super::place::{Item, Shape, Side};
-use crate::kit::layers;
+use crate::kit::layers::{self, M1_SPACE, M2_SPACE};
 
 // routing, in nm: Metal1 runs vertically, Metal2 horizontally
 pub const TRACK_WIDTH: i32 = 300;
@@ -18,9 +18,6 @@ pub const CHANNEL_LEAST: i32 = 1500;
 const SPINE_WIDTH: i32 = 300;
 const SPINE_PITCH: i32 = 560;
 const SPINE_GAP: i32 = 1200;
-
-pub const M1_SPACE: i32 = 180;
-pub const M2_SPACE: i32 = 210;
 
 /// One Metal2 track: a net's run through one channel.
 #[derive(Debug, Clone, PartialEq)]
