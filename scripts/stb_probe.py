@@ -101,10 +101,33 @@ def is_mn2_channel(drain, source):
     )
 
 
-def split_gate(text, cell=CELL):
-    """Moves the gates of MN2 from ND onto GATE_NET and makes both nets ports.
+def device_nets(lines):
+    nets = set()
+    for line in lines:
+        tokens = tokens_of(line)
+        if tokens and tokens[0][0] not in "*.":
+            nets.update(token.lower() for token in positional(tokens)[1:])
+    return nets
 
-    Returns the new netlist, the ports in order and the ND net it found.
+
+def piece_number(piece):
+    suffix = piece.partition("__")[2]
+    return (0, int(suffix), piece) if suffix.isdigit() else (1, 0, piece)
+
+
+def drive_piece(nets):
+    pieces = [net for net in nets if is_piece(net, "nd")]
+    if "nd" in pieces:
+        return "nd"
+    # without a plain ND the lowest-numbered piece drives, so the choice
+    # does not depend on the order of the lines
+    return min(pieces, key=piece_number)
+
+
+def split_gate(text, cell=CELL):
+    """Moves the gates of MN2 from the pieces of ND onto GATE_NET and makes both nets ports.
+
+    Returns the new netlist, the ports in order and the piece of ND that drives the probe.
     """
     lines = logical_lines(text)
     start, end = cell_span(lines, cell)
@@ -122,11 +145,14 @@ def split_gate(text, cell=CELL):
         raise StbError(f"no sg13_lv_nmos between PG and NX (MN2) in {cell}")
 
     gates = sorted({lv_nmos_terminals(lines[index])[1].lower() for index in fingers})
-    if len(gates) > 1:
-        raise StbError(f"the gates of MN2 sit on more than one net: {', '.join(gates)}")
-    gate = gates[0]
-    if not is_piece(gate, "nd"):
-        raise StbError(f"the gate of MN2 sits on {gate}, not on ND")
+    stray = [net for net in gates if not is_piece(net, "nd")]
+    if stray and len(gates) > 1:
+        raise StbError(
+            f"the gates of MN2 sit on more than one net: {', '.join(gates)} ({', '.join(stray)} not on ND)"
+        )
+    if stray:
+        raise StbError(f"the gate of MN2 sits on {stray[0]}, not on ND")
+    gate = drive_piece(device_nets(lines[start + 1:end]))
 
     for index in fingers:
         tokens = tokens_of(lines[index])

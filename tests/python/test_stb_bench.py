@@ -98,6 +98,17 @@ class LoopTest(unittest.TestCase):
         self.assertEqual(single.figures, fingers.figures)
         self.assertEqual(fingers.files["stb_cells.spice"].count("stb_gate"), 3)
 
+    def test_pieces_of_nd_give_the_same_loop(self):
+        single = run_probe(CASES / "loop_above.spice")
+        pieces = run_probe(CASES / "two_gate_nets.spice")
+        self.assertEqual(pieces.code, 0, pieces.stderr)
+        for name, value in single.figures.items():
+            self.assertAlmostEqual(pieces.figures[name], value, delta=1e-6 * (1 + abs(value)), msg=name)
+        cells = pieces.files["stb_cells.spice"]
+        self.assertIn("XMN2a PG stb_gate NX VSS sg13_lv_nmos", cells)
+        self.assertIn("XMN2b PG stb_gate NX VSS sg13_lv_nmos", cells)
+        self.assertIn(".subckt iref VDD VSS EN IOUT nd stb_gate", cells)
+
     def test_other_gates_stay_on_nd(self):
         run = run_probe(CASES / "loop_above.spice")
         cells = run.files["stb_cells.spice"]
@@ -129,9 +140,6 @@ class RefusedTest(unittest.TestCase):
 
     def test_no_mn2(self):
         self.refused(run_probe(CASES / "no_mn2.spice"), "no sg13_lv_nmos between PG and NX")
-
-    def test_gates_on_two_nets(self):
-        self.refused(run_probe(CASES / "two_gate_nets.spice"), "more than one net: nd, nd__1")
 
     def test_gate_off_nd(self):
         self.refused(run_probe(CASES / "gate_off_nd.spice"), "sits on su, not on ND")

@@ -56,6 +56,51 @@ class SplitTest(unittest.TestCase):
         self.assertEqual(gate, "nd__1")
         self.assertEqual(ports[-2:], ["nd__1", "stb_gate"])
 
+    def test_halves_on_two_pieces_of_nd(self):
+        halves = {
+            "nd first": ("XMN2a PG ND NX VSS", "XMN2b PG ND__2 NX VSS"),
+            "nd second": ("XMN2a PG ND__2 NX VSS", "XMN2b PG ND NX VSS"),
+        }
+        for label, pair in halves.items():
+            for lines in (pair, pair[::-1]):
+                with self.subTest(label, first=lines[0]):
+                    netlist = (
+                        ".subckt iref VDD VSS EN IOUT\n"
+                        + "".join(f"{line} sg13_lv_nmos w=1.39u l=1u\n" for line in lines)
+                        + "Rnd ND ND__2 12.5\nXMCD VDD ND VDD VDD sg13_lv_pmos w=10u l=10u\n.ends iref\n"
+                    )
+                    text, ports, gate = stb_probe.split_gate(netlist)
+                    self.assertEqual(gate, "nd")
+                    self.assertEqual(ports, ["VDD", "VSS", "EN", "IOUT", "nd", "stb_gate"])
+                    found = devices(text)
+                    self.assertEqual(found["XMN2a"], ["PG", "stb_gate", "NX", "VSS"])
+                    self.assertEqual(found["XMN2b"], ["PG", "stb_gate", "NX", "VSS"])
+                    self.assertEqual(found["XMCD"], ["VDD", "ND", "VDD", "VDD"])
+                    self.assertIn("Rnd ND ND__2 12.5", text)
+
+    def test_nd_drives_when_no_gate_sits_on_it(self):
+        netlist = (
+            ".subckt iref VDD VSS EN IOUT\nX1 pg nd__2 nx VSS sg13_lv_nmos w=1u l=1u\n"
+            "X2 pg nd__1 nx VSS sg13_lv_nmos w=1u l=1u\nR1 nd__1 nd 3\nR2 nd nd__2 3\n.ends\n"
+        )
+        text, ports, gate = stb_probe.split_gate(netlist)
+        self.assertEqual(gate, "nd")
+        self.assertEqual(ports[-2:], ["nd", "stb_gate"])
+        self.assertEqual(text.count("stb_gate"), 3)
+
+    def test_lowest_numbered_piece_drives_without_nd(self):
+        for first, second in (("nd__10", "nd__9"), ("nd__9", "nd__10")):
+            with self.subTest(first=first):
+                netlist = (
+                    f".subckt iref VDD VSS EN IOUT\nX1 pg {first} nx VSS sg13_lv_nmos w=1u l=1u\n"
+                    f"X2 pg {second} nx VSS sg13_lv_nmos w=1u l=1u\nR1 {first} {second} 3\n.ends\n"
+                )
+                text, ports, gate = stb_probe.split_gate(netlist)
+                self.assertEqual(gate, "nd__9")
+                self.assertEqual(ports[-2:], ["nd__9", "stb_gate"])
+                self.assertEqual(devices(text)["X1"], ["pg", "stb_gate", "nx", "VSS"])
+                self.assertEqual(devices(text)["X2"], ["pg", "stb_gate", "nx", "VSS"])
+
     def test_spaces_around_equals(self):
         netlist = ".subckt iref VDD VSS EN IOUT\nX1 pg nd nx VSS sg13_lv_nmos w = 1u l = 1u\n.ends\n"
         text, _, _ = stb_probe.split_gate(netlist)
@@ -97,6 +142,25 @@ class RefusedSplitTest(unittest.TestCase):
 
     def test_gate_off_nd(self):
         self.refused(".subckt iref VDD VSS EN IOUT\nX1 pg ndx nx VSS sg13_lv_nmos w=1u l=1u\n.ends\n", "sits on ndx")
+
+    def test_half_off_nd(self):
+        for net in ("PG", "NX__1"):
+            pair = ("XMN2a PG ND NX VSS", f"XMN2b PG {net} NX VSS")
+            for lines in (pair, pair[::-1]):
+                with self.subTest(net=net, first=lines[0]):
+                    self.refused(
+                        ".subckt iref VDD VSS EN IOUT\n"
+                        + "".join(f"{line} sg13_lv_nmos w=1.39u l=1u\n" for line in lines)
+                        + ".ends iref\n",
+                        f"more than one net: nd, {net.lower()} \\({net.lower()} not on ND\\)",
+                    )
+
+    def test_halves_off_nd_on_pieces(self):
+        self.refused(
+            ".subckt iref VDD VSS EN IOUT\nX1 pg nd__1 nx VSS sg13_lv_nmos w=1u l=1u\n"
+            "X2 pg nd__2 nx VSS sg13_lv_nmos w=1u l=1u\nX3 nx su pg VSS sg13_lv_nmos w=1u l=1u\n.ends\n",
+            "nd__1, nd__2, su \\(su not on ND\\)",
+        )
 
     def test_gate_net_name_taken(self):
         self.refused(

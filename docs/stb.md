@@ -57,7 +57,7 @@ Every failure exits with status 1, prints one line to standard error and prints 
 | netlist, header or run folder missing | `no netlist ...` |
 | no `.subckt iref`, two of them, or no `.ends` | `no .ends` |
 | no `sg13_lv_nmos` between PG and NX | `no sg13_lv_nmos between PG and NX (MN2)` |
-| MN2 lines gated from two nets | `the gates of MN2 sit on more than one net` |
+| MN2 lines gated from two nets that are not both pieces of ND | `the gates of MN2 sit on more than one net` |
 | MN2 gated from a net other than ND | `the gate of MN2 sits on ..., not on ND` |
 | ngspice missing | `ngspice is not on PATH` |
 | ngspice exiting with an error | `ngspice failed (...)` with the first error line |
@@ -128,4 +128,4 @@ The three methods agree within 3.4 deg in every case, which is far inside the fa
 
 ## Tests
 
-`make test` runs the unit tests in `tests/python/` after the Rust tests. `test_stb_split.py` covers the netlist split on `cells/iref.spice`, on `tests/cases/stb/extracted_style.spice` (two fingers of MN2 in both drain and source orders and a continued line) and on refused netlists. `test_stb_math.py` checks the Tian formula against a two-port solved directly, with the gate side loaded, turned round and with the current sign flipped, and checks the margins against three-pole loops just above and just below 60 deg and against crossings given in both orders. `test_stb_bench.py` runs the script through ngspice on the stand-ins in `tests/cases/stb/`, which use `linear_models.spice` as their header. There the nmos is a transconductance with a gate capacitance, so the loop gain of `loop_above.spice` (60.7 deg) and `loop_below.spice` (59.5 deg) is known in closed form. The refused stand-ins, a stand-in ngspice from `tests/cases/ngspice/` and missing inputs must fail with one line. One further test runs `cells/iref.spice` with the kit's tt models at 27 C. `test_stb_crosscheck.py` checks the overshoot reading on sampled second-order steps of both signs, the two relations at known points, and the removal of MCP and MCD.
+`make test` runs the unit tests in `tests/python/` after the Rust tests. `test_stb_split.py` covers the netlist split on `cells/iref.spice`, on `tests/cases/stb/extracted_style.spice` (two fingers of MN2 in both drain and source orders and a continued line), on two halves of MN2 whose gates sit on two pieces of ND (`ND` and `ND__2`, in both orders), and on refused netlists, among them a half gated from PG or `NX__1`. Every MN2 gate on a piece of ND moves to the probe net, and ND drives the probe, or the lowest-numbered piece where the cell has no plain ND. `test_stb_math.py` checks the Tian formula against a two-port solved directly, with the gate side loaded, turned round and with the current sign flipped, and checks the margins against three-pole loops just above and just below 60 deg and against crossings given in both orders. `test_stb_bench.py` runs the script through ngspice on the stand-ins in `tests/cases/stb/`, which use `linear_models.spice` as their header. There the nmos is a transconductance with a gate capacitance, so the loop gain of `loop_above.spice` (60.7 deg) and `loop_below.spice` (59.5 deg) is known in closed form. The refused stand-ins, a stand-in ngspice from `tests/cases/ngspice/` and missing inputs must fail with one line. One further test runs `cells/iref.spice` with the kit's tt models at 27 C. `test_stb_crosscheck.py` checks the overshoot reading on sampled second-order steps of both signs, the two relations at known points, and the removal of MCP and MCD.
