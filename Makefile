@@ -15,7 +15,7 @@ CHECK_POINTS := 40
 CHECK_SEED := 1
 CHECK_CORNERS := --corner tt_27 --corner ss_m40 --corner ff_125
 
-.PHONY: all size build tables signoff mc test clean
+.PHONY: all size build tables signoff mc picture test clean
 
 all: size build signoff
 
@@ -39,6 +39,9 @@ build:
 
 signoff:
 	signoff run signoff/iref.toml
+
+picture:
+	klayout -zz -rd gds=build/gds/iref.gds -rd lyp=$(KLAYOUT_KIT)/tech/sg13g2.lyp -rd out=docs/iref-layout.png -r scripts/layout_png.py
 
 # a sample outside the band makes signoff sim exit 1 with every value written,
 # so its status is only printed and the report script judges the values.

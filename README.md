@@ -61,3 +61,4 @@ Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGN
 | `docs/review.md` | the design review's findings and what covers each |
 | `docs/stb.md` | how the loop is broken and the cross-check of its phase margin |
 | `docs/gmid.md` | the gm/ID tables: grid, interpolation, accuracy, cache key and commands |
+| `docs/iref-layout.png` | the built layout of `iref` with the kit's layer colours, drawn by `make picture` (`scripts/layout_png.py`) |
