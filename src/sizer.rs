@@ -72,6 +72,30 @@ pub fn fingered(w_um: f64, l_nm: u32, finger_max_nm: u32) -> Result<MosSize, Str
     Ok(size)
 }
 
+/// Two equal halves, each the legal size nearest to half of `w_um`, as one size whose fingers
+/// split evenly between the halves.
+pub fn halves(w_um: f64, l_nm: u32, finger_max_nm: u32) -> Result<MosSize, String> {
+    let half = fingered(w_um / 2.0, l_nm, finger_max_nm)?;
+    let size = MosSize { w_nm: 2 * half.w_nm, l_nm, nf: 2 * half.nf };
+    size.check()?;
+    Ok(size)
+}
+
+/// Equal units of two fingers that share a drain, at least `least` of them and as few as keep
+/// every finger under `finger_max_nm`, as one size of twice as many fingers as units.
+pub fn two_finger_units(w_um: f64, l_nm: u32, finger_max_nm: u32, least: u32) -> Result<MosSize, String> {
+    if !(w_um.is_finite() && w_um > 0.0) {
+        return Err(format!("width {w_um} um is not a positive number"));
+    }
+    let w_nm = (w_um * 1000.0).round() as u32;
+    let units = w_nm.div_ceil(2 * finger_max_nm).max(least).max(1);
+    let step = 2 * kit::GRID_NM;
+    let unit_nm = ((w_nm / units + step / 2) / step).max(1) * step;
+    let size = MosSize { w_nm: units * unit_nm, l_nm, nf: 2 * units };
+    size.check()?;
+    Ok(size)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -89,6 +113,24 @@ mod tests {
         assert_eq!(size.nf, 4);
         assert_eq!(size.w_nm % (size.nf * kit::GRID_NM), 0);
         assert!((size.w_nm as i64 - 19_993).abs() <= 10);
+    }
+
+    #[test]
+    fn halves_split_on_the_grid() {
+        assert_eq!(halves(1.05, 5000, 5000).unwrap(), MosSize { w_nm: 1050, l_nm: 5000, nf: 2 });
+        assert_eq!(halves(2.78, 1000, 5000).unwrap(), MosSize { w_nm: 2780, l_nm: 1000, nf: 2 });
+        assert_eq!(halves(12.0, 1000, 5000).unwrap(), MosSize { w_nm: 12_000, l_nm: 1000, nf: 4 });
+        assert!(halves(0.2, 1000, 5000).unwrap_err().contains("under 150 nm"));
+    }
+
+    #[test]
+    fn units_of_two_fingers() {
+        assert_eq!(two_finger_units(29.0, 1000, 5000, 2).unwrap(), MosSize { w_nm: 29_010, l_nm: 1000, nf: 6 });
+        assert_eq!(two_finger_units(9.0, 1000, 5000, 2).unwrap(), MosSize { w_nm: 9000, l_nm: 1000, nf: 4 });
+        assert_eq!(two_finger_units(30.001, 1000, 5000, 2).unwrap().nf, 8);
+        let size = two_finger_units(19.993, 1000, 5000, 2).unwrap();
+        assert_eq!(size.w_nm % (size.nf / 2 * 2 * kit::GRID_NM), 0);
+        assert!(two_finger_units(f64::NAN, 1000, 5000, 2).is_err());
     }
 
     #[test]

@@ -48,9 +48,9 @@ fn mn2_drain_matches_the_clamp_path() {
     assert!(origin.contains("iref.spice"), "{origin}");
 
     // columns: device, type, role, ID, VGS, VDS, VDSAT, margin
-    let mp1 = row(&report, "ss_m40", "1.08", "MP1");
-    let mn1 = row(&report, "ss_m40", "1.08", "MN1");
-    let mn2 = row(&report, "ss_m40", "1.08", "MN2");
+    let mp1 = row(&report, "ss_m40", "1.08", "MP1_1");
+    let mn1 = row(&report, "ss_m40", "1.08", "MN1_1");
+    let mn2 = row(&report, "ss_m40", "1.08", "MN2_1");
     let clamp_path = 1080.0 - millivolts(&mp1[4]) - millivolts(&mn1[4]);
     let printed = millivolts(&mn2[5]);
     assert!((printed - clamp_path).abs() <= 1.0, "VDS(MN2) {printed} mV against {clamp_path} mV");

@@ -180,7 +180,9 @@ fn every_device_is_placed_once_from_its_leaf() {
     let transistors = circuit.devices.iter().filter(|d| matches!(d, kumbiasizer::netlist::Device::Mos(_))).count();
     let resistors = circuit.devices.len() - transistors;
     let ties = drawing.instances.iter().filter(|p| p.leaf.contains("tap1")).count();
-    assert_eq!(drawing.instances.len(), transistors + resistors + ties);
+    // two dummies for each matched group and for the resistor
+    let dummies = 2 * iref::layout::recipe().groups().len() + 2;
+    assert_eq!(drawing.instances.len(), transistors + resistors + ties + dummies);
     for device in &circuit.devices {
         let leaf = leaves::leaf_of(device).name;
         assert!(drawing.instances.iter().any(|p| p.leaf == leaf), "{} is not placed", device.name());
@@ -226,7 +228,7 @@ fn a_missing_leaf_is_named() {
 fn a_garbled_leaf_fails() {
     let circuit = iref::circuit();
     let folder = leaf_copy("garbled");
-    let broken = leaf_file(&folder, &circuit, "MN2");
+    let broken = leaf_file(&folder, &circuit, "MN2_1");
     fs::copy(case("garbled_leaf.bin"), &broken).unwrap();
     let err = layout::generate(&circuit, &iref::layout::recipe(), &folder).unwrap_err();
     assert!(err.contains(&broken.display().to_string()) && err.contains("not a readable GDS"), "{err}");
@@ -250,8 +252,8 @@ fn a_garbled_leaf_fails() {
 fn a_leaf_holding_another_cell_fails() {
     let circuit = iref::circuit();
     let folder = leaf_copy("swapped");
-    let target = leaf_file(&folder, &circuit, "MP1");
-    fs::copy(leaf_file(&fixtures(), &circuit, "MN1"), &target).unwrap();
+    let target = leaf_file(&folder, &circuit, "MP1_1");
+    fs::copy(leaf_file(&fixtures(), &circuit, "MN1_1"), &target).unwrap();
     let err = layout::generate(&circuit, &iref::layout::recipe(), &folder).unwrap_err();
     assert!(err.contains("holds no cell"), "{err}");
     fs::remove_dir_all(folder.parent().unwrap()).unwrap();
@@ -261,7 +263,7 @@ fn a_leaf_holding_another_cell_fails() {
 fn failed_layout_leaves_no_output() {
     let circuit = iref::circuit();
     let folder = leaf_copy("no-output");
-    let gone = leaf_file(&folder, &circuit, "MN1");
+    let gone = leaf_file(&folder, &circuit, "MN1_1");
     fs::remove_file(&gone).unwrap();
     let out = folder.parent().unwrap().join("out");
     let (gds, lef) = (out.join("gds"), out.join("lef"));
@@ -323,4 +325,59 @@ fn leaves_command_writes_the_list() {
     assert_eq!(listed, leaves::list(&iref::circuit()));
     assert_eq!(files_under(&out).len(), 1);
     fs::remove_dir_all(&out).unwrap();
+}
+
+#[test]
+fn matched_groups_share_their_centroids() {
+    let drawing = drawing();
+    let recipe = iref::layout::recipe();
+    assert_eq!(layout::centroid_faults(&drawing, &recipe).unwrap(), Vec::<String>::new());
+    let groups = recipe.groups();
+    let names: Vec<&str> = groups.iter().map(|(name, _)| *name).collect();
+    assert_eq!(names, ["mirror", "pair"]);
+    for (group, order) in groups {
+        let offsets = layout::centroid_offsets(&drawing.channels, group, order).unwrap();
+        let devices: Vec<&str> = offsets.iter().map(|(d, _, _)| d.as_str()).collect();
+        let want: &[&str] = if group == "mirror" { &["MP1", "MP2", "MP3"] } else { &["MN1", "MN2"] };
+        assert_eq!(devices, want);
+        for (device, dx, dy) in offsets {
+            assert!(dx.abs() <= 5.0 && dy.abs() <= 5.0, "{device}: {dx} {dy}");
+        }
+    }
+}
+
+#[test]
+fn every_matched_row_and_the_resistor_have_dummies_outside_the_schematic() {
+    let drawing = drawing();
+    let circuit = iref::circuit();
+    for dummy in ["mirror_dummy1", "mirror_dummy2", "pair_dummy1", "pair_dummy2"] {
+        assert_eq!(drawing.channels.iter().filter(|(name, _)| name == dummy).count(), 1, "{dummy}");
+        assert!(circuit.device(dummy).is_none());
+    }
+
+    // the mirror's dummies sit outside its units, at both ends
+    let x = |name: &str| drawing.channels.iter().find(|(n, _)| n == name).unwrap().1.x0;
+    let recipe = iref::layout::recipe();
+    let (_, order) = recipe.groups()[0];
+    let units: Vec<i32> = order.iter().map(|name| x(name)).collect();
+    assert!(x("mirror_dummy1") < *units.iter().min().unwrap() && x("mirror_dummy2") > *units.iter().max().unwrap());
+
+    let rppd = leaves::leaf_of(circuit.device("RREF1").unwrap()).name;
+    let segments = drawing.instances.iter().filter(|placed| placed.leaf == rppd).count();
+    assert_eq!(segments, iref::sizes::RREF_SEGMENTS + 2);
+    let text = kumbiasizer::netlist::spice::write(&circuit, "test");
+    assert!(!text.to_lowercase().contains("dummy"));
+}
+
+#[test]
+fn every_unit_is_an_instance_of_its_own_in_the_schematic() {
+    let text = kumbiasizer::netlist::spice::write(&iref::circuit(), "test");
+    let lines: Vec<&str> = text.lines().collect();
+    for (device, count) in [("XMN1_", 2), ("XMN2_", 2), ("XMP1_", iref::sizes::MIRROR_UNITS), ("XMP2_", iref::sizes::MIRROR_UNITS), ("XMP3_", iref::sizes::MIRROR_UNITS)] {
+        let units: Vec<&&str> = lines.iter().filter(|line| line.starts_with(device)).collect();
+        assert_eq!(units.len(), count, "{device}");
+        let size = |line: &str| line.split_whitespace().skip(6).collect::<Vec<_>>().join(" ");
+        assert!(units.iter().all(|line| size(line) == size(units[0])), "{units:?}");
+        assert!(units.iter().all(|line| !line.contains(" m=")));
+    }
 }

@@ -174,8 +174,8 @@ mod tests {
     #[test]
     fn leaf_parameters_follow_the_netlist() {
         let circuit = iref::circuit();
-        let Some(Device::Mos(mn2)) = circuit.device("MN2") else { panic!("MN2 is missing") };
-        let leaf = leaf_of(circuit.device("MN2").unwrap());
+        let Some(Device::Mos(mn2)) = circuit.device("MN2_1") else { panic!("MN2_1 is missing") };
+        let leaf = leaf_of(circuit.device("MN2_1").unwrap());
         assert_eq!(leaf.pcell, "nmos");
         let expected = vec![
             ("w".to_string(), um(mn2.w_nm)),

@@ -2,7 +2,8 @@ use std::collections::{BTreeSet, HashMap};
 use std::path::Path;
 
 use crate::kit::layers::{self, Layer};
-use crate::netlist::{Circuit, Device, MosKind};
+use crate::kit::GRID_NM;
+use crate::netlist::{Circuit, Device, Mos, MosKind};
 
 pub mod geometry;
 pub mod import;
@@ -14,18 +15,29 @@ pub mod write;
 use geometry::{bounding, Rect};
 use import::LeafCell;
 use leaves::Tie;
-use place::{Item, Placed, Shape};
+use place::{Block, Item, Placed, Shape};
 
 // the deck grows an nBuLay 1 um inside every wide NWell and merges it with the ntap1's own,
 // and the NWell reaches 1 um past the row to keep each tap's nBuLay inside the grown one
 const WELL_MARGIN: i32 = 1000;
 
+/// A run of transistors within a row.
+#[derive(Debug, Clone, PartialEq)]
+pub enum Part {
+    /// a matched group in this order, drawn as one block with a dummy at each end whose
+    /// terminals all sit on the row's bulk net
+    Matched { name: &'static str, order: Vec<String> },
+    /// devices in this order, with ties between them where a row runs long
+    Free(Vec<String>),
+}
+
 /// What goes into one row, listed from the top of the cell down.
 #[derive(Debug, Clone, PartialEq)]
 pub enum RowKind {
-    /// every transistor of this kind, in netlist order
-    Mos(MosKind),
-    /// every rppd, as one series chain starting at this net
+    /// transistors of one kind and one bulk
+    Devices(Vec<Part>),
+    /// every rppd, as one series chain starting at this net, with a dummy segment above and
+    /// below on the bulk net
     Serpentine(&'static str),
 }
 
@@ -43,6 +55,23 @@ pub struct Recipe {
     pub rows: Vec<RowKind>,
     pub directions: Vec<(&'static str, Direction)>,
     pub labels: Vec<&'static str>,
+}
+
+impl Recipe {
+    /// Every matched group with its units in order.
+    pub fn groups(&self) -> Vec<(&'static str, &[String])> {
+        self.rows
+            .iter()
+            .flat_map(|row| match row {
+                RowKind::Devices(parts) => parts.as_slice(),
+                RowKind::Serpentine(_) => &[],
+            })
+            .filter_map(|part| match part {
+                Part::Matched { name, order } => Some((*name, order.as_slice())),
+                Part::Free(_) => None,
+            })
+            .collect()
+    }
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -63,6 +92,8 @@ pub struct Drawing {
     pub labels: Vec<Label>,
     pub ports: Vec<(String, Direction)>,
     pub bbox: Rect,
+    /// the gate fingers of every placed transistor, dummies included, by instance name
+    pub channels: Vec<(String, Rect)>,
 }
 
 struct Leaves<'a> {
@@ -94,32 +125,67 @@ fn one_bulk<'a>(nets: impl Iterator<Item = &'a str>, what: &str) -> Result<Strin
     }
 }
 
+fn mos_named<'a>(circuit: &'a Circuit, name: &str) -> Result<&'a Mos, String> {
+    match circuit.device(name) {
+        Some(Device::Mos(mos)) => Ok(mos),
+        Some(_) => Err(format!("{name} in a transistor row of the recipe is not a transistor")),
+        None => Err(format!("{name} of the recipe is not in {}", circuit.name)),
+    }
+}
+
+// a dummy of the size of `like` with every terminal on its bulk
+fn dummy_of(like: &Mos, name: String) -> Mos {
+    let rail = like.b.clone();
+    Mos { name, d: rail.clone(), g: rail.clone(), s: rail, ..like.clone() }
+}
+
 fn build_row(
     kind: &RowKind,
     circuit: &Circuit,
     leaves: &mut Leaves,
     placed: &mut Vec<String>,
 ) -> Result<(Vec<Item>, bool), String> {
-    let (items, bulk, tie, what) = match kind {
-        RowKind::Mos(mos_kind) => {
-            let devices: Vec<_> = circuit
-                .devices
-                .iter()
-                .filter_map(|d| match d {
-                    Device::Mos(m) if m.kind == *mos_kind => Some(m),
-                    _ => None,
-                })
-                .collect();
-            let what = mos_kind.model();
-            let bulk = one_bulk(devices.iter().map(|m| m.b.name()), what)?;
-            let mut items = Vec::new();
-            for device in devices {
+    let (blocks, bulk, tie, what) = match kind {
+        RowKind::Devices(parts) => {
+            let mut blocks = Vec::new();
+            let mut devices: Vec<&Mos> = Vec::new();
+            let item = |device: &Mos, leaves: &mut Leaves| -> Result<Item, String> {
                 let cell = leaves.get(&leaves::leaf_of(&Device::Mos(device.clone())).name)?;
-                items.push(place::mos(device, &cell)?);
-                placed.push(device.name.clone());
+                place::mos(device, &cell)
+            };
+            for part in parts {
+                match part {
+                    Part::Matched { name, order } => {
+                        let units: Vec<&Mos> = order.iter().map(|n| mos_named(circuit, n)).collect::<Result<_, _>>()?;
+                        let (Some(first), Some(last)) = (units.first(), units.last()) else {
+                            return Err(format!("the matched group {name} holds no device"));
+                        };
+                        let mut items = vec![item(&dummy_of(first, format!("{name}_dummy1")), leaves)?];
+                        for unit in &units {
+                            items.push(item(unit, leaves)?);
+                        }
+                        items.push(item(&dummy_of(last, format!("{name}_dummy2")), leaves)?);
+                        let ties_before = group_ties(order, &items);
+                        blocks.push(Block { items, matched: true, ties_before });
+                        devices.extend(units);
+                    }
+                    Part::Free(names) => {
+                        for name in names {
+                            let device = mos_named(circuit, name)?;
+                            blocks.push(Block::free(item(device, leaves)?));
+                            devices.push(device);
+                        }
+                    }
+                }
             }
-            let tie = if *mos_kind == MosKind::Pmos { Tie::Well } else { Tie::Substrate };
-            (items, bulk, tie, what)
+            let kinds: BTreeSet<&str> = devices.iter().map(|m| m.kind.model()).collect();
+            let [what] = kinds.into_iter().collect::<Vec<_>>()[..] else {
+                return Err("a transistor row must hold devices of one kind".to_string());
+            };
+            let bulk = one_bulk(devices.iter().map(|m| m.b.name()), what)?;
+            placed.extend(devices.iter().map(|m| m.name.clone()));
+            let tie = if devices[0].kind == MosKind::Pmos { Tie::Well } else { Tie::Substrate };
+            (blocks, bulk, tie, what)
         }
         RowKind::Serpentine(start) => {
             let links = place::chain(circuit, start)?;
@@ -134,12 +200,126 @@ fn build_row(
             let cell = leaves.get(names.first().unwrap())?;
             let bulk = one_bulk(links.iter().map(|l| l.device.b.name()), "rppd")?;
             placed.extend(links.iter().map(|l| l.device.name.clone()));
-            (vec![place::serpentine(&links, &cell)?], bulk, Tie::Substrate, "rppd")
+            let serpentine = place::serpentine(&links, &cell, Some(&bulk))?;
+            (vec![Block::free(serpentine)], bulk, Tie::Substrate, "rppd")
         }
     };
     let tie_cell = leaves.get(&tie.leaf().name)?;
-    let row = place::row(items, &|n| place::tie(&format!("{what}_tie{n}"), &bulk, &tie_cell))?;
+    let row = place::row(blocks, &|n| place::tie(&format!("{what}_tie{n}"), &bulk, &tie_cell))?;
     Ok((row, tie == Tie::Well))
+}
+
+fn device_of(unit: &str) -> &str {
+    unit.rsplit_once('_').map_or(unit, |(device, _)| device)
+}
+
+/// Where a matched group of `order` runs longer than TIE_RUN, the items (the group's units
+/// after its first dummy) before which a tie goes. A tie moves every unit right of it, so it
+/// goes only where every device has as many units on its left, and only in mirror-image pairs
+/// of such gaps, which keeps each centroid on the group centre.
+fn group_ties(order: &[String], items: &[Item]) -> Vec<usize> {
+    let count = order.len();
+    let balanced = |gap: usize| {
+        let mut devices: Vec<(&str, usize)> = Vec::new();
+        for (k, unit) in order.iter().enumerate() {
+            let device = device_of(unit);
+            if !devices.iter().any(|(d, _)| *d == device) {
+                devices.push((device, 0));
+            }
+            if k < gap {
+                devices.iter_mut().find(|(d, _)| *d == device).unwrap().1 += 1;
+            }
+        }
+        devices.windows(2).all(|pair| pair[0].1 == pair[1].1)
+    };
+    let mut gaps = Vec::new();
+    let mut run = items[0].footprint.width() + place::ITEM_GAP;
+    for gap in 1..=count / 2 {
+        run += items[gap].footprint.width() + place::ITEM_GAP;
+        if run > place::TIE_RUN && balanced(gap) && balanced(count - gap) {
+            gaps.push(gap);
+            run = 0;
+        }
+    }
+    let mut before: Vec<usize> = gaps.iter().flat_map(|&gap| [gap + 1, count - gap + 1]).collect();
+    before.sort();
+    before.dedup();
+    before
+}
+
+/// A one-row order of `units` units of each device in which every device's centroid falls on
+/// the row centre: a half and its mirror image, around A B C C A B B C A for three devices
+/// with an odd count. Unit names are DEVICE_N, counted from 1.
+pub fn interleave(devices: &[&str], units: usize) -> Result<Vec<String>, String> {
+    let mut count = vec![0usize; devices.len()];
+    let mut name = |d: usize| {
+        count[d] += 1;
+        format!("{}_{}", devices[d], count[d])
+    };
+    let (middle, pairs) = match (units % 2, devices.len()) {
+        (0, _) => (Vec::new(), units / 2),
+        (1, 3) if units >= 3 => (vec![0, 1, 2, 2, 0, 1, 1, 2, 0], (units - 3) / 2),
+        _ => return Err(format!("no one-row common-centroid order of {units} units for {} devices", devices.len())),
+    };
+    let half: Vec<usize> = (0..pairs).flat_map(|_| 0..devices.len()).collect();
+    let order: Vec<usize> = half.iter().chain(&middle).chain(half.iter().rev()).copied().collect();
+    Ok(order.into_iter().map(&mut name).collect())
+}
+
+/// How far each device's centroid lies from the centre of its matched group, in nm (x, y).
+/// A device is the part of a unit's name before its last underscore, so MP1_2 is a unit of
+/// MP1. The group centre is the centre of the channels of all its units.
+pub fn centroid_offsets(channels: &[(String, Rect)], group: &str, order: &[String]) -> Result<Vec<(String, f64, f64)>, String> {
+    let mut units: Vec<(String, Rect)> = Vec::new();
+    for name in order {
+        let found: Vec<&Rect> = channels.iter().filter(|(n, _)| n == name).map(|(_, r)| r).collect();
+        match found.as_slice() {
+            [one] => units.push((name.clone(), **one)),
+            [] => return Err(format!("unit {name} of group {group} is not placed")),
+            _ => return Err(format!("unit {name} of group {group} is placed more than once")),
+        }
+    }
+    let outline = bounding(units.iter().map(|(_, r)| r)).ok_or_else(|| format!("group {group} holds no unit"))?;
+    let centre = |r: &Rect| (f64::from(r.x0 + r.x1) / 2.0, f64::from(r.y0 + r.y1) / 2.0);
+    let (cx, cy) = centre(&outline);
+    let mut devices: Vec<String> = Vec::new();
+    for (name, _) in &units {
+        let device = device_of(name).to_string();
+        if !devices.contains(&device) {
+            devices.push(device);
+        }
+    }
+    Ok(devices
+        .into_iter()
+        .map(|device| {
+            let mine: Vec<(f64, f64)> = units
+                .iter()
+                .filter(|(name, _)| device_of(name) == device)
+                .map(|(_, r)| centre(r))
+                .collect();
+            let count = mine.len() as f64;
+            let (x, y) = mine.iter().fold((0.0, 0.0), |(x, y), (a, b)| (x + a, y + b));
+            (device, x / count - cx, y / count - cy)
+        })
+        .collect())
+}
+
+fn off_centre(dx: f64, dy: f64) -> bool {
+    dx.abs() > f64::from(GRID_NM) || dy.abs() > f64::from(GRID_NM)
+}
+
+/// The devices of every matched group whose centroid lies more than one grid step from the
+/// group centre, as messages.
+pub fn centroid_faults(drawing: &Drawing, recipe: &Recipe) -> Result<Vec<String>, String> {
+    let mut faults = Vec::new();
+    for (group, order) in recipe.groups() {
+        for (device, dx, dy) in centroid_offsets(&drawing.channels, group, order)? {
+            if off_centre(dx, dy) {
+                faults.push(format!("{device} of group {group} sits {dx:.1}, {dy:.1} nm off the group centre"));
+            }
+        }
+    }
+    Ok(faults)
 }
 
 /// Places and routes `circuit` by `recipe` from the leaf GDS files in `folder`.
@@ -249,6 +429,11 @@ pub fn generate(circuit: &Circuit, recipe: &Recipe, folder: &Path) -> Result<Dra
         label.x += dx;
         label.y += dy;
     }
+    let channels = rows
+        .iter()
+        .flatten()
+        .filter_map(|item| item.channel.map(|c| (item.name.clone(), c.moved(dx, dy))))
+        .collect();
 
     let cells = leaves.order.iter().map(|name| leaves.cells[name].clone()).collect();
     Ok(Drawing {
@@ -259,5 +444,80 @@ pub fn generate(circuit: &Circuit, recipe: &Recipe, folder: &Path) -> Result<Dra
         labels,
         ports,
         bbox: bbox.moved(dx, dy),
+        channels,
     })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    // centroid index of every device in an order, in unit steps
+    fn centres(order: &[String]) -> Vec<(String, f64)> {
+        let mut devices: Vec<(String, f64, f64)> = Vec::new();
+        for (k, name) in order.iter().enumerate() {
+            let device = name.rsplit_once('_').unwrap().0.to_string();
+            match devices.iter_mut().find(|(d, _, _)| *d == device) {
+                Some(entry) => {
+                    entry.1 += k as f64;
+                    entry.2 += 1.0;
+                }
+                None => devices.push((device, k as f64, 1.0)),
+            }
+        }
+        devices.into_iter().map(|(d, sum, count)| (d, sum / count)).collect()
+    }
+
+    #[test]
+    fn one_grid_step_off_is_the_most_allowed() {
+        for (dx, dy) in [(5.0, 0.0), (-5.0, 0.0), (0.0, 5.0), (0.0, -5.0)] {
+            assert!(!off_centre(dx, dy));
+            assert!(off_centre(dx * 1.02, dy * 1.02));
+        }
+    }
+
+    #[test]
+    fn interleaving_puts_every_centroid_on_the_centre() {
+        let three = interleave(&["A", "B", "C"], 3).unwrap();
+        assert_eq!(three, ["A_1", "B_1", "C_1", "C_2", "A_2", "B_2", "B_3", "C_3", "A_3"]);
+        for (devices, units) in [(vec!["A", "B", "C"], 2), (vec!["A", "B", "C"], 5), (vec!["A", "B"], 4), (vec!["A", "B", "C"], 6)] {
+            let order = interleave(&devices, units).unwrap();
+            assert_eq!(order.len(), devices.len() * units);
+            let middle = (order.len() - 1) as f64 / 2.0;
+            for (device, centre) in centres(&order) {
+                assert!((centre - middle).abs() < 1e-9, "{device} in {order:?}");
+            }
+        }
+        assert!(interleave(&["A", "B"], 3).is_err());
+        assert!(interleave(&["A", "B", "C"], 1).is_err());
+    }
+
+    fn placed(order: &[&str]) -> (Vec<(String, Rect)>, Vec<String>) {
+        let channels = order
+            .iter()
+            .enumerate()
+            .map(|(k, name)| (name.to_string(), Rect::new(k as i32 * 1000, 0, k as i32 * 1000 + 600, 2000)))
+            .collect();
+        (channels, order.iter().map(|n| n.to_string()).collect())
+    }
+
+    #[test]
+    fn offsets_find_a_group_that_is_not_common_centroid_in_either_order() {
+        let (channels, order) = placed(&["A_1", "B_1", "B_2", "A_2"]);
+        for (_, dx, dy) in centroid_offsets(&channels, "g", &order).unwrap() {
+            assert_eq!((dx, dy), (0.0, 0.0));
+        }
+        for sequence in [["A_1", "A_2", "B_1", "B_2"], ["B_1", "B_2", "A_1", "A_2"]] {
+            let (channels, order) = placed(&sequence);
+            let offsets = centroid_offsets(&channels, "g", &order).unwrap();
+            let of = |device: &str| offsets.iter().find(|(d, _, _)| d == device).unwrap().1;
+            assert_eq!(of("A"), -of("B"));
+            assert!((of("A").abs() - 1000.0).abs() < 1e-9, "{offsets:?}");
+        }
+        let (channels, _) = placed(&["A_1", "B_1"]);
+        assert!(centroid_offsets(&channels, "g", &["A_1".into(), "C_1".into()]).unwrap_err().contains("C_1"));
+        let twice = [channels.clone(), channels].concat();
+        assert!(centroid_offsets(&twice, "g", &["A_1".into()]).unwrap_err().contains("more than once"));
+        assert!(centroid_offsets(&[], "g", &[]).unwrap_err().contains("no unit"));
+    }
 }

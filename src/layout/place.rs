@@ -12,6 +12,8 @@ const M1_ENDCAP: i32 = 50;
 pub const ITEM_GAP: i32 = 500;
 pub const TIE_RUN: i32 = 10_000;
 const SEGMENT_GAP: i32 = 300;
+const DUMMY_JOG: i32 = 1000;
+const JOG_PIN: i32 = 300;
 
 /// Which channel a pin is wired to: the one above its row or the one below.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -57,6 +59,8 @@ pub struct Item {
     pub wires: Vec<Shape>,
     pub pins: Vec<Pin>,
     pub footprint: Rect,
+    /// the gate fingers of a transistor, whose centre is the device's centroid
+    pub channel: Option<Rect>,
 }
 
 impl Item {
@@ -71,6 +75,7 @@ impl Item {
             pin.rect = pin.rect.moved(dx, dy);
         }
         self.footprint = self.footprint.moved(dx, dy);
+        self.channel = self.channel.map(|channel| channel.moved(dx, dy));
         self
     }
 }
@@ -129,6 +134,7 @@ pub fn mos(device: &Mos, cell: &LeafCell) -> Result<Item, String> {
         shapes,
         wires: Vec::new(),
         pins,
+        channel: bounding(&fingers),
     })
 }
 
@@ -143,6 +149,7 @@ pub fn tie(name: &str, net: &str, cell: &LeafCell) -> Result<Item, String> {
         wires: metal.iter().map(|r| Shape::new(layers::METAL1, *r, Some(net))).collect(),
         pins: vec![Pin { net: net.to_string(), rect, side: Side::Down }],
         footprint: cell.bbox(),
+        channel: None,
     })
 }
 
@@ -209,10 +216,11 @@ pub fn chain<'a>(circuit: &'a Circuit, start: &str) -> Result<Vec<Link<'a>>, Str
     Ok(links)
 }
 
-/// The chain as a serpentine of segments turned on their side and stacked, the first on top.
-/// Straps alternate between the right and the left ends, the first link's free end is wired
-/// up and the last one's down.
-pub fn serpentine(links: &[Link], cell: &LeafCell) -> Result<Item, String> {
+/// The chain as a serpentine of segments turned on their side and stacked at one pitch, the
+/// first on top. Straps alternate between the right and the left ends, the first link's free
+/// end is wired up and the last one's down. With `dummy` a segment of the same leaf is added
+/// above and below the chain, both heads wired to that net.
+pub fn serpentine(links: &[Link], cell: &LeafCell, dummy: Option<&str>) -> Result<Item, String> {
     if let Some(bent) = links.iter().find(|l| l.device.bends != 0) {
         return Err(format!(
             "{} has b={}, the serpentine takes straight segments",
@@ -236,6 +244,7 @@ pub fn serpentine(links: &[Link], cell: &LeafCell) -> Result<Item, String> {
     let outline = bounding(shapes.iter().map(|(_, r)| r)).expect("a leaf holds at least one box");
     let pitch = body.height() + SEGMENT_GAP;
     let last = links.len() - 1;
+    let below = usize::from(dummy.is_some());
 
     let mut item = Item {
         name: format!("{}..{}", links[0].device.name, links[last].device.name),
@@ -244,39 +253,93 @@ pub fn serpentine(links: &[Link], cell: &LeafCell) -> Result<Item, String> {
         wires: Vec::new(),
         pins: Vec::new(),
         footprint: outline.moved(-outline.x0, -outline.y0),
+        channel: None,
     };
-    let mut ends: Vec<(Rect, Rect)> = Vec::new();
-    for (k, link) in links.iter().enumerate() {
-        let (dx, dy) = (-outline.x0, (last - k) as i32 * pitch - outline.y0);
+    let mut place = |level: usize| {
+        let (dx, dy) = (-outline.x0, level as i32 * pitch - outline.y0);
         item.instances.push(Placed { leaf: cell.name.clone(), at: turn.moved(dx, dy) });
         item.footprint = item.footprint.union(&outline.moved(dx, dy));
-        let (l, r) = (left.moved(dx, dy), right.moved(dx, dy));
+        (left.moved(dx, dy), right.moved(dx, dy))
+    };
+    let mut ends: Vec<(Rect, Rect)> = Vec::new();
+    for k in 0..links.len() {
+        let (l, r) = place(below + last - k);
         // even links run left to right, odd ones back
-        let (entry, exit) = if k % 2 == 0 { (l, r) } else { (r, l) };
-        item.wires.push(Shape::new(layers::METAL1, entry, Some(link.from.name())));
-        item.wires.push(Shape::new(layers::METAL1, exit, Some(link.to.name())));
-        ends.push((entry, exit));
+        ends.push(if k % 2 == 0 { (l, r) } else { (r, l) });
+    }
+    let dummies = dummy.map(|net| (net, place(0), place(below + last + 1)));
+    for (k, link) in links.iter().enumerate() {
+        item.wires.push(Shape::new(layers::METAL1, ends[k].0, Some(link.from.name())));
+        item.wires.push(Shape::new(layers::METAL1, ends[k].1, Some(link.to.name())));
     }
     for k in 0..last {
         let strap = ends[k].1.union(&ends[k + 1].0);
         item.shapes.push(Shape::new(layers::METAL1, strap, Some(links[k].to.name())));
     }
-    item.pins.push(Pin { net: links[0].from.name().to_string(), rect: ends[0].0, side: Side::Up });
+
+    let first = links[0].from.name();
+    let mut top_pin = ends[0].0;
+    if let Some((net, (low_left, low_right), (high_left, high_right))) = dummies {
+        // the top dummy sits right above the first head, so that head is led out sideways
+        // before it is wired up
+        let away = if top_pin.x0 < body.x0 - outline.x0 { -1 } else { 1 };
+        let jog = if away < 0 {
+            Rect::new(top_pin.x0 - DUMMY_JOG, top_pin.y0, top_pin.x1, top_pin.y1)
+        } else {
+            Rect::new(top_pin.x0, top_pin.y0, top_pin.x1 + DUMMY_JOG, top_pin.y1)
+        };
+        item.shapes.push(Shape::new(layers::METAL1, jog, Some(first)));
+        item.footprint = item.footprint.union(&jog);
+        top_pin = if away < 0 {
+            Rect::new(jog.x0, jog.y0, jog.x0 + JOG_PIN, jog.y1)
+        } else {
+            Rect::new(jog.x1 - JOG_PIN, jog.y0, jog.x1, jog.y1)
+        };
+        for (head, side) in [(low_left, Side::Down), (low_right, Side::Down), (high_left, Side::Up), (high_right, Side::Up)] {
+            item.wires.push(Shape::new(layers::METAL1, head, Some(net)));
+            item.pins.push(Pin { net: net.to_string(), rect: head, side });
+        }
+    }
+    item.pins.push(Pin { net: first.to_string(), rect: top_pin, side: Side::Up });
     item.pins.push(Pin { net: links[last].to.name().to_string(), rect: ends[last].1, side: Side::Down });
     Ok(item)
 }
 
-/// A row of items on one baseline, left to right, with a tie at each end and one after
-/// every TIE_RUN of devices.
-pub fn row(items: Vec<Item>, make_tie: &dyn Fn(usize) -> Result<Item, String>) -> Result<Vec<Item>, String> {
+/// Items that are placed side by side, with ties inside only before the items listed in
+/// `ties_before`. The channels of a matched block are centred on one line, so that devices of
+/// different heights share a centroid.
+#[derive(Debug, Clone)]
+pub struct Block {
+    pub items: Vec<Item>,
+    pub matched: bool,
+    pub ties_before: Vec<usize>,
+}
+
+impl Block {
+    pub fn free(item: Item) -> Block {
+        Block { items: vec![item], matched: false, ties_before: Vec::new() }
+    }
+}
+
+/// A row of blocks on one baseline, left to right, with a tie at each end, one after every
+/// TIE_RUN of free devices, and the ties that a block asks for inside it.
+pub fn row(blocks: Vec<Block>, make_tie: &dyn Fn(usize) -> Result<Item, String>) -> Result<Vec<Item>, String> {
     let mut placed: Vec<Item> = Vec::new();
     let mut x = 0;
-    let count = items.len();
+    let count = blocks.len();
     put(make_tie(0)?, &mut placed, &mut x);
     let mut since_tie = 0;
-    for (i, item) in items.into_iter().enumerate() {
-        let start = x;
-        put(item, &mut placed, &mut x);
+    for (i, block) in blocks.into_iter().enumerate() {
+        let (start, first) = (x, placed.len());
+        for (k, item) in block.items.into_iter().enumerate() {
+            if block.ties_before.contains(&k) {
+                put(make_tie(placed.len())?, &mut placed, &mut x);
+            }
+            put(item, &mut placed, &mut x);
+        }
+        if block.matched {
+            centre_channels(&mut placed[first..]);
+        }
         since_tie += x - start;
         if since_tie > TIE_RUN && i + 1 < count {
             put(make_tie(placed.len())?, &mut placed, &mut x);
@@ -294,6 +357,18 @@ fn put(item: Item, placed: &mut Vec<Item>, x: &mut i32) {
     placed.push(item);
 }
 
+// lifts every item so that its channel centre meets the highest one
+fn centre_channels(items: &mut [Item]) {
+    let centre = |item: &Item| item.channel.map(|c| c.y0 + c.y1);
+    let Some(top) = items.iter().filter_map(centre).max() else { return };
+    for item in items.iter_mut() {
+        if let Some(twice) = centre(item) {
+            let lift = snap((top - twice) / 2);
+            *item = item.clone().moved(0, lift);
+        }
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -307,7 +382,12 @@ mod tests {
             wires: Vec::new(),
             pins: vec![Pin { net: "A".into(), rect: Rect::new(100, 200, 260, height), side: Side::Down }],
             footprint: Rect::new(-50, -300, width - 50, height - 300),
+            channel: None,
         }
+    }
+
+    fn free(items: Vec<Item>) -> Vec<Block> {
+        items.into_iter().map(Block::free).collect()
     }
 
     fn tie_block(_: usize) -> Result<Item, String> {
@@ -318,7 +398,7 @@ mod tests {
     fn row_sits_on_one_baseline_and_keeps_the_tallest_item() {
         for order in [[("low", 3000), ("tall", 9000)], [("tall", 9000), ("low", 3000)]] {
             let items = order.iter().map(|(name, height)| block(name, 2000, *height)).collect();
-            let row = row(items, &tie_block).unwrap();
+            let row = row(free(items), &tie_block).unwrap();
             assert!(row.iter().all(|item| item.footprint.y0 == 0));
             let outline = bounding(row.iter().map(|item| &item.footprint)).unwrap();
             assert_eq!(outline.height(), 9000, "{order:?}");
@@ -331,7 +411,7 @@ mod tests {
     #[test]
     fn long_rows_get_ties_between_devices() {
         let items: Vec<Item> = (0..6).map(|i| block(&format!("d{i}"), 4000, 1000)).collect();
-        let row = row(items, &tie_block).unwrap();
+        let row = row(free(items), &tie_block).unwrap();
         let names: Vec<&str> = row.iter().map(|item| item.name.as_str()).collect();
         assert_eq!(names, ["tie", "d0", "d1", "d2", "tie", "d3", "d4", "d5", "tie"]);
         let short = row_of_two();
@@ -340,7 +420,7 @@ mod tests {
 
     fn row_of_two() -> Vec<String> {
         let items: Vec<Item> = (0..2).map(|i| block(&format!("d{i}"), 1000, 1000)).collect();
-        row(items, &tie_block).unwrap().into_iter().map(|item| item.name).collect()
+        row(free(items), &tie_block).unwrap().into_iter().map(|item| item.name).collect()
     }
 
     fn ladder(extra: bool) -> Circuit {
@@ -379,7 +459,7 @@ mod tests {
             shapes: vec![(layers::POLYRES, Rect::new(0, 0, 500, 2000))],
             elements: Vec::new(),
         };
-        let err = serpentine(&chain(&c, "TOP").unwrap(), &cell).unwrap_err();
+        let err = serpentine(&chain(&c, "TOP").unwrap(), &cell, None).unwrap_err();
         assert!(err.contains("R1 has b=1"), "{err}");
     }
 
@@ -396,5 +476,32 @@ mod tests {
         assert!(err.contains("R2 is not in the rppd chain from TOP"), "{err}");
         let err = chain(&ladder(false), "NOWHERE").unwrap_err();
         assert!(err.contains("no rppd starts at net NOWHERE"), "{err}");
+    }
+
+    fn unit(name: &str, width: i32, channel_low: i32, channel_high: i32) -> Item {
+        Item { channel: Some(Rect::new(0, channel_low, 100, channel_high)), ..block(name, width, 3000) }
+    }
+
+    #[test]
+    fn a_block_takes_ties_only_where_it_asks() {
+        let units = || (0..11).map(|i| unit(&format!("u{i}"), 3000, 500, 2500)).collect::<Vec<Item>>();
+        let placed = row(vec![Block { items: units(), matched: true, ties_before: vec![4, 7] }], &tie_block).unwrap();
+        let names: Vec<&str> = placed.iter().map(|item| item.name.as_str()).collect();
+        let ties: Vec<usize> = names.iter().enumerate().filter(|(_, n)| **n == "tie").map(|(i, _)| i).collect();
+        assert_eq!(ties, [0, 5, 9, 14], "{names:?}");
+
+        let placed = row(vec![Block { items: units(), matched: true, ties_before: Vec::new() }], &tie_block).unwrap();
+        assert_eq!(placed.iter().filter(|item| item.name == "tie").count(), 2);
+    }
+
+    #[test]
+    fn matched_channels_share_one_centre_line_in_either_order() {
+        for heights in [[(500, 1500), (200, 3200)], [(200, 3200), (500, 1500)]] {
+            let items = heights.iter().enumerate().map(|(i, (low, high))| unit(&format!("u{i}"), 2000, *low, *high)).collect();
+            let row = row(vec![Block { items, matched: true, ties_before: Vec::new() }], &tie_block).unwrap();
+            let centres: Vec<i32> = row.iter().filter_map(|item| item.channel.map(|c| c.y0 + c.y1)).collect();
+            assert_eq!(centres.len(), 2);
+            assert!((centres[0] - centres[1]).abs() <= 2 * crate::kit::GRID_NM as i32, "{centres:?}");
+        }
     }
 }

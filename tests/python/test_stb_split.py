@@ -25,10 +25,12 @@ class SplitTest(unittest.TestCase):
         self.assertEqual(gate, "nd")
         self.assertEqual(ports, ["VDD", "VSS", "EN", "IOUT", "nd", "stb_gate"])
         found = devices(text)
-        self.assertEqual(found["XMN2"], ["PG", "stb_gate", "NX", "VSS"])
+        for half in ("XMN2_1", "XMN2_2"):
+            self.assertEqual(found[half], ["PG", "stb_gate", "NX", "VSS"])
         self.assertEqual(found["XMCD"], ["VDD", "ND", "VDD", "VDD"])
         self.assertEqual(found["XMSP"], ["SU", "ND", "VDD", "VDD"])
-        self.assertEqual(found["XMN1"], ["ND", "NX", "VSS", "VSS"])
+        for half in ("XMN1_1", "XMN1_2"):
+            self.assertEqual(found[half], ["ND", "NX", "VSS", "VSS"])
         self.assertIn(".subckt iref VDD VSS EN IOUT nd stb_gate", text)
 
     def test_extracted_fingers_in_both_orders(self):

@@ -16,7 +16,9 @@ pub fn circuit() -> Circuit {
     let mut c = Circuit::new("iref", &[vdd.net(), vss.net(), &en, &iout]);
 
     // reference branch
-    c.add(Mn1::new("MN1", MosPins { d: &nd, g: &nx, s: vss.net(), b: &vss }));
+    for half in 1..=2 {
+        c.add(Mn1Half::new(&format!("MN1_{half}"), MosPins { d: &nd, g: &nx, s: vss.net(), b: &vss }));
+    }
     let taps: Vec<Net> = (1..RREF_SEGMENTS).map(|i| Net::new(&format!("NR{i}"))).collect();
     for i in 0..RREF_SEGMENTS {
         let top = if i == 0 { &nx } else { &taps[i - 1] };
@@ -25,12 +27,16 @@ pub fn circuit() -> Circuit {
     }
 
     // clamp
-    c.add(Mn2::new("MN2", MosPins { d: &pg, g: &nd, s: &nx, b: &vss }));
+    for half in 1..=2 {
+        c.add(Mn2Half::new(&format!("MN2_{half}"), MosPins { d: &pg, g: &nd, s: &nx, b: &vss }));
+    }
 
     // mirror and output
-    c.add(Mirror::new("MP1", MosPins { d: &pg, g: &pg, s: vdd.net(), b: &vdd }));
-    c.add(Mirror::new("MP2", MosPins { d: &nd, g: &pg, s: vdd.net(), b: &vdd }));
-    c.add(Mirror::new("MP3", MosPins { d: &iout, g: &pg, s: vdd.net(), b: &vdd }));
+    for (name, drain) in [("MP1", &pg), ("MP2", &nd), ("MP3", &iout)] {
+        for unit in 1..=MIRROR_UNITS {
+            c.add(MirrorUnit::new(&format!("{name}_{unit}"), MosPins { d: drain, g: &pg, s: vdd.net(), b: &vdd }));
+        }
+    }
 
     // compensation
     // Without these capacitors the loop keeps under 45 degrees of phase margin at
@@ -70,20 +76,24 @@ mod tests {
     #[test]
     fn loop_is_closed_as_drawn() {
         let c = circuit();
-        let mn1 = mos(&c, "MN1");
-        assert_eq!((mn1.d.name(), mn1.g.name(), mn1.s.name()), ("ND", "NX", "VSS"));
-        let mn2 = mos(&c, "MN2");
-        assert_eq!((mn2.d.name(), mn2.g.name(), mn2.s.name()), ("PG", "ND", "NX"));
-        let mp1 = mos(&c, "MP1");
-        assert_eq!((mp1.d.name(), mp1.g.name()), ("PG", "PG"));
-        assert_eq!(mos(&c, "MP2").d.name(), "ND");
-        assert_eq!(mos(&c, "MP3").d.name(), "IOUT");
+        for half in ["1", "2"] {
+            let mn1 = mos(&c, &format!("MN1_{half}"));
+            assert_eq!((mn1.d.name(), mn1.g.name(), mn1.s.name()), ("ND", "NX", "VSS"));
+            let mn2 = mos(&c, &format!("MN2_{half}"));
+            assert_eq!((mn2.d.name(), mn2.g.name(), mn2.s.name()), ("PG", "ND", "NX"));
+        }
+        for unit in 1..=MIRROR_UNITS {
+            let mp1 = mos(&c, &format!("MP1_{unit}"));
+            assert_eq!((mp1.d.name(), mp1.g.name()), ("PG", "PG"));
+            assert_eq!(mos(&c, &format!("MP2_{unit}")).d.name(), "ND");
+            assert_eq!(mos(&c, &format!("MP3_{unit}")).d.name(), "IOUT");
+        }
     }
 
     #[test]
     fn mn1_is_not_a_diode() {
         let c = circuit();
-        let mn1 = mos(&c, "MN1");
+        let mn1 = mos(&c, "MN1_1");
         assert_ne!(mn1.d, mn1.g);
     }
 
