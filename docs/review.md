@@ -8,7 +8,7 @@ The design review found sixteen faults in the architecture, eleven in its first 
 | 2 | The stb probe cannot be placed in the extracted netlist | `scripts/stb_probe.py` copies the extracted netlist, moves the gates of MN2 (every `sg13_lv_nmos` between PG and NX) onto a net of its own and places a Tian probe between it and ND; it moves every MN2 gate that sits on a piece of ND and fails when MN2 is missing or gated from a net that is not a piece of ND, when ngspice fails, when the operating point is the zero-current state and when a margin is undecided | `tests/python/test_stb_*.py` on the small netlists in `tests/cases/stb/`, one without MN2; the `phase_margin` row at 15 corners | built; 84.9 to 92.7 deg (worst ss_m40), and an inductor break and a closed-loop step agreed within 3.4 deg (`docs/stb.md`) |
 | 3 | The size step overwrote committed files | `kumbiasizer size iref` writes `build/iref/sizes.rs`; the netlist and layout are built from the committed `src/blocks/iref/sizes.rs`, and `[[rebuilt]]` compares it, `cells/iref.spice` and `views/iref.lef` with their built copies | fault `recipe_uncommitted`, which edits the recipe and rebuilds with `make size` only | built; the fault is caught by `rebuilt` |
 | 4 | A mirror L of twice the minimum broke two rows | the sizer takes the shortest mirror L whose predicted line change stays under 3% at every corner with IOUT in band at 1.08 to 1.32 V, and chose 1 um | test `a_mirror_at_twice_the_minimum_length_is_refused`; fault `mirror_lmin` | built; the sizer refuses 0.26 um with its predicted line change, and the fault is caught by `spec:line` (25 to 37%) |
-| 5 | The voltage budget named the wrong path | `kumbiasizer budget iref` lists VDS minus VDSAT of every device at 15 corners and 1.08, 1.2 and 1.32 V; the sizer widens the mirror until MN2's headroom comes within 10 mV of its best | budget test comparing MN2's VDS at ss_m40 and 1.08 V with VDD minus VSG(MP1) minus VGS(MN1) | built; the halves of MN2 (41.7 mV at ss_m40, 1.08 V), the units of MP2 (42.6 mV at ss_m40, 1.08 V) and of MP1 (57.9 mV at ff_125, 1.08 V) stay under the 150 mV target in `reports/iref-budget.md`, written by `make build` on the common-centroid layout |
+| 5 | The voltage budget named the wrong path | `kumbiasizer budget iref` lists VDS minus VDSAT of every device at 15 corners and 1.08, 1.2 and 1.32 V; the sizer widens the mirror until MN2's headroom comes within 10 mV of its best | budget test comparing MN2's VDS at ss_m40 and 1.08 V with VDD minus VSG(MP1) minus VGS(MN1) | built; the halves of MN2 (41.7 mV at ss_m40, 1.08 V), the units of MP2 (42.6 mV at ss_m40, 1.08 V) and of MP1 (57.9 mV at ff_125, 1.08 V) stay under the 150 mV target in `reports/iref-budget.md`, written by `make build` at commit 34ca881 |
 | 6 | The ramp row's cost was not counted | the ramp bench steps at tramp/2000 at every tramp, so the ramp takes 2000 points; the 20 us tail adds 40000 points at 1 us, 4000 at 10 us and under 500 from 100 us up | `ramp_points_stay_in_budget_on_the_committed_cell` counts the ramp and tail points of every tramp against the step | built; the 10 ms ramp takes 2015 points, and a 1 us run about 10 s on one core |
 | 7 | Fault builds had no target short of sign-off | `make build` runs cargo, the netlist, the leaves, the layout and the budget, and never calls signoff | faults check within the sign-off budget | built; `rref_cut`, `mirror_lmin` and both `startup_shrunk` entries rebuild with `make build`, `recipe_uncommitted` with `make size`, and the five took 87 s of a whole sign-off run on 8 cores |
 | 8 | The startup row cannot catch a missing start-up device | fault `startup_shrunk`, in two entries; MSU at the smallest legal size (0.15/10 um) still started the loop within 1.2 us at every corner, so the patch leaves MSU out | faults `startup_shrunk_wake` and `startup_shrunk_recovery` | built; caught by `spec:wake` (2.99 to 20 us, 15 corners outside) and by `spec:recovery` (down to 1.2e-6 uA at fs_m40, 8 corners outside) |
