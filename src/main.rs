@@ -228,36 +228,7 @@ fn run(cli: Cli) -> Result<(), String> {
 /// Compares the tables with direct operating points at `count` random biases per corner and
 /// fails when a quantity with a limit is off by more than it.
 fn spot_check(kit: &Kit, dir: &Path, corners: &[Corner], count: usize, seed: u64) -> Result<(), String> {
-    if count == 0 {
-        return Err("--check needs at least one point".into());
-    }
-    let samples = check::draw(corners, count, seed);
-    let mut groups: Vec<(MosKind, Corner)> = Vec::new();
-    for sample in &samples {
-        if !groups.contains(&(sample.kind, sample.corner)) {
-            groups.push((sample.kind, sample.corner));
-        }
-    }
-    let loaded: Vec<Table> =
-        groups.iter().map(|(kind, corner)| Table::load(dir, *kind, corner.name)).collect::<Result<_, _>>()?;
-    let runs = kumbiasizer::ngspice::spread(&groups, |(kind, corner)| {
-        let group: Vec<check::Sample> =
-            samples.iter().filter(|s| s.kind == *kind && s.corner == *corner).copied().collect();
-        check::direct(kit, &group)
-    })?;
-
-    // back into the order of the draw
-    let mut ordered = Vec::with_capacity(samples.len());
-    let mut tables = Vec::with_capacity(samples.len());
-    let mut taken = vec![0usize; groups.len()];
-    for sample in &samples {
-        let group = groups.iter().position(|g| *g == (sample.kind, sample.corner)).unwrap_or(0);
-        ordered.push(runs[group][taken[group]]);
-        tables.push(&loaded[group]);
-        taken[group] += 1;
-    }
-
-    let lines = check::compare(&samples, &tables, &ordered)?;
+    let (samples, lines) = check::run(kit, dir, corners, count, seed)?;
     let names: Vec<&str> = corners.iter().map(|c| c.name).collect();
     say(&format!("check: {} points, {count} at each of {}, seed {seed}", samples.len(), names.join(", ")));
     for line in &lines {

@@ -1,5 +1,7 @@
 //! Spot check of the tables against direct operating points of one device at random biases.
 
+use std::path::Path;
+
 use super::{Point, Table, L_NM, W_REF_NM};
 use crate::kit::corners::Corner;
 use crate::kit::{um, Kit};
@@ -199,6 +201,43 @@ pub fn compare(samples: &[Sample], tables: &[&Table], direct: &[Point]) -> Resul
             Line { name: quantity.name, error, at, limit: quantity.limit }
         })
         .collect())
+}
+
+/// Draws `count` samples at each corner, runs their direct operating points, one ngspice run
+/// per device and corner, and compares them with the tables in `dir`.
+pub fn run(kit: &Kit, dir: &Path, corners: &[Corner], count: usize, seed: u64) -> Result<(Vec<Sample>, Vec<Line>), String> {
+    if count == 0 {
+        return Err("--check needs at least one point".into());
+    }
+    let samples = draw(corners, count, seed);
+    let mut groups: Vec<(MosKind, Corner)> = Vec::new();
+    let mut group_of = Vec::with_capacity(samples.len());
+    for sample in &samples {
+        let key = (sample.kind, sample.corner);
+        let at = groups.iter().position(|g| *g == key).unwrap_or_else(|| {
+            groups.push(key);
+            groups.len() - 1
+        });
+        group_of.push(at);
+    }
+    let loaded: Vec<Table> =
+        groups.iter().map(|(kind, corner)| Table::load(dir, *kind, corner.name)).collect::<Result<_, _>>()?;
+    let runs = ngspice::spread(&(0..groups.len()).collect::<Vec<_>>(), |&group| {
+        let members: Vec<Sample> = samples.iter().zip(&group_of).filter(|(_, g)| **g == group).map(|(s, _)| *s).collect();
+        direct(kit, &members)
+    })?;
+
+    // back into the order of the draw
+    let mut taken = vec![0usize; groups.len()];
+    let mut ordered = Vec::with_capacity(samples.len());
+    let mut tables = Vec::with_capacity(samples.len());
+    for &group in &group_of {
+        ordered.push(runs[group][taken[group]]);
+        tables.push(&loaded[group]);
+        taken[group] += 1;
+    }
+    let lines = compare(&samples, &tables, &ordered)?;
+    Ok((samples, lines))
 }
 
 #[cfg(test)]
