@@ -7,7 +7,8 @@ use gds21::{GdsElement, GdsLibrary, GdsStruct};
 use kumbiasizer::blocks::iref;
 use kumbiasizer::kit::layers;
 use kumbiasizer::layout::geometry::Rect;
-use kumbiasizer::layout::{self, leaves, write, Drawing};
+use kumbiasizer::layout::leaves::Tie;
+use kumbiasizer::layout::{self, flat, leaves, write, Drawing};
 use kumbiasizer::netlist::Circuit;
 
 const NETS: [&str; 7] = ["VDD", "VSS", "EN", "IOUT", "PG", "ND", "NX"];
@@ -151,7 +152,10 @@ fn every_label_of_the_seven_nets_lies_on_its_metal() {
 #[test]
 fn routing_stays_on_metal1_and_metal2() {
     let library = GdsLibrary::from_bytes(write::gds(&drawing()).unwrap()).unwrap();
+    // the rings draw their own diffusion and pSD
     let allowed = [
+        layers::ACTIV,
+        layers::PSD,
         layers::GATPOLY,
         layers::CONT,
         layers::METAL1,
@@ -207,6 +211,32 @@ fn lef_is_a_block_with_the_four_ports_on_metal2() {
     }
     let blocked: Vec<&str> = cell.obs.iter().map(|l| l.layer_name.as_str()).collect();
     assert_eq!(blocked, ["Metal1", "Metal2"]);
+
+    // every Metal2 shape lies under a pin or an obstruction, the jumpers over the rings too
+    let nm = |d: &lef21::LefDecimal| (d.to_string().parse::<f64>().unwrap() * 1000.0).round() as i32;
+    let rects = |layers: &[lef21::LefLayerGeometries]| -> Vec<Rect> {
+        layers
+            .iter()
+            .filter(|l| l.layer_name == "Metal2")
+            .flat_map(|l| &l.geometries)
+            .filter_map(|g| match g {
+                lef21::LefGeometry::Shape(lef21::LefShape::Rect(a, b)) => Some(Rect::new(nm(&a.x), nm(&a.y), nm(&b.x), nm(&b.y))),
+                _ => None,
+            })
+            .collect()
+    };
+    let mut covers = rects(&cell.obs);
+    for pin in &cell.pins {
+        for port in &pin.ports {
+            covers.extend(rects(&port.layers));
+        }
+    }
+    let jumpers = drawing.shapes.iter().filter(|s| s.layer == layers::METAL2 && s.rect.height() > s.rect.width()).count();
+    assert!(jumpers > 0, "no Metal2 jumper was drawn");
+    for shape in drawing.shapes.iter().filter(|s| s.layer == layers::METAL2) {
+        let r = shape.rect;
+        assert!(covers.iter().any(|c| c.x0 <= r.x0 && r.x1 <= c.x1 && c.y0 <= r.y0 && r.y1 <= c.y1), "{:?} of {:?}", r, shape.net);
+    }
     fs::remove_dir_all(&dir).unwrap();
 }
 
@@ -380,4 +410,141 @@ fn every_unit_is_an_instance_of_its_own_in_the_schematic() {
         assert!(units.iter().all(|line| size(line) == size(units[0])), "{units:?}");
         assert!(units.iter().all(|line| !line.contains(" m=")));
     }
+}
+
+// guard rings
+
+#[test]
+fn every_ring_of_the_recipe_is_drawn_round_what_it_guards() {
+    let drawing = drawing();
+    let recipe = iref::layout::recipe();
+    let drawn: Vec<(&str, &str)> = drawing.rings.iter().map(|r| (r.name.as_str(), r.guards.as_str())).collect();
+    assert_eq!(drawn, recipe.rings());
+    assert_eq!(
+        drawn,
+        [
+            ("mirror_ring", "mirror"),
+            ("pair_ring", "pair"),
+            ("resistor_ring", "resistor"),
+            ("outer_p_ring", "cell"),
+            ("outer_n_ring", "cell")
+        ]
+    );
+    let ring = |name: &str| drawing.rings.iter().find(|r| r.name == name).unwrap();
+    for (name, tie, net) in [
+        ("mirror_ring", Tie::Well, "VDD"),
+        ("pair_ring", Tie::Substrate, "VSS"),
+        ("resistor_ring", Tie::Substrate, "VSS"),
+        ("outer_p_ring", Tie::Substrate, "VSS"),
+        ("outer_n_ring", Tie::Well, "VDD"),
+    ] {
+        assert_eq!((ring(name).tie, ring(name).net.as_str()), (tie, net), "{name}");
+    }
+    let within = |r: &Rect, outer: &Rect| outer.x0 < r.x0 && r.x1 < outer.x1 && outer.y0 < r.y0 && r.y1 < outer.y1;
+    let channel = |unit: &str| drawing.channels.iter().find(|(n, _)| n == unit).map(|(_, c)| *c).unwrap();
+    // each group's units and dummies sit inside its ring, and nothing else does
+    for (group, order) in recipe.groups() {
+        let inside = ring(&format!("{group}_ring")).inside();
+        let mut members: Vec<String> = order.to_vec();
+        members.extend([format!("{group}_dummy1"), format!("{group}_dummy2")]);
+        for (name, c) in &drawing.channels {
+            assert_eq!(within(c, &inside), members.contains(name), "{name} and the ring of {group}");
+        }
+    }
+    // the resistor's segments sit inside its own ring
+    let circuit = iref::circuit();
+    let rppd = leaves::leaf_of(circuit.device("RREF1").unwrap()).name;
+    let cell = drawing.leaves.iter().find(|l| l.name == rppd).unwrap();
+    let resistor = ring("resistor_ring").inside();
+    for placed in drawing.instances.iter().filter(|p| p.leaf == rppd) {
+        assert!(within(&placed.at.rect(&cell.bbox()), &resistor), "{placed:?}");
+    }
+    // start-up, enable and compensation devices lie outside the groups' rings and inside the cell's
+    let outer_p = ring("outer_p_ring").inside();
+    for free in ["MCP", "MCD", "MENP", "MEN1", "MSP", "MENN", "MEN2", "MEN3", "MEN4", "MSN", "MSU"] {
+        let c = channel(free);
+        assert!(within(&c, &outer_p), "{free}");
+        for group in ["mirror_ring", "pair_ring", "resistor_ring"] {
+            assert!(!within(&c, &ring(group).inside()), "{free} inside {group}");
+        }
+    }
+    assert!(within(&ring("outer_p_ring").outline(), &ring("outer_n_ring").inside()));
+    for group in ["mirror_ring", "pair_ring", "resistor_ring"] {
+        assert!(within(&ring(group).outline(), &outer_p), "{group}");
+    }
+}
+
+#[test]
+fn every_ring_is_closed_and_contacted_all_round_in_the_gds() {
+    let drawing = drawing();
+    let library = GdsLibrary::from_bytes(write::gds(&drawing).unwrap()).unwrap();
+    let shapes = boxes(top_cell(&library));
+    for ring in &drawing.rings {
+        let c = ring.centre;
+        // walk the centre line in steps of one contact pitch: diffusion, Metal1 and a contact at each
+        let mut points = Vec::new();
+        for k in 0..=c.width() / layout::ring::CONT_PITCH {
+            points.push((c.x0 + k * layout::ring::CONT_PITCH, c.y0));
+            points.push((c.x0 + k * layout::ring::CONT_PITCH, c.y1));
+        }
+        for k in 0..=c.height() / layout::ring::CONT_PITCH {
+            points.push((c.x0, c.y0 + k * layout::ring::CONT_PITCH));
+            points.push((c.x1, c.y0 + k * layout::ring::CONT_PITCH));
+        }
+        for (x, y) in points {
+            for layer in [layers::ACTIV, layers::METAL1, layers::CONT] {
+                assert!(shapes.iter().any(|(l, r)| *l == layer && r.contains(x, y)), "{}: no {layer:?} at ({x}, {y})", ring.name);
+            }
+            let implant = if ring.tie == Tie::Substrate { layers::PSD } else { layers::NWELL };
+            assert!(shapes.iter().any(|(l, r)| *l == implant && r.contains(x, y)), "{}: no implant at ({x}, {y})", ring.name);
+        }
+    }
+}
+
+// the Kelvin connection at the head of RREF
+
+fn flat_gds(drawing: &Drawing) -> Vec<((i16, i16), Rect)> {
+    flat::read(write::gds(drawing).unwrap(), "iref.gds", "iref").unwrap()
+}
+
+#[test]
+fn force_and_sense_wires_meet_only_at_the_head_of_rref() {
+    let drawing = drawing();
+    let kelvin = drawing.kelvin.clone().expect("iref has a Kelvin connection");
+    assert_eq!(kelvin.net, "NX");
+    // two MN2 sources force, two MN1 gates sense
+    assert_eq!((kelvin.force.len(), kelvin.sense.len()), (2, 2));
+    assert_eq!(flat::kelvin_faults(&flat_gds(&drawing), &kelvin).unwrap(), Vec::<String>::new());
+}
+
+#[test]
+fn a_bridge_between_the_force_and_sense_tracks_is_found() {
+    let mut drawing = drawing();
+    let kelvin = drawing.kelvin.clone().unwrap();
+    let tracks = |net: &str| -> Vec<Rect> {
+        drawing
+            .shapes
+            .iter()
+            .filter(|s| s.layer == layers::METAL2 && s.net.as_deref() == Some(net) && s.rect.width() > s.rect.height())
+            .map(|s| s.rect)
+            .collect()
+    };
+    // the closest pair of NX and NX:sense tracks that overlap in x, joined by a Metal2 strap
+    let mut best: Option<(i32, Rect, Rect)> = None;
+    for force in tracks("NX") {
+        for sense in tracks("NX:sense") {
+            let (x0, x1) = (force.x0.max(sense.x0), force.x1.min(sense.x1));
+            let gap = (force.y0 - sense.y1).max(sense.y0 - force.y1);
+            if x1 - x0 >= 300 && best.is_none_or(|(g, _, _)| gap < g) {
+                best = Some((gap, force, sense));
+            }
+        }
+    }
+    let (_, force, sense) = best.expect("an NX track and an NX:sense track share a run");
+    let x = force.x0.max(sense.x0);
+    let strap = Rect::new(x, force.y0.min(sense.y0), x + 300, force.y1.max(sense.y1));
+    drawing.shapes.push(layout::place::Shape::new(layers::METAL2, strap, None));
+    let faults = flat::kelvin_faults(&flat_gds(&drawing), &kelvin).unwrap();
+    assert_eq!(faults.len(), 1, "{faults:?}");
+    assert!(faults[0].contains("meet away from the head"), "{faults:?}");
 }

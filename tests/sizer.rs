@@ -4,6 +4,8 @@ use std::sync::OnceLock;
 use kumbiasizer::blocks::iref::recipe::{self, Recipe, RECIPE};
 use kumbiasizer::equations;
 use kumbiasizer::gmid::Table;
+use kumbiasizer::kit::rppd::RppdTemp;
+use kumbiasizer::kit::Kit;
 use kumbiasizer::netlist::{mos_fault, rppd_fault, MosKind};
 use kumbiasizer::sizer::Tables;
 
@@ -16,9 +18,14 @@ fn tables() -> &'static Tables {
     })
 }
 
+// the kit's rppd temperature coefficients
+fn rppd() -> RppdTemp {
+    kumbiasizer::kit::rppd::read(&Kit::from_env().unwrap()).unwrap()
+}
+
 fn chosen() -> &'static recipe::Outcome {
     static OUTCOME: OnceLock<recipe::Outcome> = OnceLock::new();
-    OUTCOME.get_or_init(|| recipe::size(&RECIPE, tables()).unwrap())
+    OUTCOME.get_or_init(|| recipe::size(&RECIPE, tables(), &rppd()).unwrap())
 }
 
 #[test]
@@ -37,7 +44,7 @@ fn every_size_passes_the_build_rules() {
 #[test]
 fn a_mirror_at_twice_the_minimum_length_is_refused() {
     let short = Recipe { mirror_l_nm: Some(260), ..RECIPE };
-    let message = recipe::size(&short, tables()).unwrap_err();
+    let message = recipe::size(&short, tables(), &rppd()).unwrap_err();
     assert!(message.contains("mirror L 0.26 um predicts a line change of"), "{message}");
     assert!(message.contains("% at "), "{message}");
 }
@@ -54,7 +61,7 @@ fn the_chosen_design_keeps_its_targets() {
 #[test]
 fn a_mirror_length_the_line_target_allows_is_kept() {
     let fixed = Recipe { mirror_l_nm: Some(chosen().sizes.mirror.l_nm), ..RECIPE };
-    assert_eq!(recipe::size(&fixed, tables()).unwrap().sizes, chosen().sizes);
+    assert_eq!(recipe::size(&fixed, tables(), &rppd()).unwrap().sizes, chosen().sizes);
 }
 
 #[test]
@@ -74,4 +81,36 @@ fn overdrive_from_the_tables_beside_the_square_law() {
     // the kit's device comes out near 0.24 V, so a factor of 2 either way is caught
     let ratio = from_table / square_law;
     assert!(ratio > 0.6 && ratio < 1.2, "{from_table} against {square_law}");
+}
+
+// second simulation of the temperature ratio the sizer reads from the model card
+#[test]
+fn the_rppd_ratio_read_from_the_card_agrees_with_ngspice() {
+    let kit = Kit::from_env().unwrap();
+    let deck = format!(
+        "rppd against temperature\n.lib {}/cornerRES.lib res_typ\nxr a 0 0 rppd w=0.5u l=39.42u b=0\nva a 0 0.1\n.control\nforeach t -40 27 125\n set temp = $t\n op\n let r = 0.1 / (-i(va))\n echo r_$t = $&r\nend\n.endc\n.end\n",
+        kit.ngspice_models().display()
+    );
+    let out = kumbiasizer::ngspice::run(&kit, "rppd", &deck, &[]).unwrap();
+    let r = |t: &str| kumbiasizer::ngspice::value(&out.stdout, &format!("r_{t}")).unwrap();
+    let card = rppd();
+    for (t, celsius) in [("-40", -40.0), ("125", 125.0)] {
+        let simulated = r(t) / r("27");
+        // the head contacts' own coefficient, left out of the card's ratio, moves it by under 0.1%
+        assert!((card.ratio(celsius) / simulated - 1.0).abs() < 0.002, "{t} C: card {} against ngspice {simulated}", card.ratio(celsius));
+    }
+    // R rises with temperature in both
+    assert!(r("125") > r("27") && r("27") > r("-40"));
+}
+
+#[test]
+fn a_resistor_that_rises_with_temperature_moves_mn1_to_a_higher_density() {
+    let flat = RppdTemp { tc1: 0.0, tc2: 0.0 };
+    let rising = rppd();
+    let falling = RppdTemp { tc1: -rising.tc1, tc2: 0.0 };
+    let density = |t: &RppdTemp| recipe::size(&RECIPE, tables(), t).unwrap().flat_density;
+    let (none, up, down) = (density(&flat), density(&rising), density(&falling));
+    // above the point where VGS alone is flat VGS rises with temperature, which a rising R needs
+    assert!(up > none * 1.05, "{up} {none}");
+    assert!(down < none / 1.05, "{down} {none}");
 }

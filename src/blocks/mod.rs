@@ -27,7 +27,8 @@ pub fn size(kit: &Kit, name: &str, dir: &Path) -> Result<String, String> {
     let tables = Tables::load(dir)?;
     match name {
         "iref" => {
-            let outcome = recipe::size(&recipe::RECIPE, &tables)?;
+            let rppd = crate::kit::rppd::read(kit)?;
+            let outcome = recipe::size(&recipe::RECIPE, &tables, &rppd)?;
             for line in recipe::summary(&recipe::RECIPE, &outcome) {
                 say(&format!("size: {line}"));
             }

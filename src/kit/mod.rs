@@ -3,6 +3,7 @@ use std::path::PathBuf;
 
 pub mod corners;
 pub mod layers;
+pub mod rppd;
 
 pub const NAME: &str = "ihp-sg13g2";
 

@@ -27,7 +27,7 @@ impl LeafCell {
     }
 }
 
-fn rectangle(points: &[GdsPoint]) -> Option<Rect> {
+pub(crate) fn rectangle(points: &[GdsPoint]) -> Option<Rect> {
     let corners = match points {
         [a, b, c, d, e] if a == e => [a, b, c, d],
         [a, b, c, d] => [a, b, c, d],
@@ -44,23 +44,28 @@ fn rectangle(points: &[GdsPoint]) -> Option<Rect> {
     (on_corner && sides_alternate && rect.width() > 0 && rect.height() > 0).then_some(rect)
 }
 
-/// Reads `folder/NAME.gds`, which must hold a flat cell called NAME drawn in boxes on a 1 nm grid.
-pub fn read_leaf(folder: &Path, name: &str) -> Result<LeafCell, String> {
-    let path = folder.join(format!("{name}.gds"));
-    let shown = path.display();
-    let bytes =
-        std::fs::read(&path).map_err(|e| format!("{shown}: cannot read the leaf ({e}); run scripts/leaf.py first"))?;
+/// A GDS library from its bytes; `shown` names the file in messages.
+pub(crate) fn parse(bytes: Vec<u8>, shown: &str) -> Result<GdsLibrary, String> {
     // gds21 panics on some corrupt records (a month 0 in a date) instead of returning an
     // error, so the panic is caught and its message kept off the terminal
     let hook = std::panic::take_hook();
     std::panic::set_hook(Box::new(|_| {}));
     let parsed = std::panic::catch_unwind(|| GdsLibrary::from_bytes(bytes));
     std::panic::set_hook(hook);
-    let library = match parsed {
-        Ok(Ok(library)) => library,
-        Ok(Err(e)) => return Err(format!("{shown}: not a readable GDS ({e})")),
-        Err(_) => return Err(format!("{shown}: not a readable GDS")),
-    };
+    match parsed {
+        Ok(Ok(library)) => Ok(library),
+        Ok(Err(e)) => Err(format!("{shown}: not a readable GDS ({e})")),
+        Err(_) => Err(format!("{shown}: not a readable GDS")),
+    }
+}
+
+/// Reads `folder/NAME.gds`, which must hold a flat cell called NAME drawn in boxes on a 1 nm grid.
+pub fn read_leaf(folder: &Path, name: &str) -> Result<LeafCell, String> {
+    let path = folder.join(format!("{name}.gds"));
+    let shown = path.display();
+    let bytes =
+        std::fs::read(&path).map_err(|e| format!("{shown}: cannot read the leaf ({e}); run scripts/leaf.py first"))?;
+    let library = parse(bytes, &shown.to_string())?;
     let metres = library.units.db_unit();
     if (metres - 1e-9).abs() > 1e-15 {
         return Err(format!("{shown}: database unit is {metres:e} m, expected 1 nm"));

@@ -5,17 +5,24 @@ use crate::kit::layers::{self, Layer};
 use crate::kit::GRID_NM;
 use crate::netlist::{Circuit, Device, Mos, MosKind};
 
+pub mod flat;
 pub mod geometry;
 pub mod import;
 pub mod leaves;
 pub mod place;
+pub mod ring;
 pub mod route;
 pub mod write;
 
+use flat::Kelvin;
 use geometry::{bounding, Rect};
 use import::LeafCell;
 use leaves::Tie;
-use place::{Block, Item, Placed, Shape};
+use place::{Item, Placed, Shape, MARK_FORCE, MARK_HEAD, MARK_SENSE};
+use ring::Ring;
+
+// the cell's own rings lie this far outside everything else and outside each other
+const OUTER_GAP: i32 = 600;
 
 // the deck grows an nBuLay 1 um inside every wide NWell and merges it with the ntap1's own,
 // and the NWell reaches 1 um past the row to keep each tap's nBuLay inside the grown one
@@ -25,8 +32,9 @@ const WELL_MARGIN: i32 = 1000;
 #[derive(Debug, Clone, PartialEq)]
 pub enum Part {
     /// a matched group in this order, drawn as one block with a dummy at each end whose
-    /// terminals all sit on the row's bulk net
-    Matched { name: &'static str, order: Vec<String> },
+    /// terminals all sit on the row's bulk net, inside a guard ring named `ring` of the row's
+    /// tie diffusion on that net
+    Matched { name: &'static str, order: Vec<String>, ring: &'static str },
     /// devices in this order, with ties between them where a row runs long
     Free(Vec<String>),
 }
@@ -36,9 +44,32 @@ pub enum Part {
 pub enum RowKind {
     /// transistors of one kind and one bulk
     Devices(Vec<Part>),
-    /// every rppd, as one series chain starting at this net, with a dummy segment above and
-    /// below on the bulk net
-    Serpentine(&'static str),
+    /// every rppd, as one series chain starting at net `start`, with a dummy segment above and
+    /// below on the bulk net, inside a p+ guard ring named `ring` that guards group `group`
+    Serpentine { start: &'static str, group: &'static str, ring: &'static str },
+}
+
+/// A ring around the whole cell, on `net`.
+#[derive(Debug, Clone, PartialEq)]
+pub struct OuterRing {
+    pub name: &'static str,
+    pub tie: Tie,
+    pub net: &'static str,
+}
+
+/// A net wired as a Kelvin connection at the head of the rppd chain: the terminals on `net` of the
+/// `force` devices are wired to the head on one wire, those of the `sense` devices on another,
+/// and the two meet only at the head's contact.
+#[derive(Debug, Clone, PartialEq)]
+pub struct KelvinNet {
+    pub net: &'static str,
+    pub force: Vec<&'static str>,
+    pub sense: Vec<&'static str>,
+}
+
+/// The routing name of a Kelvin net's sense wire, which keeps its own tracks and spine.
+pub fn sense_wire(net: &str) -> String {
+    format!("{net}:sense")
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -49,10 +80,13 @@ pub enum Direction {
     Output,
 }
 
-/// A block's layout recipe: its rows, its port directions and the nets labelled in the top cell.
+/// A block's layout recipe: its rows, the rings around the whole cell from the inside out, the
+/// Kelvin connection, its port directions and the nets labelled in the top cell.
 #[derive(Debug, Clone)]
 pub struct Recipe {
     pub rows: Vec<RowKind>,
+    pub outer: Vec<OuterRing>,
+    pub kelvin: Option<KelvinNet>,
     pub directions: Vec<(&'static str, Direction)>,
     pub labels: Vec<&'static str>,
 }
@@ -64,13 +98,29 @@ impl Recipe {
             .iter()
             .flat_map(|row| match row {
                 RowKind::Devices(parts) => parts.as_slice(),
-                RowKind::Serpentine(_) => &[],
+                RowKind::Serpentine { .. } => &[],
             })
             .filter_map(|part| match part {
-                Part::Matched { name, order } => Some((*name, order.as_slice())),
+                Part::Matched { name, order, .. } => Some((*name, order.as_slice())),
                 Part::Free(_) => None,
             })
             .collect()
+    }
+
+    /// Every ring with what it guards: a group's name, or "cell" for the rings around the cell.
+    pub fn rings(&self) -> Vec<(&'static str, &'static str)> {
+        let mut rings = Vec::new();
+        for row in &self.rows {
+            match row {
+                RowKind::Devices(parts) => rings.extend(parts.iter().filter_map(|part| match part {
+                    Part::Matched { name, ring, .. } => Some((*ring, *name)),
+                    Part::Free(_) => None,
+                })),
+                RowKind::Serpentine { group, ring, .. } => rings.push((*ring, *group)),
+            }
+        }
+        rings.extend(self.outer.iter().map(|ring| (ring.name, "cell")));
+        rings
     }
 }
 
@@ -94,6 +144,10 @@ pub struct Drawing {
     pub bbox: Rect,
     /// the gate fingers of every placed transistor, dummies included, by instance name
     pub channels: Vec<(String, Rect)>,
+    /// every guard ring, those of the groups first
+    pub rings: Vec<Ring>,
+    /// the Kelvin connection as drawn
+    pub kelvin: Option<Kelvin>,
 }
 
 struct Leaves<'a> {
@@ -139,40 +193,64 @@ fn dummy_of(like: &Mos, name: String) -> Mos {
     Mos { name, d: rail.clone(), g: rail.clone(), s: rail, ..like.clone() }
 }
 
+// marks the terminals of `item` on the Kelvin net, and moves those of a sense device to the sense wire
+fn kelvin_terminals(item: &mut Item, kelvin: Option<&KelvinNet>) {
+    let Some(k) = kelvin else { return };
+    let device = device_of(&item.name);
+    let (sense, force) = (k.sense.contains(&device), k.force.contains(&device));
+    for pin in item.pins.iter_mut().filter(|pin| pin.net == k.net) {
+        if sense {
+            item.marks.push((MARK_SENSE.to_string(), pin.rect));
+            pin.net = sense_wire(k.net);
+        } else if force {
+            item.marks.push((MARK_FORCE.to_string(), pin.rect));
+        }
+    }
+    if sense {
+        for shape in item.shapes.iter_mut().chain(item.wires.iter_mut()).filter(|s| s.net.as_deref() == Some(k.net)) {
+            shape.net = Some(sense_wire(k.net));
+        }
+    }
+}
+
 fn build_row(
     kind: &RowKind,
     circuit: &Circuit,
+    kelvin: Option<&KelvinNet>,
     leaves: &mut Leaves,
     placed: &mut Vec<String>,
 ) -> Result<(Vec<Item>, bool), String> {
-    let (blocks, bulk, tie, what) = match kind {
+    let (items, bulk, tie, what) = match kind {
         RowKind::Devices(parts) => {
-            let mut blocks = Vec::new();
+            let mut items = Vec::new();
             let mut devices: Vec<&Mos> = Vec::new();
             let item = |device: &Mos, leaves: &mut Leaves| -> Result<Item, String> {
                 let cell = leaves.get(&leaves::leaf_of(&Device::Mos(device.clone())).name)?;
-                place::mos(device, &cell)
+                let mut item = place::mos(device, &cell)?;
+                kelvin_terminals(&mut item, kelvin);
+                Ok(item)
             };
+            let mut rings: Vec<(&str, &str, Item)> = Vec::new();
             for part in parts {
                 match part {
-                    Part::Matched { name, order } => {
+                    Part::Matched { name, order, ring } => {
                         let units: Vec<&Mos> = order.iter().map(|n| mos_named(circuit, n)).collect::<Result<_, _>>()?;
                         let (Some(first), Some(last)) = (units.first(), units.last()) else {
                             return Err(format!("the matched group {name} holds no device"));
                         };
-                        let mut items = vec![item(&dummy_of(first, format!("{name}_dummy1")), leaves)?];
+                        let mut group = vec![item(&dummy_of(first, format!("{name}_dummy1")), leaves)?];
                         for unit in &units {
-                            items.push(item(unit, leaves)?);
+                            group.push(item(unit, leaves)?);
                         }
-                        items.push(item(&dummy_of(last, format!("{name}_dummy2")), leaves)?);
-                        let ties_before = group_ties(order, &items);
-                        blocks.push(Block { items, matched: true, ties_before });
+                        group.push(item(&dummy_of(last, format!("{name}_dummy2")), leaves)?);
+                        rings.push((ring, name, place::merge(name, group)?));
+                        items.push(None);
                         devices.extend(units);
                     }
                     Part::Free(names) => {
                         for name in names {
                             let device = mos_named(circuit, name)?;
-                            blocks.push(Block::free(item(device, leaves)?));
+                            items.push(Some(item(device, leaves)?));
                             devices.push(device);
                         }
                     }
@@ -185,9 +263,20 @@ fn build_row(
             let bulk = one_bulk(devices.iter().map(|m| m.b.name()), what)?;
             placed.extend(devices.iter().map(|m| m.name.clone()));
             let tie = if devices[0].kind == MosKind::Pmos { Tie::Well } else { Tie::Substrate };
-            (blocks, bulk, tie, what)
+            let mut groups = rings.into_iter();
+            let items = items
+                .into_iter()
+                .map(|item| match item {
+                    Some(item) => Ok(item),
+                    None => {
+                        let (ring, name, group) = groups.next().expect("one group for each gap");
+                        ring::enclose(group, ring, name, tie, &bulk)
+                    }
+                })
+                .collect::<Result<Vec<Item>, String>>()?;
+            (items, bulk, tie, what)
         }
-        RowKind::Serpentine(start) => {
+        RowKind::Serpentine { start, group, ring } => {
             let links = place::chain(circuit, start)?;
             let names: BTreeSet<String> =
                 links.iter().map(|l| leaves::leaf_of(&Device::Res(l.device.clone())).name).collect();
@@ -200,51 +289,19 @@ fn build_row(
             let cell = leaves.get(names.first().unwrap())?;
             let bulk = one_bulk(links.iter().map(|l| l.device.b.name()), "rppd")?;
             placed.extend(links.iter().map(|l| l.device.name.clone()));
-            let serpentine = place::serpentine(&links, &cell, Some(&bulk))?;
-            (vec![Block::free(serpentine)], bulk, Tie::Substrate, "rppd")
+            let sense = kelvin.filter(|k| k.net == *start).map(|k| sense_wire(k.net));
+            let serpentine = place::serpentine(&links, &cell, Some(&bulk), sense.as_deref())?;
+            let enclosed = ring::enclose(serpentine, ring, group, Tie::Substrate, &bulk)?;
+            (vec![enclosed], bulk, Tie::Substrate, "rppd")
         }
     };
     let tie_cell = leaves.get(&tie.leaf().name)?;
-    let row = place::row(blocks, &|n| place::tie(&format!("{what}_tie{n}"), &bulk, &tie_cell))?;
+    let row = place::row(items, &|n| place::tie(&format!("{what}_tie{n}"), &bulk, &tie_cell))?;
     Ok((row, tie == Tie::Well))
 }
 
 fn device_of(unit: &str) -> &str {
     unit.rsplit_once('_').map_or(unit, |(device, _)| device)
-}
-
-/// Where a matched group of `order` runs longer than TIE_RUN, the items (the group's units
-/// after its first dummy) before which a tie goes. A tie moves every unit right of it, so it
-/// goes only where every device has as many units on its left, and only in mirror-image pairs
-/// of such gaps, which keeps each centroid on the group centre.
-fn group_ties(order: &[String], items: &[Item]) -> Vec<usize> {
-    let count = order.len();
-    let balanced = |gap: usize| {
-        let mut devices: Vec<(&str, usize)> = Vec::new();
-        for (k, unit) in order.iter().enumerate() {
-            let device = device_of(unit);
-            if !devices.iter().any(|(d, _)| *d == device) {
-                devices.push((device, 0));
-            }
-            if k < gap {
-                devices.iter_mut().find(|(d, _)| *d == device).unwrap().1 += 1;
-            }
-        }
-        devices.windows(2).all(|pair| pair[0].1 == pair[1].1)
-    };
-    let mut gaps = Vec::new();
-    let mut run = items[0].footprint.width() + place::ITEM_GAP;
-    for gap in 1..=count / 2 {
-        run += items[gap].footprint.width() + place::ITEM_GAP;
-        if run > place::TIE_RUN && balanced(gap) && balanced(count - gap) {
-            gaps.push(gap);
-            run = 0;
-        }
-    }
-    let mut before: Vec<usize> = gaps.iter().flat_map(|&gap| [gap + 1, count - gap + 1]).collect();
-    before.sort();
-    before.dedup();
-    before
 }
 
 /// A one-row order of `units` units of each device in which every device's centroid falls on
@@ -329,7 +386,7 @@ pub fn generate(circuit: &Circuit, recipe: &Recipe, folder: &Path) -> Result<Dra
     let mut rows: Vec<Vec<Item>> = Vec::new();
     let mut wells: Vec<bool> = Vec::new();
     for kind in &recipe.rows {
-        let (row, well) = build_row(kind, circuit, &mut leaves, &mut placed)?;
+        let (row, well) = build_row(kind, circuit, recipe.kelvin.as_ref(), &mut leaves, &mut placed)?;
         rows.push(row);
         wells.push(well);
     }
@@ -361,7 +418,21 @@ pub fn generate(circuit: &Circuit, recipe: &Recipe, folder: &Path) -> Result<Dra
         }
     }
     let left = outlines.iter().map(|outline| outline.x0).min().unwrap_or(0);
-    let routing = route::route(&rows, &channels, &spans, left);
+    let mut routing = route::route(&rows, &channels, &spans, left)?;
+
+    // the rings around the cell, each tied by the Metal2 tracks of its net led out to its left side
+    let mut inside = bounding(outlines.iter().chain(routing.shapes.iter().map(|s| &s.rect))).expect("a cell holds rows");
+    let mut rings: Vec<Ring> = rows.iter().flatten().flat_map(|item| item.rings.iter().cloned()).collect();
+    for outer in &recipe.outer {
+        let ring = ring::outside(outer.name, outer.tie, outer.net, &inside, OUTER_GAP);
+        let x = ring.centre.x0;
+        if route::lead_left(&mut routing, outer.net, x) == 0 {
+            return Err(format!("the ring {} has no Metal2 track of {} to tie it", outer.name, outer.net));
+        }
+        inside = ring.outline();
+        routing.shapes.extend(ring.shapes());
+        rings.push(ring);
+    }
 
     // the top cell
     let mut instances = Vec::new();
@@ -432,8 +503,19 @@ pub fn generate(circuit: &Circuit, recipe: &Recipe, folder: &Path) -> Result<Dra
     let channels = rows
         .iter()
         .flatten()
-        .filter_map(|item| item.channel.map(|c| (item.name.clone(), c.moved(dx, dy))))
+        .flat_map(|item| item.channels.iter().map(|(name, c)| (name.clone(), c.moved(dx, dy))))
         .collect();
+    let rings = rings.iter().map(|ring| ring.moved(dx, dy)).collect();
+    let marked = |what: &str| -> Vec<Rect> {
+        rows.iter().flatten().flat_map(|item| &item.marks).filter(|(m, _)| m == what).map(|(_, r)| r.moved(dx, dy)).collect()
+    };
+    let kelvin = match &recipe.kelvin {
+        None => None,
+        Some(k) => match marked(MARK_HEAD).as_slice() {
+            [head] => Some(Kelvin { net: k.net.to_string(), head: *head, force: marked(MARK_FORCE), sense: marked(MARK_SENSE) }),
+            other => return Err(format!("the Kelvin net {} has {} heads, expected one rppd chain from it", k.net, other.len())),
+        },
+    };
 
     let cells = leaves.order.iter().map(|name| leaves.cells[name].clone()).collect();
     Ok(Drawing {
@@ -445,6 +527,8 @@ pub fn generate(circuit: &Circuit, recipe: &Recipe, folder: &Path) -> Result<Dra
         ports,
         bbox: bbox.moved(dx, dy),
         channels,
+        rings,
+        kelvin,
     })
 }
 

@@ -1,5 +1,6 @@
 use super::geometry::{bounding, snap, Rect, Transform};
 use super::import::LeafCell;
+use super::ring::Ring;
 use crate::kit::layers::{self, Layer, M1_SPACE};
 use crate::netlist::{Circuit, Device, Mos, Net, Res};
 
@@ -22,12 +23,20 @@ pub enum Side {
     Down,
 }
 
-/// Metal1 of a terminal, where a vertical stub starts.
+/// Metal1 of a terminal, where a vertical stub starts. A pin with `via` is left by a Via1 at
+/// its centre and a Metal2 wire instead, which only a ring crossing draws.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Pin {
     pub net: String,
     pub rect: Rect,
     pub side: Side,
+    pub via: bool,
+}
+
+impl Pin {
+    pub fn new(net: &str, rect: Rect, side: Side) -> Pin {
+        Pin { net: net.to_string(), rect, side, via: false }
+    }
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -59,9 +68,19 @@ pub struct Item {
     pub wires: Vec<Shape>,
     pub pins: Vec<Pin>,
     pub footprint: Rect,
-    /// the gate fingers of a transistor, whose centre is the device's centroid
-    pub channel: Option<Rect>,
+    /// the gate fingers of each transistor in the item by instance name, whose centre is the
+    /// device's centroid
+    pub channels: Vec<(String, Rect)>,
+    /// named rectangles that move with the item, such as the Kelvin head and terminals
+    pub marks: Vec<(String, Rect)>,
+    /// guard rings drawn around the item
+    pub rings: Vec<Ring>,
 }
+
+/// Marks of a Kelvin connection: the head contact, and the terminals of its force and sense wires.
+pub const MARK_HEAD: &str = "kelvin:head";
+pub const MARK_FORCE: &str = "kelvin:force";
+pub const MARK_SENSE: &str = "kelvin:sense";
 
 impl Item {
     pub fn moved(mut self, dx: i32, dy: i32) -> Item {
@@ -75,7 +94,12 @@ impl Item {
             pin.rect = pin.rect.moved(dx, dy);
         }
         self.footprint = self.footprint.moved(dx, dy);
-        self.channel = self.channel.map(|channel| channel.moved(dx, dy));
+        for (_, rect) in self.channels.iter_mut().chain(self.marks.iter_mut()) {
+            *rect = rect.moved(dx, dy);
+        }
+        for ring in &mut self.rings {
+            *ring = ring.moved(dx, dy);
+        }
         self
     }
 }
@@ -122,10 +146,10 @@ pub fn mos(device: &Mos, cell: &LeafCell) -> Result<Item, String> {
         .enumerate()
         .map(|(i, strip)| {
             let net = if i % 2 == 0 { &device.s } else { &device.d };
-            Pin { net: net.name().to_string(), rect: *strip, side: Side::Down }
+            Pin::new(net.name(), *strip, Side::Down)
         })
         .collect();
-    pins.push(Pin { net: gate.to_string(), rect: pad, side: Side::Up });
+    pins.push(Pin::new(gate, pad, Side::Up));
 
     Ok(Item {
         name: device.name.clone(),
@@ -134,7 +158,9 @@ pub fn mos(device: &Mos, cell: &LeafCell) -> Result<Item, String> {
         shapes,
         wires: Vec::new(),
         pins,
-        channel: bounding(&fingers),
+        channels: bounding(&fingers).map(|c| (device.name.clone(), c)).into_iter().collect(),
+        marks: Vec::new(),
+        rings: Vec::new(),
     })
 }
 
@@ -147,9 +173,11 @@ pub fn tie(name: &str, net: &str, cell: &LeafCell) -> Result<Item, String> {
         instances: vec![Placed { leaf: cell.name.clone(), at: Transform::shift(0, 0) }],
         shapes: Vec::new(),
         wires: metal.iter().map(|r| Shape::new(layers::METAL1, *r, Some(net))).collect(),
-        pins: vec![Pin { net: net.to_string(), rect, side: Side::Down }],
+        pins: vec![Pin::new(net, rect, Side::Down)],
         footprint: cell.bbox(),
-        channel: None,
+        channels: Vec::new(),
+        marks: Vec::new(),
+        rings: Vec::new(),
     })
 }
 
@@ -219,8 +247,9 @@ pub fn chain<'a>(circuit: &'a Circuit, start: &str) -> Result<Vec<Link<'a>>, Str
 /// The chain as a serpentine of segments turned on their side and stacked at one pitch, the
 /// first on top. Straps alternate between the right and the left ends, the first link's free
 /// end is wired up and the last one's down. With `dummy` a segment of the same leaf is added
-/// above and below the chain, both heads wired to that net.
-pub fn serpentine(links: &[Link], cell: &LeafCell, dummy: Option<&str>) -> Result<Item, String> {
+/// above and below the chain, both heads wired to that net. With `sense` the first head is also
+/// left by a Via1 on the wire of that name, a Kelvin sense wire, and is marked MARK_HEAD.
+pub fn serpentine(links: &[Link], cell: &LeafCell, dummy: Option<&str>, sense: Option<&str>) -> Result<Item, String> {
     if let Some(bent) = links.iter().find(|l| l.device.bends != 0) {
         return Err(format!(
             "{} has b={}, the serpentine takes straight segments",
@@ -253,7 +282,9 @@ pub fn serpentine(links: &[Link], cell: &LeafCell, dummy: Option<&str>) -> Resul
         wires: Vec::new(),
         pins: Vec::new(),
         footprint: outline.moved(-outline.x0, -outline.y0),
-        channel: None,
+        channels: Vec::new(),
+        marks: Vec::new(),
+        rings: Vec::new(),
     };
     let mut place = |level: usize| {
         let (dx, dy) = (-outline.x0, level as i32 * pitch - outline.y0);
@@ -278,15 +309,17 @@ pub fn serpentine(links: &[Link], cell: &LeafCell, dummy: Option<&str>) -> Resul
     }
 
     let first = links[0].from.name();
-    let mut top_pin = ends[0].0;
+    let head = ends[0].0;
+    let mut top_pin = head;
     if let Some((net, (low_left, low_right), (high_left, high_right))) = dummies {
         // the top dummy sits right above the first head, so that head is led out sideways
-        // before it is wired up
-        let away = if top_pin.x0 < body.x0 - outline.x0 { -1 } else { 1 };
+        // before it is wired up; the jog only abuts the head, so that a sense wire that
+        // leaves the head by a via meets it at the head alone
+        let away = if head.x0 < body.x0 - outline.x0 { -1 } else { 1 };
         let jog = if away < 0 {
-            Rect::new(top_pin.x0 - DUMMY_JOG, top_pin.y0, top_pin.x1, top_pin.y1)
+            Rect::new(head.x0 - DUMMY_JOG, head.y0, head.x0, head.y1)
         } else {
-            Rect::new(top_pin.x0, top_pin.y0, top_pin.x1 + DUMMY_JOG, top_pin.y1)
+            Rect::new(head.x1, head.y0, head.x1 + DUMMY_JOG, head.y1)
         };
         item.shapes.push(Shape::new(layers::METAL1, jog, Some(first)));
         item.footprint = item.footprint.union(&jog);
@@ -297,49 +330,65 @@ pub fn serpentine(links: &[Link], cell: &LeafCell, dummy: Option<&str>) -> Resul
         };
         for (head, side) in [(low_left, Side::Down), (low_right, Side::Down), (high_left, Side::Up), (high_right, Side::Up)] {
             item.wires.push(Shape::new(layers::METAL1, head, Some(net)));
-            item.pins.push(Pin { net: net.to_string(), rect: head, side });
+            item.pins.push(Pin::new(net, head, side));
         }
     }
-    item.pins.push(Pin { net: first.to_string(), rect: top_pin, side: Side::Up });
-    item.pins.push(Pin { net: links[last].to.name().to_string(), rect: ends[last].1, side: Side::Down });
+    if let Some(sense) = sense {
+        if dummy.is_none() {
+            return Err(format!("the Kelvin head of {} needs the dummy segments, which lead its force wire out", item.name));
+        }
+        item.pins.push(Pin { via: true, ..Pin::new(sense, head, Side::Up) });
+        item.marks.push((MARK_HEAD.to_string(), head));
+    }
+    item.pins.push(Pin::new(first, top_pin, Side::Up));
+    item.pins.push(Pin::new(links[last].to.name(), ends[last].1, Side::Down));
     Ok(item)
 }
 
-/// Items that are placed side by side, with ties inside only before the items listed in
-/// `ties_before`. The channels of a matched block are centred on one line, so that devices of
-/// different heights share a centroid.
-#[derive(Debug, Clone)]
-pub struct Block {
-    pub items: Vec<Item>,
-    pub matched: bool,
-    pub ties_before: Vec<usize>,
-}
-
-impl Block {
-    pub fn free(item: Item) -> Block {
-        Block { items: vec![item], matched: false, ties_before: Vec::new() }
-    }
-}
-
-/// A row of blocks on one baseline, left to right, with a tie at each end, one after every
-/// TIE_RUN of free devices, and the ties that a block asks for inside it.
-pub fn row(blocks: Vec<Block>, make_tie: &dyn Fn(usize) -> Result<Item, String>) -> Result<Vec<Item>, String> {
+/// Items side by side, ITEM_GAP apart, merged into one item named `name`. Their channels are
+/// centred on one line, so that devices of different heights share a centroid.
+pub fn merge(name: &str, items: Vec<Item>) -> Result<Item, String> {
     let mut placed: Vec<Item> = Vec::new();
     let mut x = 0;
-    let count = blocks.len();
+    for item in items {
+        put(item, &mut placed, &mut x);
+    }
+    centre_channels(&mut placed);
+    let footprint = bounding(placed.iter().map(|item| &item.footprint)).ok_or_else(|| format!("{name} holds no item"))?;
+    let mut merged = Item {
+        name: name.to_string(),
+        instances: Vec::new(),
+        shapes: Vec::new(),
+        wires: Vec::new(),
+        pins: Vec::new(),
+        footprint,
+        channels: Vec::new(),
+        marks: Vec::new(),
+        rings: Vec::new(),
+    };
+    for item in placed {
+        merged.instances.extend(item.instances);
+        merged.shapes.extend(item.shapes);
+        merged.wires.extend(item.wires);
+        merged.pins.extend(item.pins);
+        merged.channels.extend(item.channels);
+        merged.marks.extend(item.marks);
+        merged.rings.extend(item.rings);
+    }
+    Ok(merged)
+}
+
+/// A row of items on one baseline, left to right, with a tie at each end and one after every
+/// TIE_RUN of items.
+pub fn row(items: Vec<Item>, make_tie: &dyn Fn(usize) -> Result<Item, String>) -> Result<Vec<Item>, String> {
+    let mut placed: Vec<Item> = Vec::new();
+    let mut x = 0;
+    let count = items.len();
     put(make_tie(0)?, &mut placed, &mut x);
     let mut since_tie = 0;
-    for (i, block) in blocks.into_iter().enumerate() {
-        let (start, first) = (x, placed.len());
-        for (k, item) in block.items.into_iter().enumerate() {
-            if block.ties_before.contains(&k) {
-                put(make_tie(placed.len())?, &mut placed, &mut x);
-            }
-            put(item, &mut placed, &mut x);
-        }
-        if block.matched {
-            centre_channels(&mut placed[first..]);
-        }
+    for (i, item) in items.into_iter().enumerate() {
+        let start = x;
+        put(item, &mut placed, &mut x);
         since_tie += x - start;
         if since_tie > TIE_RUN && i + 1 < count {
             put(make_tie(placed.len())?, &mut placed, &mut x);
@@ -359,7 +408,7 @@ fn put(item: Item, placed: &mut Vec<Item>, x: &mut i32) {
 
 // lifts every item so that its channel centre meets the highest one
 fn centre_channels(items: &mut [Item]) {
-    let centre = |item: &Item| item.channel.map(|c| c.y0 + c.y1);
+    let centre = |item: &Item| item.channels.first().map(|(_, c)| c.y0 + c.y1);
     let Some(top) = items.iter().filter_map(centre).max() else { return };
     for item in items.iter_mut() {
         if let Some(twice) = centre(item) {
@@ -380,14 +429,12 @@ mod tests {
             instances: Vec::new(),
             shapes: Vec::new(),
             wires: Vec::new(),
-            pins: vec![Pin { net: "A".into(), rect: Rect::new(100, 200, 260, height), side: Side::Down }],
+            pins: vec![Pin::new("A", Rect::new(100, 200, 260, height), Side::Down)],
             footprint: Rect::new(-50, -300, width - 50, height - 300),
-            channel: None,
+            channels: Vec::new(),
+            marks: Vec::new(),
+        rings: Vec::new(),
         }
-    }
-
-    fn free(items: Vec<Item>) -> Vec<Block> {
-        items.into_iter().map(Block::free).collect()
     }
 
     fn tie_block(_: usize) -> Result<Item, String> {
@@ -398,7 +445,7 @@ mod tests {
     fn row_sits_on_one_baseline_and_keeps_the_tallest_item() {
         for order in [[("low", 3000), ("tall", 9000)], [("tall", 9000), ("low", 3000)]] {
             let items = order.iter().map(|(name, height)| block(name, 2000, *height)).collect();
-            let row = row(free(items), &tie_block).unwrap();
+            let row = row(items, &tie_block).unwrap();
             assert!(row.iter().all(|item| item.footprint.y0 == 0));
             let outline = bounding(row.iter().map(|item| &item.footprint)).unwrap();
             assert_eq!(outline.height(), 9000, "{order:?}");
@@ -411,7 +458,7 @@ mod tests {
     #[test]
     fn long_rows_get_ties_between_devices() {
         let items: Vec<Item> = (0..6).map(|i| block(&format!("d{i}"), 4000, 1000)).collect();
-        let row = row(free(items), &tie_block).unwrap();
+        let row = row(items, &tie_block).unwrap();
         let names: Vec<&str> = row.iter().map(|item| item.name.as_str()).collect();
         assert_eq!(names, ["tie", "d0", "d1", "d2", "tie", "d3", "d4", "d5", "tie"]);
         let short = row_of_two();
@@ -420,7 +467,7 @@ mod tests {
 
     fn row_of_two() -> Vec<String> {
         let items: Vec<Item> = (0..2).map(|i| block(&format!("d{i}"), 1000, 1000)).collect();
-        row(free(items), &tie_block).unwrap().into_iter().map(|item| item.name).collect()
+        row(items, &tie_block).unwrap().into_iter().map(|item| item.name).collect()
     }
 
     fn ladder(extra: bool) -> Circuit {
@@ -459,7 +506,7 @@ mod tests {
             shapes: vec![(layers::POLYRES, Rect::new(0, 0, 500, 2000))],
             elements: Vec::new(),
         };
-        let err = serpentine(&chain(&c, "TOP").unwrap(), &cell, None).unwrap_err();
+        let err = serpentine(&chain(&c, "TOP").unwrap(), &cell, None, None).unwrap_err();
         assert!(err.contains("R1 has b=1"), "{err}");
     }
 
@@ -479,29 +526,20 @@ mod tests {
     }
 
     fn unit(name: &str, width: i32, channel_low: i32, channel_high: i32) -> Item {
-        Item { channel: Some(Rect::new(0, channel_low, 100, channel_high)), ..block(name, width, 3000) }
+        Item { channels: vec![(name.to_string(), Rect::new(0, channel_low, 100, channel_high))], ..block(name, width, 3000) }
     }
 
     #[test]
-    fn a_block_takes_ties_only_where_it_asks() {
-        let units = || (0..11).map(|i| unit(&format!("u{i}"), 3000, 500, 2500)).collect::<Vec<Item>>();
-        let placed = row(vec![Block { items: units(), matched: true, ties_before: vec![4, 7] }], &tie_block).unwrap();
-        let names: Vec<&str> = placed.iter().map(|item| item.name.as_str()).collect();
-        let ties: Vec<usize> = names.iter().enumerate().filter(|(_, n)| **n == "tie").map(|(i, _)| i).collect();
-        assert_eq!(ties, [0, 5, 9, 14], "{names:?}");
-
-        let placed = row(vec![Block { items: units(), matched: true, ties_before: Vec::new() }], &tie_block).unwrap();
-        assert_eq!(placed.iter().filter(|item| item.name == "tie").count(), 2);
-    }
-
-    #[test]
-    fn matched_channels_share_one_centre_line_in_either_order() {
+    fn merged_channels_share_one_centre_line_in_either_order() {
         for heights in [[(500, 1500), (200, 3200)], [(200, 3200), (500, 1500)]] {
             let items = heights.iter().enumerate().map(|(i, (low, high))| unit(&format!("u{i}"), 2000, *low, *high)).collect();
-            let row = row(vec![Block { items, matched: true, ties_before: Vec::new() }], &tie_block).unwrap();
-            let centres: Vec<i32> = row.iter().filter_map(|item| item.channel.map(|c| c.y0 + c.y1)).collect();
+            let merged = merge("g", items).unwrap();
+            let centres: Vec<i32> = merged.channels.iter().map(|(_, c)| c.y0 + c.y1).collect();
             assert_eq!(centres.len(), 2);
             assert!((centres[0] - centres[1]).abs() <= 2 * crate::kit::GRID_NM as i32, "{centres:?}");
+            assert_eq!(merged.pins.len(), 2);
+            assert_eq!(merged.footprint.width(), 2 * 2000 + ITEM_GAP);
         }
+        assert!(merge("none", Vec::new()).unwrap_err().contains("none holds no item"));
     }
 }

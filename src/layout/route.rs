@@ -7,12 +7,12 @@ use crate::kit::layers::{self, M1_SPACE, M2_SPACE};
 // routing, in nm: Metal1 runs vertically, Metal2 horizontally
 pub const TRACK_WIDTH: i32 = 300;
 pub const TRACK_PITCH: i32 = 560;
-const TRACK_END: i32 = 150;
+pub const TRACK_END: i32 = 150;
 const TRACK_LEAST: i32 = 600;
-const VIA: i32 = 190;
-const PAD_HEIGHT: i32 = 290;
-const PAD_LEAST: i32 = 210;
-const STUB_MOST: i32 = 300;
+pub const VIA: i32 = 190;
+pub const PAD_HEIGHT: i32 = 290;
+pub const PAD_LEAST: i32 = 210;
+pub const STUB_MOST: i32 = 300;
 pub const CLEARANCE: i32 = 450;
 pub const CHANNEL_LEAST: i32 = 1500;
 const SPINE_WIDTH: i32 = 300;
@@ -88,8 +88,11 @@ pub fn channels(rows: &[Vec<Item>]) -> Vec<Channel> {
 
 /// Wires every pin of `rows` to its track, and joins the tracks of a net that has more
 /// than one by a Metal1 spine left of the rows. `spans` holds each channel's (bottom, top).
-pub fn route(rows: &[Vec<Item>], channels: &[Channel], spans: &[(i32, i32)], left: i32) -> Routing {
+pub fn route(rows: &[Vec<Item>], channels: &[Channel], spans: &[(i32, i32)], left: i32) -> Result<Routing, String> {
     let mut routing = Routing::default();
+    if let Some(pin) = rows.iter().flatten().flat_map(|item| item.pins.iter().map(move |pin| (item, pin))).find(|(_, pin)| pin.via) {
+        return Err(format!("{}: pin {} leaves by a via, which only a ring crossing wires", pin.0.name, pin.1.net));
+    }
     let mut runs: Vec<Run> = Vec::new();
 
     // channel tracks in order from the top of the cell down
@@ -169,7 +172,23 @@ pub fn route(rows: &[Vec<Item>], channels: &[Channel], spans: &[(i32, i32)], lef
         routing.shapes.push(Shape::new(layers::METAL2, rect, Some(&net)));
         routing.tracks.push(Track { net, y, rect });
     }
-    routing
+    Ok(routing)
+}
+
+/// Leads every Metal2 track of `net` left to `x` and drops a Via1 there, onto a ring's side.
+/// Returns how many tracks were led.
+pub fn lead_left(routing: &mut Routing, net: &str, x: i32) -> usize {
+    let mut count = 0;
+    for track in routing.tracks.iter_mut().filter(|t| t.net == net) {
+        let old = track.rect;
+        track.rect.x0 = track.rect.x0.min(x - TRACK_END);
+        for shape in routing.shapes.iter_mut().filter(|s| s.layer == layers::METAL2 && s.rect == old) {
+            shape.rect = track.rect;
+        }
+        routing.shapes.push(Shape::new(layers::VIA1, Rect::centred(x, track.y, VIA, VIA), None));
+        count += 1;
+    }
+    count
 }
 
 /// The first pair of shapes of different nets on one layer that sit closer than that

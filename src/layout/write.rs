@@ -81,7 +81,7 @@ fn on_layer(name: &str, rects: &[Rect]) -> LefLayerGeometries {
     }
 }
 
-/// The abstract: ports as Metal2 pins, every other Metal2 shape and all of Metal1 as obstruction.
+/// The abstract: ports' tracks as Metal2 pins, every other Metal2 shape and all of Metal1 as obstruction.
 pub fn lef(drawing: &Drawing) -> Result<String, String> {
     let mut cell = LefMacro::new(drawing.name.as_str());
     cell.class = Some(LefMacroClass::Block { tp: None });
@@ -114,9 +114,12 @@ pub fn lef(drawing: &Drawing) -> Result<String, String> {
         });
     }
 
-    let is_port = |net: &Option<String>| drawing.ports.iter().any(|(port, _)| net.as_deref() == Some(port.as_str()));
+    // a port's Metal2 that is not under its pin, such as a jumper over a guard ring, is obstruction
+    let pinned = |shape: &super::place::Shape| {
+        drawing.shapes.iter().any(|p| p.layer == layers::METAL2_PIN && p.net == shape.net && p.rect == shape.rect)
+    };
     let blocked: Vec<Rect> =
-        drawing.shapes.iter().filter(|s| s.layer == layers::METAL2 && !is_port(&s.net)).map(|s| s.rect).collect();
+        drawing.shapes.iter().filter(|s| s.layer == layers::METAL2 && !pinned(s)).map(|s| s.rect).collect();
     cell.obs.push(on_layer("Metal1", &[drawing.bbox]));
     if !blocked.is_empty() {
         cell.obs.push(on_layer("Metal2", &blocked));

@@ -1,6 +1,8 @@
 //! The sizing recipe of the reference, worked from the gm/ID tables.
 
 use crate::gmid::{Table, L_NM};
+use crate::kit::corners::Corner;
+use crate::kit::rppd::RppdTemp;
 use crate::netlist::{rppd_fault, MosKind};
 use crate::sizer::{halves, two_finger_units, MosSize, Tables};
 
@@ -98,7 +100,7 @@ impl Prediction {
 #[derive(Debug, Clone, PartialEq)]
 pub struct Outcome {
     pub sizes: Sizes,
-    pub ztc_density: f64,
+    pub flat_density: f64,
     pub predictions: Vec<Prediction>,
 }
 
@@ -138,25 +140,38 @@ fn per_um(current: f64, size: &MosSize) -> f64 {
     current / size.w_um()
 }
 
-/// The current density at which MN1's VGS moves least between -40 and 125 C at tt.
-fn ztc_density(tables: &Tables, l_nm: u32) -> Result<(f64, f64), String> {
+/// The current density at which MN1's VGS over RREF, the branch current, moves least between
+/// -40 and 125 C at tt, with RREF following the kit's rppd temperature coefficients. Returns
+/// the density and VGS at 27 C.
+fn flat_density(tables: &Tables, l_nm: u32, rppd: &RppdTemp) -> Result<(f64, f64), String> {
     let temperatures = ["tt_m40", "tt_27", "tt_125"];
+    let mut ratios = Vec::new();
+    for name in temperatures {
+        ratios.push(rppd.ratio(f64::from(Corner::find(name)?.temp)));
+    }
     let mut best: Option<(f64, f64, f64)> = None;
     for step in 0..=400 {
         let density = 0.05e-6 * 10f64.powf(f64::from(step) / 200.0);
-        let mut gates = Vec::new();
-        for corner in temperatures {
+        let mut currents = Vec::new();
+        let mut vgs_27 = 0.0;
+        for (corner, ratio) in temperatures.iter().zip(&ratios) {
             match tables.get(MosKind::Nmos, corner)?.vgs_for(l_nm, 0.6, 0.0, density) {
-                Ok(vgs) => gates.push(vgs),
+                Ok(vgs) => {
+                    currents.push(vgs / ratio);
+                    if *corner == "tt_27" {
+                        vgs_27 = vgs;
+                    }
+                }
                 Err(_) => break,
             }
         }
-        if gates.len() < temperatures.len() {
+        if currents.len() < temperatures.len() {
             continue;
         }
-        let (low, high) = least_and_greatest(&gates);
-        if best.is_none_or(|(spread, _, _)| high - low < spread) {
-            best = Some((high - low, density, gates[1]));
+        let (low, high) = least_and_greatest(&currents);
+        let spread = (high - low) / vgs_27;
+        if best.is_none_or(|(least, _, _)| spread < least) {
+            best = Some((spread, density, vgs_27));
         }
     }
     best.map(|(_, density, vgs)| (density, vgs)).ok_or_else(|| format!("no current density of L {l_nm} nm lies in the tables"))
@@ -254,16 +269,16 @@ fn centre_rref(recipe: &Recipe, tables: &Tables, sizes: &Sizes, start_ohm: f64) 
 }
 
 /// Sizes the reference. A fixed mirror L that misses the line target is refused.
-pub fn size(recipe: &Recipe, tables: &Tables) -> Result<Outcome, String> {
+pub fn size(recipe: &Recipe, tables: &Tables, rppd: &RppdTemp) -> Result<Outcome, String> {
     let nominal = tables.get(MosKind::Nmos, "tt_27")?;
 
-    // reference branch at the zero-temperature-coefficient point
-    let (density, vgs_ztc) = ztc_density(tables, recipe.reference_l_nm)?;
+    // reference branch where VGS / RREF is flattest over temperature
+    let (density, vgs_flat) = flat_density(tables, recipe.reference_l_nm, rppd)?;
     let mn1 = halves(recipe.iref / density, recipe.reference_l_nm, recipe.finger_max_nm)?;
-    let start_ohm = vgs_ztc / recipe.iref;
+    let start_ohm = vgs_flat / recipe.iref;
 
     // clamp in moderate inversion
-    let clamp_density = density_at_gm_id(nominal, recipe.clamp_l_nm, 0.2, vgs_ztc, recipe.clamp_gm_id)?;
+    let clamp_density = density_at_gm_id(nominal, recipe.clamp_l_nm, 0.2, vgs_flat, recipe.clamp_gm_id)?;
     let mn2 = halves(recipe.iref / clamp_density, recipe.clamp_l_nm, recipe.finger_max_nm)?;
 
     let (segments, each) = rref_segments(recipe, start_ohm)?;
@@ -295,7 +310,7 @@ pub fn size(recipe: &Recipe, tables: &Tables) -> Result<Outcome, String> {
         };
 
         let sizes = centre_rref(recipe, tables, &trial, start_ohm)?;
-        let outcome = Outcome { predictions: predict(recipe, tables, &sizes)?, sizes, ztc_density: density };
+        let outcome = Outcome { predictions: predict(recipe, tables, &sizes)?, sizes, flat_density: density };
         let (line, corner) = outcome.worst_line();
         let (low, high) = outcome.iout_range();
         if line > recipe.line_target_pct {
@@ -328,7 +343,7 @@ pub fn summary(recipe: &Recipe, outcome: &Outcome) -> Vec<String> {
     let (line, line_corner) = outcome.worst_line();
     let (headroom, headroom_corner) = outcome.worst_headroom();
     vec![
-        format!("MN1 {}/{} um in two halves at {:.3} uA/um, its zero-temperature-coefficient density", um(s.mn1.w_nm), um(s.mn1.l_nm), outcome.ztc_density * 1e6),
+        format!("MN1 {}/{} um in two halves at {:.3} uA/um, where VGS over RREF is flattest from -40 to 125 C", um(s.mn1.w_nm), um(s.mn1.l_nm), outcome.flat_density * 1e6),
         format!("MN2 {}/{} um in two halves at gm/ID {}", um(s.mn2.w_nm), um(s.mn2.l_nm), recipe.clamp_gm_id),
         format!("MP1 to MP3 {}/{} um each, in {} units of two fingers", um(s.mirror.w_nm), um(s.mirror.l_nm), s.mirror.nf / 2),
         format!("RREF {} segments of {}/{} um, {:.1} kOhm at {} Ohm per square", s.rref_segments, um(s.rref_w_nm), um(s.rref_segment_l_nm), s.rref_ohm(recipe.rppd_sheet) / 1e3, recipe.rppd_sheet),
@@ -431,7 +446,7 @@ mod tests {
             rref_w_nm: 500,
         };
         for predictions in [vec![a.clone(), b.clone()], vec![b.clone(), a.clone()]] {
-            let outcome = Outcome { sizes: sizes.clone(), ztc_density: 1e-6, predictions };
+            let outcome = Outcome { sizes: sizes.clone(), flat_density: 1e-6, predictions };
             let (line, corner) = outcome.worst_line();
             assert_eq!(corner, "ss_m40");
             assert!((line - 10.0).abs() < 1e-9);

@@ -2,7 +2,7 @@
 
 kumbiasizer sizes low-voltage bias circuits for the IHP SG13G2 `sg13_lv_nmos` and `sg13_lv_pmos` devices at 1.2 V. It emits netlists whose device sizes and terminals are checked by the Rust compiler, draws the layout from the kit's own PCells, and hands both to `signoff` for DRC, LVS, extraction and the specification's benches.
 
-The first block is `iref`, a threshold-referenced current reference that sources about 2 uA into a diode-connected NMOS. Its sizes come from gm/ID tables that the tool sweeps with ngspice at the 15 locked corners. Every row of its specification is measured on the extracted netlist at those corners, the mismatch rows with 40 samples. The wake, off-current, start-up, recovery and phase-margin rows are run again at 1.08 and 1.32 V as the project's own rows. The layout places MP1 to MP3 as one interleaved row of two-finger units and MN1 and MN2 as halves in A B B A, each group between two dummies, so that every device's centroid falls on its group centre, and RREF as straight rppd segments between two dummy segments. The netlist repeats every unit and half as an instance of its own. The guard rings, the Kelvin connection of RREF, the own rule check, the symbol, model and datasheet views, the crossings study and the LNA that `iref` biases are still to come. `signoff/pending` lists every row, cell and fault that is not built or not met yet.
+The first block is `iref`, a threshold-referenced current reference that sources about 2 uA into a diode-connected NMOS. Its sizes come from gm/ID tables that the tool sweeps with ngspice at the 15 locked corners. Every row of its specification is measured on the extracted netlist at those corners, the mismatch rows with 40 samples. The wake, off-current, start-up, recovery and phase-margin rows are run again at 1.08 and 1.32 V as the project's own rows. MN1 runs at the current density where its VGS over RREF, the branch current, is flattest from -40 to 125 C, with RREF following the temperature coefficients of the kit's rppd model. The layout places MP1 to MP3 as one interleaved row of two-finger units and MN1 and MN2 as halves in A B B A, each group between two dummies, so that every device's centroid falls on its group centre, and RREF as straight rppd segments between two dummy segments. The mirror sits in an n-well ring on VDD, the pair and RREF each in a p+ ring on VSS, and the whole cell in a p+ ring on VSS inside an n-well ring on VDD. The start-up, enable and compensation devices sit outside the groups' rings. RREF's head is Kelvin-connected: MN2's sources reach it on one wire and MN1's gates on another, which meet only at the head contact. The cell is extracted with wire resistance (`parasitics = "rc"`). The netlist repeats every unit and half as an instance of its own. The own rule check, the symbol, model and datasheet views, the crossings study and the LNA that `iref` biases are still to come. `signoff/pending` lists every row, cell and fault that is not built or not met yet.
 
 ## Use
 
@@ -37,7 +37,7 @@ Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGN
 
 | Path | Contents |
 |---|---|
-| `src/kit/` | SG13G2 lv device limits, grid and layer numbers |
+| `src/kit/` | SG13G2 lv device limits, grid, layer numbers and rppd's temperature coefficients read from the kit's model |
 | `src/netlist/` | typed devices and nets, the SPICE writer |
 | `src/ngspice.rs` | batch ngspice runs with strict reading of their output |
 | `src/gmid/` | table sweeps per corner, storage, monotone cubic interpolation and the spot check |
@@ -45,7 +45,7 @@ Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGN
 | `src/sizer.rs` | table set and legal device sizes shared by the recipes |
 | `src/budget.rs` | VDS minus VDSAT of every device at every corner and supply |
 | `src/blocks/iref/` | the reference circuit, its sizing recipe, its layout recipe and its sizes |
-| `src/layout/` | leaf import, matched groups with their dummies and ties, placement, routing, GDS and LEF writers |
+| `src/layout/` | leaf import, matched groups with their dummies, guard rings, placement, routing, GDS and LEF writers, and the flat view of a GDS with the Kelvin check on its wires |
 | `scripts/leaf.py` | KLayout Python that draws the leaf devices |
 | `benches/iref/` | ngspice testbenches: dc, line, ramp, temp, psrr, wake and kick |
 | `scripts/stb_probe.py` | the loop-gain bench, a Tian probe in the MN2 gate loop of the extracted netlist |
