@@ -7,19 +7,21 @@ const TRAMPS: [(&str, f64); 5] = [("1u", 1e-6), ("10u", 10e-6), ("100u", 100e-6)
 // a few points more than the step gives, for the start of the run and the breakpoint at the end of the ramp
 const SPARE: f64 = 50.0;
 
+// the bench's tran step, which ngspice never exceeds
 fn step(tramp: f64) -> f64 {
-    tramp / 2000.0
+    tramp.max(20e-6) / 2000.0
 }
 
 #[test]
 fn ramp_points_stay_in_budget_on_the_committed_cell() {
-    // the longest ramp is the row's costliest run only in simulated time; 1 us pays most points, for its tail
+    // every ramp and tail takes at most 2000 steps, the ramps under 20 us fewer
     for (name, tramp) in TRAMPS {
         let run = run_bench_with("ramp.sp", "../../../cells/iref.spice", &format!("points-{name}"), &[("tramp", name)]);
         assert!(run.success, "{name}: {}", run.output);
         let ramp = figure(&run, "ramp_points");
         let tail = figure(&run, "tail_points");
-        assert!(ramp >= 2000.0 && ramp <= 2000.0 + SPARE, "{name}: {ramp} points on the ramp");
+        let ramp_steps = tramp / step(tramp);
+        assert!(ramp >= ramp_steps && ramp <= ramp_steps + SPARE, "{name}: {ramp} points on the ramp");
         let tail_steps = 20e-6 / step(tramp);
         assert!(tail >= tail_steps && tail <= tail_steps + SPARE, "{name}: {tail} points on the tail");
         assert!((1.5..=2.5).contains(&figure(&run, "iout_end_ua")), "{name}: {}", run.output);

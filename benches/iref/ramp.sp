@@ -1,8 +1,10 @@
 iref ramp: VDD and EN rise together from 0 V over tramp
 
-* ngspice never steps further than the tran step, so tramp/2000 gives the
-* ramp 2000 points at every tramp. The 20 us tail costs 40000 more at 1 us
-* and 4000 at 10 us, and fewer than 500 from 100 us up.
+* ngspice never steps further than the tran step, which is max(tramp, 20 us)/2000:
+* the ramp gets 2000 points from 20 us up, and 100 at 1 us and 1000 at 10 us,
+* and the 20 us tail 2000 points at 1 and 10 us and fewer from 100 us up. The
+* step was tramp/2000 until the sign-off of the rc-extracted cell passed 20
+* minutes on 2 cores, when the 20 us tail of the 1 us ramp took 40000 points.
 
 * t_start_us runs from the start of the ramp to the first accepted point where
 * IOUT reaches 90% of iout_end_ua, and an output that ends under 0.1 uA has
@@ -14,7 +16,7 @@ vload iout load 0
 xload load load 0 0 sg13_lv_nmos w=2u l=1u ng=1
 
 .csparam ramp_end={tramp}
-.tran {tramp/2000} {tramp+20u}
+.tran {max(tramp,20u)/2000} {tramp+20u}
 
 .control
 set num_threads=1

@@ -9,14 +9,14 @@ The design review found sixteen faults in the architecture, eleven in its first 
 | 3 | The size step overwrote committed files | `kumbiasizer size iref` writes `build/iref/sizes.rs`; the netlist and layout are built from the committed `src/blocks/iref/sizes.rs`, and `[[rebuilt]]` compares it, `cells/iref.spice` and `views/iref.lef` with their built copies | fault `recipe_uncommitted`, which edits the recipe and rebuilds with `make size` only | built; the fault is caught by `rebuilt` |
 | 4 | A mirror L of twice the minimum broke two rows | the sizer takes the shortest mirror L whose predicted line change stays under 3% at every corner with IOUT in band at 1.08 to 1.32 V, and chose 1 um | test `a_mirror_at_twice_the_minimum_length_is_refused`; fault `mirror_lmin` | built; the sizer refuses 0.26 um with its predicted line change, and the fault is caught by `spec:line` (25 to 37%) |
 | 5 | The voltage budget named the wrong path | `kumbiasizer budget iref` lists VDS minus VDSAT of every device at 15 corners and 1.08, 1.2 and 1.32 V; the sizer widens the mirror until MN2's headroom comes within 10 mV of its best | budget test comparing MN2's VDS at ss_m40 and 1.08 V with VDD minus VSG(MP1) minus VGS(MN1) | built; the halves of MN2 (41.7 mV at ss_m40, 1.08 V), the units of MP2 (42.6 mV at ss_m40, 1.08 V) and of MP1 (57.9 mV at ff_125, 1.08 V) stay under the 150 mV target in `reports/iref-budget.md`, written by `make build` at commit 34ca881 |
-| 6 | The ramp row's cost was not counted | the ramp bench steps at tramp/2000 at every tramp, so the ramp takes 2000 points; the 20 us tail adds 40000 points at 1 us, 4000 at 10 us and under 500 from 100 us up | `ramp_points_stay_in_budget_on_the_committed_cell` counts the ramp and tail points of every tramp against the step | built; the 10 ms ramp takes 2015 points, and a 1 us run about 10 s on one core |
+| 6 | The ramp row's cost was not counted | the ramp bench steps at max(tramp, 20 us)/2000, so no ramp or tail takes more than about 2000 points; the step was tramp/2000, and it was raised for ramps under 20 us when the sign-off of the rc-extracted cell passed 20 minutes on 2 cores (its spec check took 1341 s in `taskset -c 0,1 signoff run signoff/iref.toml` at commit 049da1f), because the 20 us tail of the 1 us ramp took 40003 points | `ramp_points_stay_in_budget_on_the_committed_cell` counts the ramp and tail points of every tramp against the step | built; on the rc netlist of commit 049da1f at ff_125, the 1 us ramp took 108 ramp and 2003 tail points and 1.62 s on one core, against 2008, 40003 and 28.25 s with the old step, and both ended at 1.65021 uA |
 | 7 | Fault builds had no target short of sign-off | `make build` runs cargo, the netlist, the leaves, the layout and the budget, and never calls signoff | faults check within the sign-off budget | built; `rref_cut`, `mirror_lmin` and both `startup_shrunk` entries rebuild with `make build`, `recipe_uncommitted` with `make size`, and the five took 87 s of a whole sign-off run on 8 cores |
 | 8 | The startup row cannot catch a missing start-up device | fault `startup_shrunk`, in two entries; MSU at the smallest legal size (0.15/10 um) still started the loop within 1.2 us at every corner, so the patch leaves MSU out | faults `startup_shrunk_wake` and `startup_shrunk_recovery` | built; caught by `spec:wake` (2.99 to 20 us, 15 corners outside) and by `spec:recovery` (down to 1.2e-6 uA at fs_m40, 8 corners outside) |
 | 9 | The kick did not reach the zero-current state | the kick bench holds `xdut.pg` at VDD and `xdut.nd`, `xdut.nx` at VSS with bench switches for 200 ns, and fails when a held net of a running cell already sits at its hold level, which means the net is not in the cell | `recovery` row at 15 corners; `tests/bench_wake.rs` | built; IOUT at the pin was 0.002 to 0.026 uA at the end of the pulse and 1.74 to 2.29 uA 20 us after it |
 | 10 | A project row cannot carry `out_of_reach` for a locked row | no row is out of reach | none until a row is out of reach | nothing to do yet |
 | 11 | The resistor crossing cannot fit the band | RREF is rppd only | `make crossings` report | not built yet |
 | 12 | The ring_missing fault could never count as caught | nothing yet; the own rule check and the fault are to come as `make check`, outside `make build` | the `faults` check listing ring_missing as caught | not built yet (`unbuilt:check:own_rules`, `unbuilt:fault:ring_missing`) |
-| 13 | The stb probe fails once MN2 is split and extracted with rc | `scripts/stb_probe.py` moves every MN2 gate that sits on any piece of ND (`ND` or `ND__*`) onto the probe net and drives the probe from ND | `tests/python/test_stb_split.py` with two halves of MN2 on two ND pieces in both orders, and a gate off ND, which fails | the script is built and MN2 is drawn in two halves; `iref` is not extracted with rc yet, so the halves' gates still sit on one ND (`unbuilt:layout:kelvin_rref`) |
+| 13 | The stb probe fails once MN2 is split and extracted with rc | `scripts/stb_probe.py` moves every MN2 gate that sits on any piece of ND (`ND` or `ND__*`) onto the probe net and drives the probe from ND; `iref` is extracted with `parasitics = "rc"`, which leaves the gates of MN2's two halves on two pieces of ND | `tests/python/test_stb_split.py` with two halves of MN2 on two ND pieces in both orders, and a gate off ND, which fails; the `phase_margin` and `phase_margin_vdd` rows, 45 stb runs on the rc netlist | built; 82.841 to 91.758 deg (worst ss_m40 at 1.32 V) in `signoff run signoff/iref.toml` at commit 049da1f |
 | 14 | Centring RREF cannot bring the resistor crossing into the band | nothing yet | `docs/attempts/iref-crossings.md` | not built yet (`unbuilt:study:crossings`) |
 | 15 | S11 judged with 50 Ohm on RFOUT and dc-coupled ports | nothing yet | scikit-rf's terminated S11 against a one-port ngspice run | not built yet (`unbuilt:spec:lna_s11`) |
 | 16 | The generator could not wire the MIM capacitor | nothing yet | LVS of `lna` | not built yet (`unbuilt:cell:lna`) |
@@ -24,6 +24,10 @@ The design review found sixteen faults in the architecture, eleven in its first 
 ## Found while building
 
 The first layout-free runs of the dc bench showed the self-bias loop oscillating after EN rose. At tt and ff the start-up kick overshot to about 16 uA, MN1 pulled ND to zero before NX could discharge through RREF, and the loop fell back into its zero-current state, where the start-up device kicked it again about every 50 ns. A 20 ns transient step hid the cycle, while 5 ns and 2 ns steps showed it. A loop gain broken at MN2's gate with a Tian probe gave 10 to 18 degrees of phase margin at ff 125 C, tt 27 C, ss -40 C and ff 27 C. Two 10/10 um PMOS capacitors were added, MCD from ND to VDD, which sets the dominant pole, and MCP from PG to VDD, which shorts the positive path through the mirror at high frequency. The same probe then gave 88 to 95 degrees at those corners, and the start-up transient settled at all six corners tried. With the sizes the sizer chose later, the probe gave 84 to 93 degrees at seven corners with the capacitors and 39 to 43 degrees without them, and without them the start-up transient again cycled at ff and fs. The stb bench repeated the check on the extracted netlist, with 84.9 to 92.7 deg at 15 corners with the capacitors. Without them the extracted netlist kept 60 to 66 deg at tt_27, ss_m40 and ff_125 while the schematic fell to 43 deg at tt_27, probably because of the wiring capacitance on PG and ND (`docs/stb.md`). An NMOS capacitor on PG was tried and dropped, because its gate leakage moved IOUT by 10% at ff and 125 C.
+
+## Temperature coefficient after rc extraction
+
+With the guard rings and `parasitics = "rc"`, a sign-off run of the working tree before MN1 was sized again missed the tempco stretch row with 500.17 ppm/C at ff_27 (163.29 to 500.17 over the five processes), where the CI of 1a8933f, extracted with "c", had met it with 498.24. IOUT fell with temperature at every process, at ff from 1.811 uA at -40 C to 1.669 uA at 125 C. RREF's rppd rises by 170 ppm/C (tc1 of the kit's `res_rppd` model), while the sizer had put MN1 at the density where VGS alone is flattest in the 2 um tables. That left the resistor's coefficient uncancelled, and the 0.525 um halves sat below their own flat point, which the 2 um tables do not show. MN1 was then varied in copies of the extracted netlist with the temp bench at tt, ss, ff, sf and fs. These were scratch runs, and they were not kept. The worst tempco was 274 ppm/C with 0.45/5 um halves, 128 with 0.40/5 um and 194 with 0.525/6 um. The sizer now chooses MN1's density where VGS over RREF is flattest at tt from -40 to 125 C, with R following tc1 and tc2 read from the kit's model card. The test `the_rppd_ratio_read_from_the_card_agrees_with_ngspice` holds that ratio within 0.2% of ngspice at -40 and 125 C. The sizer chose 0.43/5 um halves at 2.339 uA/um, where it had chosen 0.525/5 um at 1.901 uA/um, and 12 segments of RREF instead of 11. The tempco row then came to 329.27 ppm/C at ff_27 in `signoff run signoff/iref.toml` at commit 049da1f. The smaller MN1 raised sigma/mean in that run to 0.020182, against 0.017627 in the CI of 1a8933f.
 
 ## Start-up without a start-up device
 
