@@ -15,7 +15,7 @@ CHECK_POINTS := 40
 CHECK_SEED := 1
 CHECK_CORNERS := --corner tt_27 --corner ss_m40 --corner ff_125
 
-.PHONY: all size build tables signoff mc picture test clean
+.PHONY: all size build check tables signoff mc picture test clean
 
 all: size build signoff
 
@@ -36,6 +36,10 @@ build:
 	TMPDIR=$(CURDIR)/build/leaf/tmp KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -rd leaves=build/leaf/iref.leaves -rd out=build/leaf -r scripts/leaf.py
 	$(TOOL) layout iref
 	$(TOOL) budget iref
+
+# the own layout rules stay out of build, so that a fault whose layout breaks them still builds
+check:
+	$(TOOL) check iref
 
 signoff:
 	signoff run signoff/iref.toml

@@ -1,6 +1,7 @@
 pub mod blocks;
 pub mod console;
 pub mod budget;
+pub mod check;
 pub mod equations;
 pub mod files;
 pub mod gmid;

@@ -87,6 +87,12 @@ enum Command {
         #[arg(long)]
         out: Option<PathBuf>,
     },
+    /// Judge the own layout rules on build/gds/BLOCK.gds: exit 1 when a rule fails, 2 when it cannot be judged
+    Check {
+        block: String,
+        #[arg(long, default_value = "build/gds")]
+        gds: PathBuf,
+    },
     /// List VDS minus VDSAT of every transistor of the built netlist at every corner and VDD
     Budget {
         block: String,
@@ -111,6 +117,15 @@ fn write(path: &Path, bytes: &[u8]) -> Result<(), String> {
 
 fn run(cli: Cli) -> Result<(), String> {
     match cli.command {
+        // a failed rule exits 1 and a rule that cannot be judged 2, so CI tells them apart
+        Command::Check { block, gds } => match own_rules(&block, &gds) {
+            Ok(true) => Ok(()),
+            Ok(false) => std::process::exit(1),
+            Err(message) => {
+                eprintln!("kumbiasizer: check cannot judge {block}: {message}");
+                std::process::exit(2)
+            }
+        },
         Command::Netlist { block, out } => {
             Kit::from_env().map_err(|e| e.to_string())?;
             let circuit = blocks::circuit(&block)?;
@@ -238,6 +253,22 @@ fn run(cli: Cli) -> Result<(), String> {
 
 /// Compares the tables with direct operating points at `count` random biases per corner and
 /// fails when a quantity with a limit is off by more than it.
+// true when every rule holds
+fn own_rules(block: &str, folder: &Path) -> Result<bool, String> {
+    let circuit = blocks::circuit(block)?;
+    let recipe = recipe(block)?;
+    let path = folder.join(format!("{block}.gds"));
+    let bytes = std::fs::read(&path).map_err(|e| format!("{}: {e}", path.display()))?;
+    let layout = layout::flat::read_layout(bytes, &path.display().to_string(), block)?;
+    let verdicts = kumbiasizer::check::judge(&layout, &recipe, &circuit)?;
+    for verdict in &verdicts {
+        say(&format!("check: {block} {}", verdict.line()));
+    }
+    let failed = verdicts.iter().filter(|v| !v.pass).count();
+    say(&format!("check: {block} {} rules, {failed} failed", verdicts.len()));
+    Ok(failed == 0)
+}
+
 fn spot_check(kit: &Kit, dir: &Path, corners: &[Corner], count: usize, seed: u64) -> Result<(), String> {
     let (samples, lines) = check::run(kit, dir, corners, count, seed)?;
     let names: Vec<&str> = corners.iter().map(|c| c.name).collect();

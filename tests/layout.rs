@@ -548,3 +548,36 @@ fn a_bridge_between_the_force_and_sense_tracks_is_found() {
     assert_eq!(faults.len(), 1, "{faults:?}");
     assert!(faults[0].contains("meet away from the head"), "{faults:?}");
 }
+
+// the own rule check on the built layout
+
+fn check_built(drawing: &Drawing, tag: &str) -> std::process::Output {
+    let dir = scratch(tag);
+    fs::write(dir.join("iref.gds"), write::gds(drawing).unwrap()).unwrap();
+    let out = Command::new(env!("CARGO_BIN_EXE_kumbiasizer")).args(["check", "iref", "--gds"]).arg(&dir).output().unwrap();
+    fs::remove_dir_all(&dir).unwrap();
+    out
+}
+
+#[test]
+fn the_built_layout_keeps_every_own_rule() {
+    let out = check_built(&drawing(), "check");
+    let text = String::from_utf8_lossy(&out.stdout);
+    assert_eq!(out.status.code(), Some(0), "{text}{}", String::from_utf8_lossy(&out.stderr));
+    for ring in ["mirror_ring", "pair_ring", "resistor_ring", "outer_p_ring", "outer_n_ring"] {
+        assert!(text.lines().any(|l| l.contains(&format!("guard ring {ring} ")) && l.ends_with("PASS")), "{ring}: {text}");
+    }
+    assert!(text.contains("LU.b substrate tie distance  worst "), "{text}");
+}
+
+#[test]
+fn a_mirror_without_its_ring_fails_the_check() {
+    let mut drawing = drawing();
+    let ring = drawing.rings.iter().find(|r| r.name == "mirror_ring").unwrap().clone();
+    let band: Vec<layout::place::Shape> = ring.shapes();
+    drawing.shapes.retain(|s| !band.contains(s) || s.layer != layers::ACTIV);
+    let out = check_built(&drawing, "no-ring");
+    let text = String::from_utf8_lossy(&out.stdout);
+    assert_eq!(out.status.code(), Some(1), "{text}");
+    assert!(text.contains("the ring of group mirror is missing or open"), "{text}");
+}

@@ -20,6 +20,8 @@ pub const METAL3: Layer = (30, 0);
 pub const NWELL: Layer = (31, 0);
 pub const EXTBLOCK: Layer = (111, 0);
 pub const POLYRES: Layer = (128, 0);
+pub const METAL4: Layer = (50, 0);
+pub const METAL5: Layer = (67, 0);
 pub const TOPMETAL2: Layer = (134, 0);
 
 // least spacing of different nets, in nm

@@ -97,13 +97,55 @@ pub fn flatten(library: &GdsLibrary, top: &str) -> Result<Vec<(Layer, Rect)>, St
     Ok(out)
 }
 
+/// A flattened layout with the cells that its top cell places and the labels it holds.
+#[derive(Debug, Clone, Default)]
+pub struct Layout {
+    pub shapes: Vec<(Layer, Rect)>,
+    /// each cell that the top cell places, with the outline of its boxes where it is placed
+    pub placed: Vec<(String, Rect)>,
+    /// text, layer and position of every label in the top cell
+    pub labels: Vec<(String, Layer, i32, i32)>,
+}
+
+impl Layout {
+    pub fn on(&self, layer: Layer) -> Vec<Rect> {
+        self.shapes.iter().filter(|(l, _)| *l == layer).map(|(_, r)| *r).collect()
+    }
+}
+
+/// Reads a GDS stream into a Layout of its cell `top`; `shown` names the stream in messages.
+pub fn read_layout(bytes: Vec<u8>, shown: &str, top: &str) -> Result<Layout, String> {
+    let library = import::parse(bytes, shown)?;
+    let shapes = flatten(&library, top).map_err(|e| format!("{shown}: {e}"))?;
+    let cell = library.structs.iter().find(|s| s.name == top).ok_or_else(|| format!("{shown}: holds no cell {top}"))?;
+    let mut outlines: HashMap<String, Rect> = HashMap::new();
+    let mut layout = Layout { shapes, ..Layout::default() };
+    for element in &cell.elems {
+        match element {
+            GdsElement::GdsStructRef(r) => {
+                if !outlines.contains_key(&r.name) {
+                    let inner = flatten(&library, &r.name).map_err(|e| format!("{shown}: {e}"))?;
+                    let outline = bounding(inner.iter().map(|(_, rect)| rect))
+                        .ok_or_else(|| format!("{shown}: cell {} is empty", r.name))?;
+                    outlines.insert(r.name.clone(), outline);
+                }
+                let place = Place::of(&r.strans, r.xy.x, r.xy.y, &r.name).map_err(|e| format!("{shown}: {e}"))?;
+                layout.placed.push((r.name.clone(), place.rect(&outlines[&r.name])));
+            }
+            GdsElement::GdsTextElem(t) => layout.labels.push((t.string.clone(), (t.layer, t.texttype), t.xy.x, t.xy.y)),
+            _ => {}
+        }
+    }
+    Ok(layout)
+}
+
 /// Reads a GDS stream and flattens its cell `top`; `shown` names the stream in messages.
 pub fn read(bytes: Vec<u8>, shown: &str, top: &str) -> Result<Vec<(Layer, Rect)>, String> {
     let library = import::parse(bytes, shown)?;
     flatten(&library, top).map_err(|e| format!("{shown}: {e}"))
 }
 
-fn joined(a: &Rect, b: &Rect) -> bool {
+pub fn joined(a: &Rect, b: &Rect) -> bool {
     a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1 && {
         // touching along an edge joins, touching at a corner alone does not
         let (w, h) = (a.x1.min(b.x1) - a.x0.max(b.x0), a.y1.min(b.y1) - a.y0.max(b.y0));

@@ -74,6 +74,41 @@ pub fn bounding<'a>(rects: impl IntoIterator<Item = &'a Rect>) -> Option<Rect> {
     rects.into_iter().fold(None, |acc: Option<Rect>, rect| Some(acc.map_or(*rect, |box_| box_.union(rect))))
 }
 
+/// The parts of `rect` that none of `cutters` covers, as rectangles that do not overlap.
+pub fn subtract(rect: &Rect, cutters: &[Rect]) -> Vec<Rect> {
+    let mut pieces = vec![*rect];
+    for cut in cutters {
+        let mut next = Vec::new();
+        for piece in pieces {
+            if !piece.overlaps(cut) {
+                next.push(piece);
+                continue;
+            }
+            // below and above the cut, then left and right of it within its height
+            let (y0, y1) = (piece.y0.max(cut.y0), piece.y1.min(cut.y1));
+            if piece.y0 < cut.y0 {
+                next.push(Rect::new(piece.x0, piece.y0, piece.x1, cut.y0));
+            }
+            if cut.y1 < piece.y1 {
+                next.push(Rect::new(piece.x0, cut.y1, piece.x1, piece.y1));
+            }
+            if piece.x0 < cut.x0 {
+                next.push(Rect::new(piece.x0, y0, cut.x0, y1));
+            }
+            if cut.x1 < piece.x1 {
+                next.push(Rect::new(cut.x1, y0, piece.x1, y1));
+            }
+        }
+        pieces = next;
+    }
+    pieces
+}
+
+/// The overlap of two rectangles, if they share an area.
+pub fn intersection(a: &Rect, b: &Rect) -> Option<Rect> {
+    a.overlaps(b).then(|| Rect::new(a.x0.max(b.x0), a.y0.max(b.y0), a.x1.min(b.x1), a.y1.min(b.y1)))
+}
+
 /// Rounds down to the manufacturing grid.
 pub fn snap(value: i32) -> i32 {
     value.div_euclid(GRID_NM as i32) * GRID_NM as i32
@@ -143,6 +178,19 @@ mod tests {
         assert_eq!(Rect::new(280, 0, 300, 100).gap(&a), 180);
         assert_eq!(a.gap(&Rect::new(50, 50, 60, 60)), 0);
         assert_eq!(a.gap(&Rect::new(130, 140, 200, 200)), 50);
+    }
+
+    #[test]
+    fn subtraction_keeps_the_area_outside_every_cut() {
+        let area = |rects: &[Rect]| rects.iter().map(|r| i64::from(r.width()) * i64::from(r.height())).sum::<i64>();
+        let r = Rect::new(0, 0, 100, 100);
+        assert_eq!(subtract(&r, &[Rect::new(40, 40, 60, 60)]).len(), 4);
+        assert_eq!(area(&subtract(&r, &[Rect::new(40, 40, 60, 60)])), 10_000 - 400);
+        assert_eq!(area(&subtract(&r, &[Rect::new(-10, -10, 50, 200), Rect::new(40, 0, 200, 50)])), 50 * 50);
+        assert!(subtract(&r, &[Rect::new(-1, -1, 101, 101)]).is_empty());
+        assert_eq!(subtract(&r, &[Rect::new(100, 0, 200, 100)]), vec![r]);
+        assert_eq!(intersection(&r, &Rect::new(50, 90, 300, 300)), Some(Rect::new(50, 90, 100, 100)));
+        assert_eq!(intersection(&r, &Rect::new(100, 0, 300, 300)), None);
     }
 
     #[test]

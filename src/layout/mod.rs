@@ -124,6 +124,50 @@ impl Recipe {
     }
 }
 
+/// What a ring must be: its diffusion, its rail and the devices it guards.
+#[derive(Debug, Clone, PartialEq)]
+pub struct RingSpec {
+    pub name: &'static str,
+    pub guards: &'static str,
+    pub tie: Tie,
+    pub net: String,
+    pub devices: Vec<String>,
+}
+
+impl Recipe {
+    /// Every ring of `rings()` with its diffusion, rail and devices from `circuit`: a group's
+    /// ring ties to the group's bulk, in ntap for PMOS and ptap otherwise, and a ring around
+    /// the cell guards every device.
+    pub fn ring_specs(&self, circuit: &Circuit) -> Result<Vec<RingSpec>, String> {
+        let mut specs = Vec::new();
+        for row in &self.rows {
+            match row {
+                RowKind::Devices(parts) => {
+                    for part in parts {
+                        let Part::Matched { name, order, ring } = part else { continue };
+                        let units: Vec<&Mos> = order.iter().map(|n| mos_named(circuit, n)).collect::<Result<_, _>>()?;
+                        let first = units.first().ok_or_else(|| format!("the matched group {name} holds no device"))?;
+                        let tie = if first.kind == MosKind::Pmos { Tie::Well } else { Tie::Substrate };
+                        let net = one_bulk(units.iter().map(|m| m.b.name()), name)?;
+                        specs.push(RingSpec { name: ring, guards: name, tie, net, devices: order.clone() });
+                    }
+                }
+                RowKind::Serpentine { start, group, ring } => {
+                    let links = place::chain(circuit, start)?;
+                    let net = one_bulk(links.iter().map(|l| l.device.b.name()), group)?;
+                    let devices = links.iter().map(|l| l.device.name.clone()).collect();
+                    specs.push(RingSpec { name: ring, guards: group, tie: Tie::Substrate, net, devices });
+                }
+            }
+        }
+        for outer in &self.outer {
+            let devices = circuit.devices.iter().map(|d| d.name().to_string()).collect();
+            specs.push(RingSpec { name: outer.name, guards: "cell", tie: outer.tie, net: outer.net.to_string(), devices });
+        }
+        Ok(specs)
+    }
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Label {
     pub text: String,

@@ -8,7 +8,7 @@ use super::geometry::Rect;
 use super::{Direction, Drawing};
 use crate::kit::layers;
 
-fn boundary(layer: (i16, i16), rect: &Rect) -> GdsElement {
+pub fn boundary(layer: (i16, i16), rect: &Rect) -> GdsElement {
     GdsElement::GdsBoundary(GdsBoundary {
         layer: layer.0,
         datatype: layer.1,
@@ -54,9 +54,35 @@ pub fn gds(drawing: &Drawing) -> Result<Vec<u8>, String> {
         }));
     }
     library.structs.push(top);
+    stream(&library)
+}
+
+/// The bytes of `library`, with fixed dates.
+pub fn stream(library: &GdsLibrary) -> Result<Vec<u8>, String> {
     let mut bytes = Vec::new();
-    library.write(&mut bytes).map_err(|e| format!("GDS of {} was not written: {e}", drawing.name))?;
+    library.write(&mut bytes).map_err(|e| format!("GDS of {} was not written: {e}", library.name))?;
+    fix_dates(&mut bytes);
     Ok(bytes)
+}
+
+// the same drawing gives the same bytes: every library and cell date becomes 2026-01-01 00:00:00
+fn fix_dates(bytes: &mut [u8]) {
+    const DATE: [i16; 6] = [2026, 1, 1, 0, 0, 0];
+    let mut at = 0;
+    while at + 4 <= bytes.len() {
+        let length = usize::from(u16::from_be_bytes([bytes[at], bytes[at + 1]]));
+        if length < 4 || at + length > bytes.len() {
+            return;
+        }
+        let kind = [bytes[at + 2], bytes[at + 3]];
+        // BGNLIB and BGNSTR, each with two dates of six 2-byte integers
+        if (kind == [0x01, 0x02] || kind == [0x05, 0x02]) && length == 28 {
+            for (k, value) in DATE.iter().chain(DATE.iter()).enumerate() {
+                bytes[at + 4 + 2 * k..at + 6 + 2 * k].copy_from_slice(&value.to_be_bytes());
+            }
+        }
+        at += length;
+    }
 }
 
 fn micron(nm: i32) -> LefDecimal {

@@ -2,7 +2,7 @@
 
 kumbiasizer sizes low-voltage bias circuits for the IHP SG13G2 `sg13_lv_nmos` and `sg13_lv_pmos` devices at 1.2 V. It emits netlists whose device sizes and terminals are checked by the Rust compiler, draws the layout from the kit's own PCells, and hands both to `signoff` for DRC, LVS, extraction and the specification's benches.
 
-The first block is `iref`, a threshold-referenced current reference that sources about 2 uA into a diode-connected NMOS. Its sizes come from gm/ID tables that the tool sweeps with ngspice at the 15 locked corners. Every row of its specification is measured on the extracted netlist at those corners, the mismatch rows with 40 samples. The wake, off-current, start-up, recovery and phase-margin rows are run again at 1.08 and 1.32 V as the project's own rows. MN1 runs at the current density where its VGS over RREF, the branch current, is flattest from -40 to 125 C, with RREF following the temperature coefficients of the kit's rppd model. The layout places MP1 to MP3 as one interleaved row of two-finger units and MN1 and MN2 as halves in A B B A, each group between two dummies, so that every device's centroid falls on its group centre, and RREF as straight rppd segments between two dummy segments. The mirror sits in an n-well ring on VDD, the pair and RREF each in a p+ ring on VSS, and the whole cell in a p+ ring on VSS inside an n-well ring on VDD. The start-up, enable and compensation devices sit outside the groups' rings. RREF's head is Kelvin-connected: MN2's sources reach it on one wire and MN1's gates on another, which meet only at the head contact. The cell is extracted with wire resistance (`parasitics = "rc"`). The netlist repeats every unit and half as an instance of its own. The own rule check, the symbol, model and datasheet views, the crossings study and the LNA that `iref` biases are still to come. `signoff/pending` lists every row, cell and fault that is not built or not met yet.
+The first block is `iref`, a threshold-referenced current reference that sources about 2 uA into a diode-connected NMOS. Its sizes come from gm/ID tables that the tool sweeps with ngspice at the 15 locked corners. Every row of its specification is measured on the extracted netlist at those corners, the mismatch rows with 40 samples. The wake, off-current, start-up, recovery and phase-margin rows are run again at 1.08 and 1.32 V as the project's own rows. MN1 runs at the current density where its VGS over RREF, the branch current, is flattest from -40 to 125 C, with RREF following the temperature coefficients of the kit's rppd model. The layout places MP1 to MP3 as one interleaved row of two-finger units and MN1 and MN2 as halves in A B B A, each group between two dummies, so that every device's centroid falls on its group centre, and RREF as straight rppd segments between two dummy segments. The mirror sits in an n-well ring on VDD, the pair and RREF each in a p+ ring on VSS, and the whole cell in a p+ ring on VSS inside an n-well ring on VDD. The start-up, enable and compensation devices sit outside the groups' rings. RREF's head is Kelvin-connected: MN2's sources reach it on one wire and MN1's gates on another, which meet only at the head contact. The cell is extracted with wire resistance (`parasitics = "rc"`). The netlist repeats every unit and half as an instance of its own. `kumbiasizer check iref` (`make check`) judges the project's own layout rules on the built GDS: a closed, contacted and tied guard ring round every group, the substrate tie distance of LU.b, and the spacing beside wide metal. It exits 1 when a rule fails and 2 when it cannot judge. The symbol, model and datasheet views, the crossings study and the LNA that `iref` biases are still to come. `signoff/pending` lists every row, cell and fault that is not built or not met yet.
 
 ## Use
 
@@ -15,7 +15,7 @@ Two commands do all the set-up on a fresh machine, from the project's root:
 
 `kumbiasizer lookup nmos tt_27 --l 5 --vgs 0.45 --vds 0.6` prints the tables' figures of one device at one bias, per um of width, and `kumbiasizer tables --check N --seed S` compares the tables with N direct operating points at each corner. `docs/gmid.md` gives the grid, the interpolation, its accuracy and when a table is swept again.
 
-`make size` writes `build/iref/sizes.rs`, which sign-off compares with the committed `src/blocks/iref/sizes.rs`, so new sizes are copied over it and committed. `make build` builds from the committed sizes and stops before sign-off, and the fault entries rebuild with it. `make signoff` runs sign-off alone on what was built. `make mc` runs 500 mismatch samples of the dc bench at tt_27 on two cores and writes `reports/iref-mc.md` with its histogram. It installs matplotlib in `build/venv` on first use.
+`make check` runs the own layout rules on what `make build` drew, and stays out of `make build` so that a fault that breaks them still builds. `make size` writes `build/iref/sizes.rs`, which sign-off compares with the committed `src/blocks/iref/sizes.rs`, so new sizes are copied over it and committed. `make build` builds from the committed sizes and stops before sign-off, and the fault entries rebuild with it. `make signoff` runs sign-off alone on what was built. `make mc` runs 500 mismatch samples of the dc bench at tt_27 on two cores and writes `reports/iref-mc.md` with its histogram. It installs matplotlib in `build/venv` on first use.
 
 Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
@@ -31,7 +31,7 @@ Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGN
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the specification's benches over corners and mismatch, rebuilt views and faults |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2`; the Makefile exports `PDK=ihp-sg13g2`, because the machine's default names another kit |
 
-`.ci/run` installs what is missing, runs `make test`, `make size` and `make build`, runs sign-off whole and prints `signoff/pending`.
+`.ci/run` installs what is missing, runs `make test`, `make size`, `make build` and `make check`, runs sign-off whole and prints `signoff/pending`.
 
 ## Layout of the project
 
@@ -43,6 +43,7 @@ Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGN
 | `src/gmid/` | table sweeps per corner, storage, monotone cubic interpolation and the spot check |
 | `src/equations.rs` | square-law and gm/ID relations |
 | `src/sizer.rs` | table set and legal device sizes shared by the recipes |
+| `src/check/` | the own layout rules: guard rings, LU.b and wide-metal spacing |
 | `src/budget.rs` | VDS minus VDSAT of every device at every corner and supply |
 | `src/blocks/iref/` | the reference circuit, its sizing recipe, its layout recipe and its sizes |
 | `src/layout/` | leaf import, matched groups with their dummies, guard rings, placement, routing, GDS and LEF writers, and the flat view of a GDS with the Kelvin check on its wires |
@@ -50,6 +51,7 @@ Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGN
 | `benches/iref/` | ngspice testbenches: dc, line, ramp, temp, psrr, wake and kick |
 | `scripts/stb_probe.py` | the loop-gain bench, a Tian probe in the MN2 gate loop of the extracted netlist |
 | `scripts/stb_crosscheck.py` | phase margin from the overshoot of a step into ND, set beside the probe's figure |
+| `scripts/check_klayout.py` | LU.b and the spacing beside wide Metal1 measured again with KLayout's regions |
 | `scripts/mc_report.py` | the Monte Carlo report and histogram |
 | `scripts/table_time.sh` | cold and cached table times against bare ngspice on the same decks, on one core |
 | `cells/iref.spice` | the generated netlist, compared with the built one by signoff |

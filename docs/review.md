@@ -15,7 +15,7 @@ The design review found sixteen faults in the architecture, eleven in its first 
 | 9 | The kick did not reach the zero-current state | the kick bench holds `xdut.pg` at VDD and `xdut.nd`, `xdut.nx` at VSS with bench switches for 200 ns, and fails when a held net of a running cell already sits at its hold level, which means the net is not in the cell | `recovery` row at 15 corners; `tests/bench_wake.rs` | built; IOUT at the pin was 0.002 to 0.026 uA at the end of the pulse and 1.74 to 2.29 uA 20 us after it |
 | 10 | A project row cannot carry `out_of_reach` for a locked row | no row is out of reach | none until a row is out of reach | nothing to do yet |
 | 11 | The resistor crossing cannot fit the band | RREF is rppd only | `make crossings` report | not built yet |
-| 12 | The ring_missing fault could never count as caught | nothing yet; the own rule check and the fault are to come as `make check`, outside `make build` | the `faults` check listing ring_missing as caught | not built yet (`unbuilt:check:own_rules`, `unbuilt:fault:ring_missing`) |
+| 12 | The ring_missing fault could never count as caught | `kumbiasizer check iref` judges the guard rings, LU.b and the wide-metal spacing on the built GDS; `make check` runs it outside `make build`, and `.ci/run` calls it right after `make build`; the fault `ring_missing` patches the generator to leave the mirror's ring out and ties the well with two ntap1 ties among the units instead, with `build = "make build"`, `command = "make check"` and `says` naming the mirror's ring | the `faults` check listing ring_missing as caught; `tests/check.rs` on the cases in `tests/cases/layout/` | built; the patched copy builds, passes DRC and LVS, and `make check` exits 1 with "the ring of group mirror is missing or open" |
 | 13 | The stb probe fails once MN2 is split and extracted with rc | `scripts/stb_probe.py` moves every MN2 gate that sits on any piece of ND (`ND` or `ND__*`) onto the probe net and drives the probe from ND; `iref` is extracted with `parasitics = "rc"`, which leaves the gates of MN2's two halves on two pieces of ND | `tests/python/test_stb_split.py` with two halves of MN2 on two ND pieces in both orders, and a gate off ND, which fails; the `phase_margin` and `phase_margin_vdd` rows, 45 stb runs on the rc netlist | built; 82.841 to 91.758 deg (worst ss_m40 at 1.32 V) in `signoff run signoff/iref.toml` at commit 049da1f |
 | 14 | Centring RREF cannot bring the resistor crossing into the band | nothing yet | `docs/attempts/iref-crossings.md` | not built yet (`unbuilt:study:crossings`) |
 | 15 | S11 judged with 50 Ohm on RFOUT and dc-coupled ports | nothing yet | scikit-rf's terminated S11 against a one-port ngspice run | not built yet (`unbuilt:spec:lna_s11`) |
@@ -42,6 +42,12 @@ The startup row passes without MSU. With MSU deleted from copies of the extracte
 | `psrr_1k_db` | psrr, ac at 1 kHz | transient with a 10 mV, 1 kHz sine on VDD | 48.734 dB against 48.733 dB at tt_27 |
 
 The time constant was estimated from an ngspice operating point of the schematic at tt_27 after a 20 us enable transient. PG sat at 0.859 V, ND at 0.772 V and NX at 0.442 V, with gm of 15.9 uS for MN1, 39.0 uS for MN2 (gmb 4.14 uS, gds 1.63 uS) and 49.9 uS for MP1, and 1/RREF of 4.38 uS. MCP and MCD gave cgg of 0.636 and 0.951 pF, so PG carried 0.985 pF and ND 0.962 pF with the mirror gates. The follower gain of MN2 is 0.793, and C_ND / (0.793 (gm1 - 1/RREF)) gives 105 ns, while the slow root of the two-node model of PG and ND gives 114 ns. An exponential fitted to IOUT of the extracted wake run 0.3 to 0.8 us after the last edge gave 107 to 108 ns. Note that MCP and MCD give only about 55% of their oxide capacitance, because their gates sit 0.34 and 0.43 V below VDD, near the PMOS threshold. With the full oxide capacitance the estimate would be 192 to 212 ns.
+
+## Own layout rules measured twice
+
+`kumbiasizer check iref` on the layout of commit 049da1f found the farthest point of N+ Activ outside NWell 5.992 um from a substrate tie, at (49.150, 24.000) um, a corner of an enable device in the NMOS row. `scripts/check_klayout.py` measures the same figure with KLayout's region operations: it grows the ties by a 1024-sided disc drawn round the circle and bisects the radius until no N+ is left uncovered. It gave 5.991 um, and it reads up to 1 nm low because the disc's corners are snapped outward to the grid. The two agree within one grid step (5 nm). The case `lub_diagonal` is drawn with the far corner of an N+ box 3 um across and 4 um up from a tie's corner, 5.000 um by hand, and the check reads 5.000 um there, the script 4.999 um.
+
+No Metal1 or Metal2 line of `iref` is wide enough, over a long enough run, for the wide-metal spacing to apply. The check therefore also reports the least distance from any line wider than 0.3 um to Metal1 of another polygon, whatever the run. That figure is 0.340 um, beside the ties' Metal1, in both the check and the script. The script was run as `klayout -zz -rd gds=build/gds/iref.gds -rd top=iref -r scripts/check_klayout.py` on the GDS that `make build` wrote at commit 049da1f. Its own tests are in `tests/python/test_check_klayout.py`.
 
 ## Mismatch
 
