@@ -15,7 +15,7 @@ CHECK_POINTS := 40
 CHECK_SEED := 1
 CHECK_CORNERS := --corner tt_27 --corner ss_m40 --corner ff_125
 
-.PHONY: all size build check tables signoff mc picture test clean
+.PHONY: all size build check tables signoff crossings mc picture test clean
 
 all: size build signoff
 
@@ -43,6 +43,9 @@ check:
 
 signoff:
 	signoff run signoff/iref.toml
+
+crossings:
+	signoff run signoff/iref-crossings.toml
 
 picture:
 	klayout -zz -rd gds=build/gds/iref.gds -rd lyp=$(KLAYOUT_KIT)/tech/sg13g2.lyp -rd out=docs/iref-layout.png -r scripts/layout_png.py

@@ -10,6 +10,8 @@ pub struct Recipe {
     /// branch current aimed at when MN1 is placed at its zero-temperature-coefficient point
     pub iref: f64,
     pub reference_l_nm: u32,
+    /// MN1's current density over the one where VGS over RREF is flattest
+    pub reference_density_scale: f64,
     pub clamp_l_nm: u32,
     /// MN2 in moderate inversion keeps its VGS and VDSAT low
     pub clamp_gm_id: f64,
@@ -29,6 +31,7 @@ pub struct Recipe {
 pub const RECIPE: Recipe = Recipe {
     iref: 2e-6,
     reference_l_nm: 5000,
+    reference_density_scale: 1.0,
     clamp_l_nm: 1000,
     clamp_gm_id: 20.0,
     mirror_l_nm: None,
@@ -273,7 +276,13 @@ pub fn size(recipe: &Recipe, tables: &Tables, rppd: &RppdTemp) -> Result<Outcome
     let nominal = tables.get(MosKind::Nmos, "tt_27")?;
 
     // reference branch where VGS / RREF is flattest over temperature
-    let (density, vgs_flat) = flat_density(tables, recipe.reference_l_nm, rppd)?;
+    let (flat, vgs_flat) = flat_density(tables, recipe.reference_l_nm, rppd)?;
+    let density = flat * recipe.reference_density_scale;
+    let vgs_flat = if recipe.reference_density_scale == 1.0 {
+        vgs_flat
+    } else {
+        tables.get(MosKind::Nmos, "tt_27")?.vgs_for(recipe.reference_l_nm, 0.6, 0.0, density)?
+    };
     let mn1 = halves(recipe.iref / density, recipe.reference_l_nm, recipe.finger_max_nm)?;
     let start_ohm = vgs_flat / recipe.iref;
 
@@ -343,7 +352,13 @@ pub fn summary(recipe: &Recipe, outcome: &Outcome) -> Vec<String> {
     let (line, line_corner) = outcome.worst_line();
     let (headroom, headroom_corner) = outcome.worst_headroom();
     vec![
-        format!("MN1 {}/{} um in two halves at {:.3} uA/um, where VGS over RREF is flattest from -40 to 125 C", um(s.mn1.w_nm), um(s.mn1.l_nm), outcome.flat_density * 1e6),
+        format!(
+            "MN1 {}/{} um in two halves at {:.3} uA/um, {} the density where VGS over RREF is flattest from -40 to 125 C",
+            um(s.mn1.w_nm),
+            um(s.mn1.l_nm),
+            outcome.flat_density * 1e6,
+            if recipe.reference_density_scale == 1.0 { "at".to_string() } else { format!("{} times", recipe.reference_density_scale) }
+        ),
         format!("MN2 {}/{} um in two halves at gm/ID {}", um(s.mn2.w_nm), um(s.mn2.l_nm), recipe.clamp_gm_id),
         format!("MP1 to MP3 {}/{} um each, in {} units of two fingers", um(s.mirror.w_nm), um(s.mirror.l_nm), s.mirror.nf / 2),
         format!("RREF {} segments of {}/{} um, {:.1} kOhm at {} Ohm per square", s.rref_segments, um(s.rref_w_nm), um(s.rref_segment_l_nm), s.rref_ohm(recipe.rppd_sheet) / 1e3, recipe.rppd_sheet),
