@@ -2,16 +2,16 @@
 use crate::netlist::{Nmos, Pmos, Rppd};
 
 // reference branch, MN1 in two halves
-pub type Mn1Half = Nmos<700, 10_000, 1>;
-pub type RrefSegment = Rppd<500, 37_880, 0>;
-pub const RREF_SEGMENTS: usize = 13;
+pub type Mn1Half = Nmos<1090, 10_000, 1>;
+pub type RrefSegment = Rppd<500, 38_475, 0>;
+pub const RREF_SEGMENTS: usize = 11;
 
 // clamp, MN2 in two halves
-pub type Mn2Half = Nmos<1385, 1000, 1>;
+pub type Mn2Half = Nmos<1340, 1000, 1>;
 
 // mirror and output, each device in units of two fingers
-pub type MirrorUnit = Pmos<8250, 1000, 2>;
-pub const MIRROR_UNITS: usize = 4;
+pub type MirrorUnit = Pmos<9670, 1000, 2>;
+pub const MIRROR_UNITS: usize = 3;
 
 // fixed by the recipe: compensation, enable, start-up
 pub type Compensation = Pmos<10_000, 10_000, 1>;
