@@ -31,7 +31,7 @@ pub struct Recipe {
 pub const RECIPE: Recipe = Recipe {
     iref: 2e-6,
     reference_l_nm: 10000,
-    reference_density_scale: 0.8,
+    reference_density_scale: 1.0,
     clamp_l_nm: 1000,
     clamp_gm_id: 20.0,
     mirror_l_nm: None,

@@ -2,12 +2,12 @@
 use crate::netlist::{Nmos, Pmos, Rppd};
 
 // reference branch, MN1 in two halves
-pub type Mn1Half = Nmos<1090, 10_000, 1>;
-pub type RrefSegment = Rppd<500, 38_475, 0>;
-pub const RREF_SEGMENTS: usize = 11;
+pub type Mn1Half = Nmos<875, 10_000, 1>;
+pub type RrefSegment = Rppd<500, 38_185, 0>;
+pub const RREF_SEGMENTS: usize = 12;
 
 // clamp, MN2 in two halves
-pub type Mn2Half = Nmos<1340, 1000, 1>;
+pub type Mn2Half = Nmos<1425, 1000, 1>;
 
 // mirror and output, each device in units of two fingers
 pub type MirrorUnit = Pmos<9670, 1000, 2>;
