@@ -2,7 +2,7 @@
 
 kumbiasizer sizes low-voltage bias circuits for the IHP SG13G2 `sg13_lv_nmos` and `sg13_lv_pmos` devices at 1.2 V. It emits netlists whose device sizes and terminals are checked by the Rust compiler, draws the layout from the kit's own PCells, and hands both to `signoff` for DRC, LVS, extraction and the specification's benches.
 
-The first block is `iref`, a threshold-referenced current reference that sources about 2 uA into a diode-connected NMOS. Its sizes come from gm/ID tables that the tool sweeps with ngspice at the 15 locked corners. Every row of its specification is measured on the extracted netlist at those corners, the mismatch rows with 40 samples. The wake, off-current, start-up, recovery and phase-margin rows are run again at 1.08 and 1.32 V as the project's own rows. MN1 runs at the current density where its VGS over RREF, the branch current, is flattest from -40 to 125 C, with RREF following the temperature coefficients of the kit's rppd model. The layout places MP1 to MP3 as one interleaved row of two-finger units and MN1 and MN2 as halves in A B B A, each group between two dummies, so that every device's centroid falls on its group centre, and RREF as straight rppd segments between two dummy segments. The mirror sits in an n-well ring on VDD, the pair and RREF each in a p+ ring on VSS, and the whole cell in a p+ ring on VSS inside an n-well ring on VDD. The start-up, enable and compensation devices sit outside the groups' rings. RREF's head is Kelvin-connected: MN2's sources reach it on one wire and MN1's gates on another, which meet only at the head contact. The cell is extracted with wire resistance (`parasitics = "rc"`). The netlist repeats every unit and half as an instance of its own. `kumbiasizer check iref` (`make check`) judges the project's own layout rules on the built GDS: a closed, contacted and tied guard ring round every group, the substrate tie distance of LU.b, and the spacing beside wide metal. It exits 1 when a rule fails and 2 when it cannot judge. The symbol, model and datasheet views, the crossings study and the LNA that `iref` biases are still to come. `signoff/pending` lists every row, cell and fault that is not built or not met yet.
+The first block is `iref`, a threshold-referenced current reference that sources about 2 uA into a diode-connected NMOS. Its sizes come from gm/ID tables that the tool sweeps with ngspice at the 15 locked corners. Every row of its specification is measured on the extracted netlist at those corners, the mismatch rows with 40 samples. The wake, off-current, start-up, recovery and phase-margin rows are run again at 1.08 and 1.32 V as the project's own rows. MN1 is 10 um long and runs at the current density where its VGS over RREF, the branch current, is flattest from -40 to 125 C, with RREF following the temperature coefficients of the kit's rppd model. The layout places MP1 to MP3 as one interleaved row of two-finger units and MN1 and MN2 as halves in A B B A, each group between two dummies, so that every device's centroid falls on its group centre, and RREF as straight rppd segments between two dummy segments. The mirror sits in an n-well ring on VDD, the pair and RREF each in a p+ ring on VSS, and the whole cell in a p+ ring on VSS inside an n-well ring on VDD. The start-up, enable and compensation devices sit outside the groups' rings. RREF's head is Kelvin-connected: MN2's sources reach it on one wire and MN1's gates on another, which meet only at the head contact. The cell is extracted with wire resistance (`parasitics = "rc"`). The netlist repeats every unit and half as an instance of its own. `kumbiasizer check iref` (`make check`) judges the project's own layout rules on the built GDS: a closed, contacted and tied guard ring round every group, the substrate tie distance of LU.b, and the spacing beside wide metal. It exits 1 when a rule fails and 2 when it cannot judge. `make crossings` runs the dc and line benches with rppd at its bcs and wcs corners against every process and temperature (`signoff/iref-crossings.toml`); its iout row is not met, and `docs/crossings.md` explains why. The symbol, model and datasheet views and the LNA that `iref` biases are still to come. `signoff/pending` lists every row, cell and fault that is not built or not met yet.
 
 ## Use
 
@@ -31,7 +31,7 @@ Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGN
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the specification's benches over corners and mismatch, rebuilt views and faults |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2`; the Makefile exports `PDK=ihp-sg13g2`, because the machine's default names another kit |
 
-`.ci/run` installs what is missing, runs `make test`, `make size`, `make build` and `make check`, runs sign-off whole and prints `signoff/pending`.
+`.ci/run` installs what is missing, runs `make test`, `make size`, `make build` and `make check`, runs the main sign-off and the crossings whole and prints `signoff/pending`.
 
 ## Layout of the project
 
@@ -62,5 +62,7 @@ Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGN
 | `tests/faults/` | planted faults that sign-off must catch |
 | `docs/review.md` | the design review's findings and what covers each |
 | `docs/stb.md` | how the loop is broken and the cross-check of its phase margin |
+| `docs/crossings.md` | the spread of IOUT over the crossing corners, and its parts |
+| `docs/attempts/iref-crossings.md` | the three attempts on the crossings |
 | `docs/gmid.md` | the gm/ID tables: grid, interpolation, accuracy, cache key and commands |
 | `docs/iref-layout.png` | the built layout of `iref` with the kit's layer colours, drawn by `make picture` (`scripts/layout_png.py`) |

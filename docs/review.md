@@ -14,10 +14,10 @@ The design review found sixteen faults in the architecture, eleven in its first 
 | 8 | The startup row cannot catch a missing start-up device | fault `startup_shrunk`, in two entries; MSU at the smallest legal size (0.15/10 um) still started the loop within 1.2 us at every corner, so the patch leaves MSU out | faults `startup_shrunk_wake` and `startup_shrunk_recovery` | built; caught by `spec:wake` (2.99 to 20 us, 15 corners outside) and by `spec:recovery` (down to 1.2e-6 uA at fs_m40, 8 corners outside) |
 | 9 | The kick did not reach the zero-current state | the kick bench holds `xdut.pg` at VDD and `xdut.nd`, `xdut.nx` at VSS with bench switches for 200 ns, and fails when a held net of a running cell already sits at its hold level, which means the net is not in the cell | `recovery` row at 15 corners; `tests/bench_wake.rs` | built; IOUT at the pin was 0.002 to 0.026 uA at the end of the pulse and 1.74 to 2.29 uA 20 us after it |
 | 10 | A project row cannot carry `out_of_reach` for a locked row | no row is out of reach | none until a row is out of reach | nothing to do yet |
-| 11 | The resistor crossing cannot fit the band | RREF is rppd only | `make crossings` report | not built yet |
+| 11 | The resistor crossing cannot fit the band | RREF is rppd only, the tightest resistor of the kit at its corners (234 to 286 Ohm per square) | `make crossings` and `docs/crossings.md` | the crossing iout row is open in `signoff/pending` |
 | 12 | The ring_missing fault could never count as caught | `kumbiasizer check iref` judges the guard rings, LU.b and the wide-metal spacing on the built GDS; `make check` runs it outside `make build`, and `.ci/run` calls it right after `make build`; the fault `ring_missing` patches the generator to leave the mirror's ring out and ties the well with two ntap1 ties among the units instead, with `build = "make build"`, `command = "make check"` and `says` naming the mirror's ring | the `faults` check listing ring_missing as caught; `tests/check.rs` on the cases in `tests/cases/layout/` | built; the patched copy builds, passes DRC and LVS, and `make check` exits 1 with "the ring of group mirror is missing or open" |
-| 13 | The stb probe fails once MN2 is split and extracted with rc | `scripts/stb_probe.py` moves every MN2 gate that sits on any piece of ND (`ND` or `ND__*`) onto the probe net and drives the probe from ND; `iref` is extracted with `parasitics = "rc"`, which leaves the gates of MN2's two halves on two pieces of ND | `tests/python/test_stb_split.py` with two halves of MN2 on two ND pieces in both orders, and a gate off ND, which fails; the `phase_margin` and `phase_margin_vdd` rows, 45 stb runs on the rc netlist | built; 82.841 to 91.758 deg (worst ss_m40 at 1.32 V) in `signoff run signoff/iref.toml` at commit 049da1f |
-| 14 | Centring RREF cannot bring the resistor crossing into the band | nothing yet | `docs/attempts/iref-crossings.md` | not built yet (`unbuilt:study:crossings`) |
+| 13 | The stb probe fails once MN2 is split and extracted with rc | `scripts/stb_probe.py` moves every MN2 gate that sits on any piece of ND (`ND` or `ND__*`) onto the probe net and drives the probe from ND; `iref` is extracted with `parasitics = "rc"`, which leaves the gates of MN2's two halves on two pieces of ND | `tests/python/test_stb_split.py` with two halves of MN2 on two ND pieces in both orders, and a gate off ND, which fails; the `phase_margin` and `phase_margin_vdd` rows, 45 stb runs on the rc netlist | built; 64.19 to 85.364 deg (worst ss_m40 at 1.2 V) in `taskset -c 0,1,4-7 signoff run signoff/iref.toml` at commit a7456bd, where MN1's 10 um halves load the loop more than the 5 um ones of commit 049da1f, which gave 82.841 to 91.758 deg |
+| 14 | Centring RREF cannot bring the resistor crossing into the band | `signoff/iref-crossings.toml` runs the dc and line benches at the 31 crossing corners (`make crossings`, and `.ci/run` after the main sign-off); three attempts changed MN1, not RREF, and the one with MN1 at L = 10 um was kept | `docs/crossings.md` and `docs/attempts/iref-crossings.md` | study done; the crossings' iout row is not met (best ratio 1.776 against 1.667, at commit a7456bd) and stands in `signoff/pending`; isupply and line are met |
 | 15 | S11 judged with 50 Ohm on RFOUT and dc-coupled ports | nothing yet | scikit-rf's terminated S11 against a one-port ngspice run | not built yet (`unbuilt:spec:lna_s11`) |
 | 16 | The generator could not wire the MIM capacitor | nothing yet | LVS of `lna` | not built yet (`unbuilt:cell:lna`) |
 
@@ -27,7 +27,7 @@ The first layout-free runs of the dc bench showed the self-bias loop oscillating
 
 ## Temperature coefficient after rc extraction
 
-With the guard rings and `parasitics = "rc"`, a sign-off run of the working tree before MN1 was sized again missed the tempco stretch row with 500.17 ppm/C at ff_27 (163.29 to 500.17 over the five processes), where the CI of 1a8933f, extracted with "c", had met it with 498.24. IOUT fell with temperature at every process, at ff from 1.811 uA at -40 C to 1.669 uA at 125 C. RREF's rppd rises by 170 ppm/C (tc1 of the kit's `res_rppd` model), while the sizer had put MN1 at the density where VGS alone is flattest in the 2 um tables. That left the resistor's coefficient uncancelled, and the 0.525 um halves sat below their own flat point, which the 2 um tables do not show. MN1 was then varied in copies of the extracted netlist with the temp bench at tt, ss, ff, sf and fs. These were scratch runs, and they were not kept. The worst tempco was 274 ppm/C with 0.45/5 um halves, 128 with 0.40/5 um and 194 with 0.525/6 um. The sizer now chooses MN1's density where VGS over RREF is flattest at tt from -40 to 125 C, with R following tc1 and tc2 read from the kit's model card. The test `the_rppd_ratio_read_from_the_card_agrees_with_ngspice` holds that ratio within 0.2% of ngspice at -40 and 125 C. The sizer chose 0.43/5 um halves at 2.339 uA/um, where it had chosen 0.525/5 um at 1.901 uA/um, and 12 segments of RREF instead of 11. The tempco row then came to 329.27 ppm/C at ff_27 in `signoff run signoff/iref.toml` at commit 049da1f. The smaller MN1 raised sigma/mean in that run to 0.020182, against 0.017627 in the CI of 1a8933f.
+With the guard rings and `parasitics = "rc"`, a sign-off run of the working tree before MN1 was sized again missed the tempco stretch row with 500.17 ppm/C at ff_27 (163.29 to 500.17 over the five processes), where the CI of 1a8933f, extracted with "c", had met it with 498.24. IOUT fell with temperature at every process, at ff from 1.811 uA at -40 C to 1.669 uA at 125 C. RREF's rppd rises by 170 ppm/C (tc1 of the kit's `res_rppd` model), while the sizer had put MN1 at the density where VGS alone is flattest in the 2 um tables. That left the resistor's coefficient uncancelled, and the 0.525 um halves sat below their own flat point, which the 2 um tables do not show. MN1 was then varied in copies of the extracted netlist with the temp bench at tt, ss, ff, sf and fs. These were scratch runs, and they were not kept. The worst tempco was 274 ppm/C with 0.45/5 um halves, 128 with 0.40/5 um and 194 with 0.525/6 um. The sizer now chooses MN1's density where VGS over RREF is flattest at tt from -40 to 125 C, with R following tc1 and tc2 read from the kit's model card. The test `the_rppd_ratio_read_from_the_card_agrees_with_ngspice` holds that ratio within 0.2% of ngspice at -40 and 125 C. The sizer chose 0.43/5 um halves at 2.339 uA/um, where it had chosen 0.525/5 um at 1.901 uA/um, and 12 segments of RREF instead of 11. The tempco row then came to 329.27 ppm/C at ff_27 in `signoff run signoff/iref.toml` at commit 049da1f. The smaller MN1 raised sigma/mean in that run to 0.020182, against 0.017627 in the CI of 1a8933f. MN1 later moved to L = 10 um for the crossings (commit a7456bd, `docs/attempts/iref-crossings.md`), and tempco came to 177.7 ppm/C at ff_27 in the sign-off of that commit.
 
 ## Start-up without a start-up device
 
