@@ -45,7 +45,7 @@ The time constant was estimated from an ngspice operating point of the schematic
 
 ## Own layout rules measured twice
 
-In `make check` on the layout that `make build` wrote at commit 858ff4f, the farthest point of N+ Activ outside NWell lay 5.992 um from a substrate tie, at (49.150, 24.000) um. `scripts/check_klayout.py` measures the same figure with KLayout's region operations: it grows the ties by a 1024-sided disc drawn round the circle and bisects the radius until no N+ is left uncovered. It gave 5.991 um, and it reads up to 1 nm low because the disc's corners are snapped outward to the grid. The two agree within one grid step (5 nm). The case `lub_diagonal` is drawn with the far corner of an N+ box 3 um across and 4 um up from a tie's corner, 5.000 um by hand, and the check reads 5.000 um there, the script 4.999 um.
+In `make check` on the layout that `make build` wrote at commit 858ff4f, the farthest point of N+ Activ outside NWell lay 5.992 um from a substrate tie, at (49.150, 24.000) um. `scripts/check_klayout.py` measures the same figure with KLayout's region operations: it grows the ties by a 1024-sided disc drawn round the circle and bisects the radius until no N+ is left uncovered. It gave 5.991 um, and it reads up to 1 nm low because the disc's corners are snapped outward to the grid. The two agree within one grid step (5 nm). The case `lub_diagonal` is drawn with the far corner of an N+ box 3 um across and 4 um up from a tie's corner, so that the distance is the hypotenuse of a 3-4-5 triangle, 5.000 um. The check reads 5.000 um there, the script 4.999 um.
 
 No Metal1 or Metal2 line of `iref` is wide enough, over a long enough run, for the wide-metal spacing to apply. The check therefore also reports the least distance from any line wider than 0.3 um to Metal1 of another polygon, whatever the run. That figure is 0.340 um, beside the ties' Metal1, in both the check and the script. The script was run as `klayout -zz -rd gds=build/gds/iref.gds -rd top=iref -r scripts/check_klayout.py` on the same GDS. Its own tests are in `tests/python/test_check_klayout.py`.
 
