@@ -7,7 +7,6 @@ pub mod wide;
 
 use crate::kit::layers::{self, Layer};
 use crate::layout::flat::Layout;
-use crate::layout::geometry::Rect;
 use crate::layout::leaves::Tie;
 use crate::layout::{RingSpec, Recipe};
 use crate::netlist::Circuit;
@@ -56,9 +55,4 @@ pub fn judge(layout: &Layout, recipe: &Recipe, circuit: &Circuit) -> Result<Vec<
     verdicts.push(latchup::judge(layout)?);
     verdicts.extend(wide::judge(layout));
     Ok(verdicts)
-}
-
-/// The rectangles of `layer`.
-pub fn on(layout: &Layout, layer: Layer) -> Vec<Rect> {
-    layout.on(layer)
 }
