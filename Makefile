@@ -15,7 +15,7 @@ CHECK_POINTS := 40
 CHECK_SEED := 1
 CHECK_CORNERS := --corner tt_27 --corner ss_m40 --corner ff_125
 
-.PHONY: all size build check tables signoff crossings mc picture test clean
+.PHONY: all size build check tables signoff crossings model mc picture test clean
 
 all: size build signoff
 
@@ -36,6 +36,8 @@ build:
 	TMPDIR=$(CURDIR)/build/leaf/tmp KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -rd leaves=build/leaf/iref.leaves -rd out=build/leaf -r scripts/leaf.py
 	$(TOOL) layout iref
 	$(TOOL) budget iref
+	mkdir -p build/osdi
+	openvaf views/iref.va -o build/osdi/iref.osdi
 
 # the own layout rules stay out of build, so that a fault whose layout breaks them still builds
 check:
@@ -46,6 +48,11 @@ signoff:
 
 crossings:
 	signoff run signoff/iref-crossings.toml
+
+# views/iref.va is fitted to one extracted run at tt_27 and committed
+model: build
+	signoff extract signoff/iref.toml
+	python3 scripts/fit_iref_model.py build/extracted/iref.spice views/iref.va
 
 picture:
 	klayout -zz -rd gds=build/gds/iref.gds -rd lyp=$(KLAYOUT_KIT)/tech/sg13g2.lyp -rd out=docs/iref-layout.png -r scripts/layout_png.py
@@ -62,12 +69,14 @@ mc: build
 	$(MC_SIM) || echo "mc: signoff sim exited $$?"; \
 	echo $$(( $$(date +%s) - start )) > $(MC_DIR)/seconds
 	$(VENV)/bin/python scripts/mc_report.py $(MC_DIR)/sim/spec/values.csv --samples $(MC_SAMPLES) \
-		--limits signoff/iref.limits.toml --command "$(MC_SIM)" --seconds $$(cat $(MC_DIR)/seconds) \
+		--limits signoff/iref.limits.toml --command "$(MC_SIM)" --commit $$(git rev-parse --short HEAD) --seconds $$(cat $(MC_DIR)/seconds) \
 		--report reports/iref-mc.md --plot reports/iref-mc.png
 
-test: tables
+# the model comparison needs the extracted netlist, so the tests build and extract first
+test: tables build
 	$(TOOL) tables --check $(CHECK_POINTS) --seed $(CHECK_SEED) $(CHECK_CORNERS)
 	cargo test --locked
+	signoff extract signoff/iref.toml
 	python3 -m unittest discover -s tests/python -v
 
 clean:

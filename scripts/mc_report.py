@@ -1,6 +1,5 @@
 import argparse
 import csv
-import datetime
 import math
 import os
 import re
@@ -153,7 +152,7 @@ def render(run, limits, stats, ci, picture):
         "| Run | Value |",
         "|---|---|",
         f"| command | `{run['command']}` |",
-        f"| date | {run['date']} |",
+        f"| commit | {run['commit']} |",
         f"| netlist | {kind} |",
         f"| corner | {corner_words(run['corner'], limits['corners'])} |",
         f"| samples | {stats['count']} (seeds {run['first']} to {run['last']}) |",
@@ -244,6 +243,7 @@ def main(argv=None):
     parser.add_argument("--samples", type=int, required=True, help="sample count the run asked for")
     parser.add_argument("--limits", type=Path, required=True)
     parser.add_argument("--command", required=True, help="the signoff command that made the values")
+    parser.add_argument("--commit", required=True, help="the commit whose design the run simulated")
     parser.add_argument("--seconds", type=float, help="wall time of that command")
     parser.add_argument("--report", type=Path, required=True)
     parser.add_argument("--plot", type=Path)
@@ -261,10 +261,9 @@ def main(argv=None):
         if not math.isclose(stats["spread"], run["spread"], rel_tol=1e-9):
             raise Refused(f"sigma/mean {stats['spread']:.6g} disagrees with signoff's {SPREAD_ROW} value {run['spread']:.6g}")
 
-        stamp = datetime.datetime.fromtimestamp(args.values.stat().st_mtime, datetime.timezone.utc)
         run |= {
             "command": args.command,
-            "date": stamp.strftime("%Y-%m-%d"),
+            "commit": args.commit,
             "seconds": args.seconds,
             "first": min(samples),
             "last": max(samples),

@@ -78,7 +78,7 @@ class Report(unittest.TestCase):
 
     def run_report(self, case, samples, limits=LIMITS, plot=None):
         values = case if isinstance(case, Path) else CASES / case
-        argv = [str(values), "--samples", str(samples), "--limits", str(limits), "--command", "signoff sim test",
+        argv = [str(values), "--samples", str(samples), "--limits", str(limits), "--command", "signoff sim test", "--commit", "abc1234",
                 "--report", str(self.report)]
         if plot:
             argv += ["--plot", str(self.folder / plot)]
@@ -105,7 +105,7 @@ class Report(unittest.TestCase):
         for words in ("`signoff sim test`", "extracted from the layout", "tt_27 (tt, 27 C, VDD 1.2 V)",
                       "| samples | 5 (seeds 1 to 5) |", "| mean | 2.0000 uA |", "| sigma | 0.1581 uA |",
                       "| sigma/mean | 0.0791 |", "| least | 1.8000 uA (sample 3) |",
-                      "| greatest | 2.2000 uA (sample 2) |", "1.5 to 2.5 uA", "at most 0.03"):
+                      "| greatest | 2.2000 uA (sample 2) |", "1.5 to 2.5 uA", "at most 0.03", "| commit | abc1234 |"):
             self.assertIn(words, text)
         self.assertEqual(sorted(path.name for path in self.folder.iterdir()), ["iref-mc.md"])
 

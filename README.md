@@ -2,7 +2,7 @@
 
 kumbiasizer sizes low-voltage bias circuits for the IHP SG13G2 `sg13_lv_nmos` and `sg13_lv_pmos` devices at 1.2 V. It emits netlists whose device sizes and terminals are checked by the Rust compiler, draws the layout from the kit's own PCells, and hands both to `signoff` for DRC, LVS, extraction and the specification's benches.
 
-The first block is `iref`, a threshold-referenced current reference that sources about 2 uA into a diode-connected NMOS. Its sizes come from gm/ID tables that the tool sweeps with ngspice at the 15 locked corners. Every row of its specification is measured on the extracted netlist at those corners, the mismatch rows with 40 samples. The wake, off-current, start-up, recovery and phase-margin rows are run again at 1.08 and 1.32 V as the project's own rows. MN1 is 10 um long and runs at the current density where its VGS over RREF, the branch current, is flattest from -40 to 125 C, with RREF following the temperature coefficients of the kit's rppd model. The layout places MP1 to MP3 as one interleaved row of two-finger units and MN1 and MN2 as halves in A B B A, each group between two dummies, so that every device's centroid falls on its group centre, and RREF as straight rppd segments between two dummy segments. The mirror sits in an n-well ring on VDD, the pair and RREF each in a p+ ring on VSS, and the whole cell in a p+ ring on VSS inside an n-well ring on VDD. The start-up, enable and compensation devices sit outside the groups' rings. RREF's head is Kelvin-connected: MN2's sources reach it on one wire and MN1's gates on another, which meet only at the head contact. The cell is extracted with wire resistance (`parasitics = "rc"`). The netlist repeats every unit and half as an instance of its own. `kumbiasizer check iref` (`make check`) judges the project's own layout rules on the built GDS: a closed, contacted and tied guard ring round every group, the substrate tie distance of LU.b, and the spacing beside wide metal. It exits 1 when a rule fails and 2 when it cannot judge. `make crossings` runs the dc and line benches with rppd at its bcs and wcs corners against every process and temperature (`signoff/iref-crossings.toml`); its iout row is not met, and `docs/crossings.md` explains why. The symbol, model and datasheet views and the LNA that `iref` biases are still to come. `signoff/pending` lists every row, cell and fault that is not built or not met yet.
+The first block is `iref`, a threshold-referenced current reference that sources about 2 uA into a diode-connected NMOS. Its sizes come from gm/ID tables that the tool sweeps with ngspice at the 15 locked corners. Every row of its specification is measured on the extracted netlist at those corners, the mismatch rows with 40 samples. The wake, off-current, start-up, recovery and phase-margin rows are run again at 1.08 and 1.32 V as the project's own rows. MN1 is 10 um long and runs at the current density where its VGS over RREF, the branch current, is flattest from -40 to 125 C, with RREF following the temperature coefficients of the kit's rppd model. The layout places MP1 to MP3 as one interleaved row of two-finger units and MN1 and MN2 as halves in A B B A, each group between two dummies, so that every device's centroid falls on its group centre, and RREF as straight rppd segments between two dummy segments. The mirror sits in an n-well ring on VDD, the pair and RREF each in a p+ ring on VSS, and the whole cell in a p+ ring on VSS inside an n-well ring on VDD. The start-up, enable and compensation devices sit outside the groups' rings. RREF's head is Kelvin-connected: MN2's sources reach it on one wire and MN1's gates on another, which meet only at the head contact. The cell is extracted with wire resistance (`parasitics = "rc"`). The netlist repeats every unit and half as an instance of its own. `kumbiasizer check iref` (`make check`) judges the project's own layout rules on the built GDS: a closed, contacted and tied guard ring round every group, the substrate tie distance of LU.b, and the spacing beside wide metal. It exits 1 when a rule fails and 2 when it cannot judge. `make crossings` runs the dc and line benches with rppd at its bcs and wcs corners against every process and temperature (`signoff/iref-crossings.toml`); its iout row is not met, and `docs/crossings.md` explains why. `views/` holds the LEF, an xschem symbol (`iref.sym`) with a testbench (`iref_tb.sch`), and a behavioural Verilog-A model (`iref.va`) fitted to the extracted netlist at tt_27 by `make model` and compiled by OpenVAF in `make build`. `docs/iref.md` is the datasheet, written by `make datasheet` from a whole sign-off run. The LNA that `iref` biases is still to come. `signoff/pending` lists every row, cell and fault that is not built or not met yet.
 
 ## Use
 
@@ -24,7 +24,9 @@ Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGN
 | Tool | Used for |
 |---|---|
 | Rust (cargo) | the tool itself, its tests and the compile-time size checks |
-| Python 3 | the loop-gain probe, its cross-check and the Monte Carlo report |
+| Python 3 | the loop-gain probe, its cross-check, the Monte Carlo report, the model fit and the datasheet |
+| xschem | the symbol and testbench views, netlisted in a test |
+| OpenVAF | compiling the Verilog-A model to OSDI for ngspice |
 | KLayout | drawing the SG13_dev PCells (`scripts/leaf.py`) |
 | ngspice | every bench |
 | Magic and Netgen | extraction and LVS, run by signoff |
@@ -56,6 +58,8 @@ Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGN
 | `scripts/table_time.sh` | cold and cached table times against bare ngspice on the same decks, on one core |
 | `cells/iref.spice` | the generated netlist, compared with the built one by signoff |
 | `views/iref.lef` | the generated LEF abstract, compared with the built one by signoff |
+| `views/iref.sym`, `views/iref_tb.sch` | the xschem symbol and its testbench on the standard load |
+| `views/iref.va` | the behavioural model, written by `scripts/fit_iref_model.py` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `reports/iref-budget.md` | the voltage budget of the committed design |
 | `reports/iref-mc.md` | the 500-sample Monte Carlo run of IOUT |

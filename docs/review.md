@@ -4,8 +4,8 @@ The design review found sixteen faults in the architecture, eleven in its first 
 
 | # | Finding | Built | Test or run | State |
 |---|---|---|---|---|
-| 1 | EN low latches the loop on | MEN1 holds PG at VDD, MEN2 and MEN3 hold ND and NX at VSS, and MEN4 opens the start-up device's source while EN is low | unit test `enable_holds_all_three_loop_nets`; the wake bench, whose `isupply_off_ua` is the greater of the supply current after a power-up with EN low and 20 us after EN falls | built; `isupply_off` met at 15 corners with 0.0019 to 0.212 uA (worst ff_125) in the sign-off run of 2026-12-25, and the schematic without MEN2 drew 168 to 185 uA in the same bench at tt_27, ss_m40 and ff_125 |
-| 2 | The stb probe cannot be placed in the extracted netlist | `scripts/stb_probe.py` copies the extracted netlist, moves the gates of MN2 (every `sg13_lv_nmos` between PG and NX) onto a net of its own and places a Tian probe between it and ND; it moves every MN2 gate that sits on a piece of ND and fails when MN2 is missing or gated from a net that is not a piece of ND, when ngspice fails, when the operating point is the zero-current state and when a margin is undecided | `tests/python/test_stb_*.py` on the small netlists in `tests/cases/stb/`, one without MN2; the `phase_margin` row at 15 corners | built; 84.9 to 92.7 deg (worst ss_m40), and an inductor break and a closed-loop step agreed within 3.4 deg (`docs/stb.md`) |
+| 1 | EN low latches the loop on | MEN1 holds PG at VDD, MEN2 and MEN3 hold ND and NX at VSS, and MEN4 opens the start-up device's source while EN is low | unit test `enable_holds_all_three_loop_nets`; the wake bench, whose `isupply_off_ua` is the greater of the supply current after a power-up with EN low and 20 us after EN falls | built; `isupply_off` met at 15 corners with 0.0019361 to 0.2063 uA (worst ff_125) in `taskset -c 0,1,4-7 signoff run signoff/iref.toml` at commit a7456bd; an earlier scratch run of the same bench on the schematic without MEN2, whose commit was not recorded, drew 168 to 185 uA at tt_27, ss_m40 and ff_125 |
+| 2 | The stb probe cannot be placed in the extracted netlist | `scripts/stb_probe.py` copies the extracted netlist, moves the gates of MN2 (every `sg13_lv_nmos` between PG and NX) onto a net of its own and places a Tian probe between it and ND; it moves every MN2 gate that sits on a piece of ND and fails when MN2 is missing or gated from a net that is not a piece of ND, when ngspice fails, when the operating point is the zero-current state and when a margin is undecided | `tests/python/test_stb_*.py` on the small netlists in `tests/cases/stb/`, one without MN2; the `phase_margin` row at 15 corners | built; 64.19 to 85.279 deg (worst ss_m40) in `taskset -c 0,1,4-7 signoff run signoff/iref.toml` at commit a7456bd; an inductor break and a closed-loop step agreed within 3.4 deg on an earlier design (`docs/stb.md`) |
 | 3 | The size step overwrote committed files | `kumbiasizer size iref` writes `build/iref/sizes.rs`; the netlist and layout are built from the committed `src/blocks/iref/sizes.rs`, and `[[rebuilt]]` compares it, `cells/iref.spice` and `views/iref.lef` with their built copies | fault `recipe_uncommitted`, which edits the recipe and rebuilds with `make size` only | built; the fault is caught by `rebuilt` |
 | 4 | A mirror L of twice the minimum broke two rows | the sizer takes the shortest mirror L whose predicted line change stays under 3% at every corner with IOUT in band at 1.08 to 1.32 V, and chose 1 um | test `a_mirror_at_twice_the_minimum_length_is_refused`; fault `mirror_lmin` | built; the sizer refuses 0.26 um with its predicted line change, and the fault is caught by `spec:line` (25 to 37%) |
 | 5 | The voltage budget named the wrong path | `kumbiasizer budget iref` lists VDS minus VDSAT of every device at 15 corners and 1.08, 1.2 and 1.32 V; the sizer widens the mirror until MN2's headroom comes within 10 mV of its best | budget test comparing MN2's VDS at ss_m40 and 1.08 V with VDD minus VSG(MP1) minus VGS(MN1) | built; the halves of MN2 (41.7 mV at ss_m40, 1.08 V), the units of MP2 (42.6 mV at ss_m40, 1.08 V) and of MP1 (57.9 mV at ff_125, 1.08 V) stay under the 150 mV target in `reports/iref-budget.md`, written by `make build` at commit 34ca881 |
@@ -31,7 +31,7 @@ With the guard rings and `parasitics = "rc"`, a sign-off run of the working tree
 
 ## Start-up without a start-up device
 
-The startup row passes without MSU. With MSU deleted from copies of the extracted netlist, all 75 ramp runs of the row stayed in band (1.694 to 2.289 uA). While VDD and EN rise together, PG stays near VSS, so MP2 is on and lifts ND with VDD. MN2 then conducts and the loop carries current from the start (IOUT passed 0.1 uA at a VDD of 0.27 V at tt_27 with the 10 ms ramp), so the zero-current state never forms. The wake and recovery rows start from the held zero-current state instead, and they catch the missing device (finding 8). These runs were made once with ngspice on 2026-12-25 in a scratch folder, and the edited netlists were not kept.
+The startup row passes without MSU. With MSU deleted from copies of the extracted netlist, all 75 ramp runs of the row stayed in band (1.694 to 2.289 uA). While VDD and EN rise together, PG stays near VSS, so MP2 is on and lifts ND with VDD. MN2 then conducts and the loop carries current from the start (IOUT passed 0.1 uA at a VDD of 0.27 V at tt_27 with the 10 ms ramp), so the zero-current state never forms. The wake and recovery rows start from the held zero-current state instead, and they catch the missing device (finding 8). These runs were made once with ngspice in a scratch folder on an earlier design, whose commit was not recorded, and the edited netlists were not kept.
 
 ## Cross-checks
 
@@ -51,10 +51,10 @@ No Metal1 or Metal2 line of `iref` is wide enough, over a long enough run, for t
 
 ## Mismatch
 
-`make mc` runs the dc bench for 500 mismatch samples at tt_27 on the extracted netlist and writes `reports/iref-mc.md`. Its run on 2026-12-25 gave 1.9036 to 2.1282 uA with sigma/mean 0.0190, and no sample left 1.5 to 2.5 uA. Samples 1 to 40 share the seeds of the sign-off rows and give their 0.0189.
+`make mc` runs the dc bench for 500 mismatch samples at tt_27 on the extracted netlist and writes `reports/iref-mc.md`. Its run at commit a9b278f (`make mc MC_CORES=4`, on the design of a7456bd, with the report step run again from the command line with `--commit` after the new argument stopped it) gave 1.8799 to 2.0884 uA with sigma/mean 0.0188, and no sample left 1.5 to 2.5 uA. Samples 1 to 40 share the seeds of the sign-off rows and give their 0.0203.
 
 ## Second review
 
 | Case | Held for the architecture | State |
 |---|---|---|
-| Wake, recovery, off current and phase margin are never simulated at the supply limits | yes, the locked rows for wake, isupply_off, recovery, startup and phase_margin run only at each corner's 1.2 V | handled in `signoff/iref.toml` by five project rows, `wake_vdd`, `isupply_off_vdd`, `startup_vdd`, `recovery_vdd` and `phase_margin_vdd`, which hold the same benches to the locked limits at 1.08 and 1.32 V at all 15 corners in every sign-off run. All five were met in `signoff run signoff/iref.toml --only spec` on 2026-12-25 (worst wake 0.824 us and isupply_off 0.234 uA at ff_125 and 1.32 V, IOUT 1.72 to 2.31 uA after the ramp and the kick, phase margin 85.6 deg at tt_m40 and 1.08 V). `make crossings` is not built yet; its row `unbuilt:study:crossings` in `signoff/pending` now asks for the wake, kick, ramp and stb benches beside dc at 1.08 and 1.32 V |
+| Wake, recovery, off current and phase margin are never simulated at the supply limits | yes, the locked rows for wake, isupply_off, recovery, startup and phase_margin run only at each corner's 1.2 V | handled in `signoff/iref.toml` by five project rows, `wake_vdd`, `isupply_off_vdd`, `startup_vdd`, `recovery_vdd` and `phase_margin_vdd`, which hold the same benches to the locked limits at 1.08 and 1.32 V at all 15 corners in every sign-off run. All five were met in `taskset -c 0,1,4-7 signoff run signoff/iref.toml` at commit a7456bd (worst wake 0.76869 us and isupply_off 0.22808 uA at ff_125 and 1.32 V, IOUT 1.7373 to 2.2484 uA after the ramp and the kick, phase margin 65.108 deg at tt_m40 and 1.08 V). `make crossings` runs the dc and line benches at the crossing corners; the wake, kick, ramp and stb benches run at 1.08 and 1.32 V at the 15 locked corners only |

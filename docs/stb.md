@@ -70,25 +70,25 @@ Every failure exits with status 1, prints one line to standard error and prints 
 
 ## Results
 
-`signoff run signoff/iref.toml --only spec` on the extracted netlist with cbias 1 pF, run on 2026-12-25, met the row at all 15 corners with 84.9 to 92.7 deg.
+`taskset -c 0,1,4-7 signoff run signoff/iref.toml` at commit a7456bd, on the netlist extracted with rc and with cbias 1 pF, met the row at all 15 corners with 64.19 to 85.28 deg. The 10 um halves of MN1 put more gate capacitance on NX than the 5 um ones of earlier designs, which had 82 to 93 deg, and the margin is least at ss_m40.
 
 | Corner | loop_gain_db | pm_deg | gm_db | unity_hz |
 |---|---|---|---|---|
-| tt_27 | 27.07 | 89.92 | 43.15 | 1.33 MHz |
-| tt_m40 | 27.74 | 88.29 | 40.83 | 2.29 MHz |
-| tt_125 | 24.94 | 91.74 | 44.30 | 748 kHz |
-| ss_27 | 26.04 | 87.11 | 34.82 | 3.64 MHz |
-| ss_m40 | 26.24 | 84.87 | 32.36 | 6.14 MHz |
-| ss_125 | 24.73 | 91.05 | 41.89 | 1.11 MHz |
-| ff_27 | 27.11 | 90.50 | 44.53 | 1.01 MHz |
-| ff_m40 | 28.30 | 89.47 | 44.18 | 1.43 MHz |
-| ff_125 | 23.46 | 92.67 | 44.94 | 615 kHz |
-| sf_27 | 26.75 | 89.75 | 42.44 | 1.50 MHz |
-| sf_m40 | 27.19 | 87.52 | 38.45 | 3.07 MHz |
-| sf_125 | 25.01 | 91.56 | 44.13 | 806 kHz |
-| fs_27 | 27.20 | 90.06 | 43.54 | 1.21 MHz |
-| fs_m40 | 28.08 | 88.70 | 42.18 | 1.90 MHz |
-| fs_125 | 24.64 | 92.00 | 44.39 | 698 kHz |
+| tt_27 | 27.75 | 81.10 | 25.01 | 1.16 MHz |
+| tt_m40 | 28.29 | 76.77 | 23.10 | 2.04 MHz |
+| tt_125 | 25.79 | 83.96 | 24.99 | 657 kHz |
+| ss_27 | 26.28 | 68.29 | 17.12 | 2.97 MHz |
+| ss_m40 | 26.40 | 64.19 | 16.23 | 4.48 MHz |
+| ss_125 | 25.04 | 80.55 | 21.90 | 1.02 MHz |
+| ff_27 | 28.07 | 82.98 | 26.82 | 877 kHz |
+| ff_m40 | 29.13 | 81.74 | 27.15 | 1.23 MHz |
+| ff_125 | 24.55 | 85.28 | 25.86 | 541 kHz |
+| sf_27 | 27.25 | 80.18 | 24.29 | 1.33 MHz |
+| sf_m40 | 27.57 | 72.98 | 20.84 | 2.74 MHz |
+| sf_125 | 25.64 | 83.70 | 24.82 | 710 kHz |
+| fs_27 | 28.03 | 81.62 | 25.37 | 1.05 MHz |
+| fs_m40 | 28.78 | 78.81 | 24.44 | 1.66 MHz |
+| fs_125 | 25.65 | 84.23 | 25.08 | 613 kHz |
 
 
 ## Cross-check
@@ -112,19 +112,16 @@ Every failure exits with status 1, prints one line to standard error and prints 
     command = "python3 scripts/stb_crosscheck.py"
     cell = "iref"
 
-The design is too well damped for its overshoot to be read, because its phase margin is near 90 deg. The inductor break stands in as the second method there, and the copy without the capacitors gives an overshoot that the step method can read. The figures below come from `signoff sim build/dev/stb_crosscheck.toml stbcheck --corner CORNER` on 2026-12-25, on the extracted netlist unless the schematic is named.
+The figures below come from `signoff sim build/dev/stb_crosscheck.toml stbcheck --corner CORNER` at commit a9b278f, whose design is that of a7456bd, on the netlist extracted with "c". The script looks for MCP and MCD by their plain net names PG and ND, which the rc netlist splits into pieces, so it refused the rc netlist ("expected one capacitor on each of PG and ND"). At ss_m40 the margin is low enough for the step to ring, and all three methods agree. At tt_27 the overshoot is too small to read, and the inductor break stands in. At ff_125 the script stopped, because the copy without the capacitors did not come back to the operating point after the enable transient (1.756 uA against 0.8363 uA).
 
 | Corner | Netlist | Tian | Inductor break | Overshoot | Step |
 |---|---|---|---|---|---|
-| tt_27 | design | 89.92 deg | 89.92 deg | under 0.001% | not readable |
-| ss_m40 | design | 84.87 deg | 84.92 deg | under 0.001% | not readable |
-| ff_125 | design | 92.67 deg | 92.67 deg | under 0.001% | not readable |
-| tt_27 | without MCP and MCD | 62.11 deg | 61.96 deg | 8.49% | 60.34 deg |
-| ss_m40 | without MCP and MCD | 60.48 deg | 60.66 deg | 10.2% | 58.35 deg |
-| ff_125 | without MCP and MCD | 65.62 deg | 65.20 deg | 6.26% | 63.02 deg |
-| tt_27 | schematic, without MCP and MCD | 42.80 deg | 44.77 deg | 22.1% | 46.15 deg |
+| tt_27 | design | 81.011 deg | 80.972 deg | under 0.001% | not readable |
+| ss_m40 | design | 64.015 deg | 63.865 deg | 5.41% | 64.096 deg |
+| tt_27 | without MCP and MCD | 9.606 deg | 7.456 deg | 115.9% | not readable |
+| ss_m40 | without MCP and MCD | 8.078 deg | 6.122 deg | 116.8% | not readable |
 
-The three methods agree within 3.4 deg in every case, which is far inside the factor of 2 or the sign error that the comparison must catch. Without the capacitors the extracted netlist keeps 60 to 66 deg, while the schematic falls to 43 deg, in line with the 39 to 43 deg of the earlier schematic runs without MCP and MCD. The extracted netlist adds wiring capacitance on the loop nets (about 40 fF from PG to VDD and 16 fF each from ND to PG, EN and VDD), which is the likely reason. No run has isolated which of these capacitances matters.
+On the design the three methods agree within 0.23 deg, which is far inside the factor of 2 or the sign error that the comparison must catch. Without the capacitors the loop is close to oscillation, and an overshoot over 100% has no second-order reading. The 10 um halves of MN1 load NX with more gate capacitance than earlier designs, on which the extracted netlist kept 60 to 66 deg without the capacitors, so MCP and MCD now carry the whole margin.
 
 ## Tests
 

@@ -5,12 +5,12 @@ Written by `make mc` from the `spec/values.csv` that the run below left.
 
 | Run | Value |
 |---|---|
-| command | `signoff sim signoff/iref.toml dc --corner tt_27 --samples 500 -j 2 --out build/mc/sim` |
-| date | 2026-12-25 |
+| command | `signoff sim signoff/iref.toml dc --corner tt_27 --samples 500 -j 4 --out build/mc/sim` |
+| commit | a9b278f |
 | netlist | extracted from the layout |
 | corner | tt_27 (tt, 27 C, VDD 1.2 V) |
 | samples | 500 (seeds 1 to 500) |
-| wall time | 5.8 min, extraction included |
+| wall time | 7.2 min, extraction included |
 
 Each sample is one run of the dc bench with its own mismatch seed, and IOUT is read from `dc.iout_ua`. Every sample is held to the `iout_mismatch` limits of 1.5 to 2.5 uA, and sigma/mean to at most 0.03 (`mismatch_spread`, a stretch row). Sigma is the sample standard deviation with n - 1 in the denominator, the form that signoff uses for its sigma/mean.
 
@@ -18,16 +18,16 @@ Each sample is one run of the dc bench with its own mismatch seed, and IOUT is r
 
 | Figure | Value |
 |---|---|
-| mean | 2.0301 uA |
-| sigma | 0.0385 uA |
-| sigma/mean | 0.0190 |
-| least | 1.9036 uA (sample 21) |
-| greatest | 2.1282 uA (sample 147) |
-| mean - 3 sigma to mean + 3 sigma | 1.9145 to 2.1457 uA |
+| mean | 1.9817 uA |
+| sigma | 0.0373 uA |
+| sigma/mean | 0.0188 |
+| least | 1.8799 uA (sample 140) |
+| greatest | 2.0884 uA (sample 61) |
+| mean - 3 sigma to mean + 3 sigma | 1.8697 to 2.0937 uA |
 | below 1.5 uA | 0 |
 | above 2.5 uA | 0 |
-| sigma/mean from signoff's `mismatch_spread` value | 0.0190 |
-| sigma/mean of samples 1 to 40 | 0.0189 |
+| sigma/mean from signoff's `mismatch_spread` value | 0.0188 |
+| sigma/mean of samples 1 to 40 | 0.0203 |
 
 0 of 500 samples lie outside 1.5 to 2.5 uA, and sigma/mean is within 0.03.
 Samples 1 to 40 have the seeds of the 40-sample rows that signoff runs in CI.

@@ -1,0 +1,3 @@
+# iref
+
+The run stopped before the specification's benches.
