@@ -15,7 +15,7 @@ CHECK_POINTS := 40
 CHECK_SEED := 1
 CHECK_CORNERS := --corner tt_27 --corner ss_m40 --corner ff_125
 
-.PHONY: all size build check tables signoff crossings model mc picture test clean
+.PHONY: all size build check tables signoff crossings model datasheet mc picture test clean
 
 all: size build signoff
 
@@ -53,6 +53,12 @@ crossings:
 model: build
 	signoff extract signoff/iref.toml
 	python3 scripts/fit_iref_model.py build/extracted/iref.spice views/iref.va
+
+# from the last whole runs of make signoff and make crossings, which must be of HEAD
+datasheet:
+	$(VENV)/bin/python -c "import matplotlib" 2>/dev/null || { python3 -m venv $(VENV) && $(VENV)/bin/pip install --quiet matplotlib==3.11.2; }
+	$(VENV)/bin/python scripts/datasheet.py --commit $$(git rev-parse --short HEAD) \
+		--command "signoff run signoff/iref.toml" --crossings-command "signoff run signoff/iref-crossings.toml"
 
 picture:
 	klayout -zz -rd gds=build/gds/iref.gds -rd lyp=$(KLAYOUT_KIT)/tech/sg13g2.lyp -rd out=docs/iref-layout.png -r scripts/layout_png.py

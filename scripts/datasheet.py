@@ -380,6 +380,21 @@ def provenance(path, commit):
     return words
 
 
+# the Monte Carlo report names the commit of its own run, which may come after the sign-off run
+def mc_provenance(path, mc, commit):
+    own = mc["run"].get("commit")
+    if not own:
+        return provenance(path, commit)
+    if git("rev-parse", "--verify", "--quiet", f"{own}^{{commit}}").returncode != 0:
+        raise Refused(f"{path} names commit {own}, which is not in this repository")
+    words = f"`{path}` from its run at commit {own}"
+    if git("diff", "--quiet", own, commit, "--", "cells/iref.spice").returncode != 0:
+        words += f", whose netlist differs from that of {commit}"
+    else:
+        words += f", whose netlist is that of {commit}"
+    return words
+
+
 def compose_deck(deck, process, temp, vdd):
     body = read_text(deck).splitlines()[1:]
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
@@ -862,7 +877,7 @@ def main(argv=None):
         data = gather(args)
         check_extracted(args.extracted, args.spec or args.run / "spec")
         data["budget_source"] = provenance(args.budget, args.commit)
-        data["mc_source"] = provenance(args.mc, args.commit) if data["mc"] else None
+        data["mc_source"] = mc_provenance(args.mc, data["mc"], args.commit) if data["mc"] else None
         layout_picture = args.out / "iref-layout.png"
         if not layout_picture.exists():
             raise Refused(f"{layout_picture} does not exist; `make picture` draws it")
