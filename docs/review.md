@@ -40,6 +40,7 @@ The startup row passes without MSU. With MSU deleted from copies of the extracte
 | `pm_deg` | stb, Tian probe | inductor break and closed-loop step overshoot (`scripts/stb_crosscheck.py`) | within 3.4 deg at tt_27, ss_m40 and ff_125 (`docs/stb.md`) |
 | `t_settle_us` | wake | slowest time constant estimated from the operating point at tt_27 | 105 to 114 ns estimated against 107 ns fitted to the wake waveform |
 | `psrr_1k_db` | psrr, ac at 1 kHz | transient with a 10 mV, 1 kHz sine on VDD | 48.734 dB against 48.733 dB at tt_27 |
+| `t_settle_us`, `iout_ua`, `isupply_off_ua` | wake and dc on the extracted netlist | the Verilog-A model `views/iref.va` through OSDI, the same decks (`tests/python/test_iref_model.py`) | wake 0.164476 us against 0.161108 us (+2.1%), IOUT within 0.08% at 1.08 to 1.32 V and -40 to 125 C, off current 0.00900 uA against 0.00900 uA, at tt_27 on the netlist of commit a7456bd; a model with its wake time constant doubled fails the comparison |
 
 The time constant was estimated from an ngspice operating point of the schematic at tt_27 after a 20 us enable transient. PG sat at 0.859 V, ND at 0.772 V and NX at 0.442 V, with gm of 15.9 uS for MN1, 39.0 uS for MN2 (gmb 4.14 uS, gds 1.63 uS) and 49.9 uS for MP1, and 1/RREF of 4.38 uS. MCP and MCD gave cgg of 0.636 and 0.951 pF, so PG carried 0.985 pF and ND 0.962 pF with the mirror gates. The follower gain of MN2 is 0.793, and C_ND / (0.793 (gm1 - 1/RREF)) gives 105 ns, while the slow root of the two-node model of PG and ND gives 114 ns. An exponential fitted to IOUT of the extracted wake run 0.3 to 0.8 us after the last edge gave 107 to 108 ns. Note that MCP and MCD give only about 55% of their oxide capacitance, because their gates sit 0.34 and 0.43 V below VDD, near the PMOS threshold. With the full oxide capacitance the estimate would be 192 to 212 ns.
 
