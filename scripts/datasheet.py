@@ -395,9 +395,16 @@ def mc_provenance(path, mc, commit):
     return words
 
 
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise Refused("PDK_ROOT is not set, and the compliance runs need the kit's models")
+    return Path(root)
+
+
 def compose_deck(deck, process, temp, vdd):
     body = read_text(deck).splitlines()[1:]
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+    models = kit_root() / "ihp-sg13g2/libs.tech/ngspice/models"
     head = [
         f"* run at {process}, {vdd:g} V, {temp} C",
         f".lib {models}/cornerMOSlv.lib mos_{process}",
@@ -413,8 +420,8 @@ def run_compliance(deck, netlist, work):
     ngspice = shutil.which("ngspice")
     if not ngspice:
         raise Refused("ngspice is not on PATH")
-    spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    environment = os.environ | {"PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk"), "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
+    spiceinit = kit_root() / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    environment = os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
 
     results = []
     for corner, process, temp in COMPLIANCE_CORNERS:

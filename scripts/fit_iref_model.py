@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 DC_BENCH = ROOT / "benches/iref/dc.sp"
-KIT = Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / "ihp-sg13g2"
+KIT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech/ngspice/models"
 SPICEINIT = KIT / "libs.tech/ngspice/.spiceinit"
 

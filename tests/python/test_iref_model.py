@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[2]
 MODEL = ROOT / "views/iref.va"
 NETLIST = ROOT / "build/extracted/iref.spice"
 BENCHES = ROOT / "benches/iref"
-KIT = Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / "ihp-sg13g2"
+KIT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech/ngspice/models"
 SPICEINIT = KIT / "libs.tech/ngspice/.spiceinit"
 
