@@ -1,5 +1,4 @@
 import argparse
-import csv
 import json
 import math
 import os
@@ -12,8 +11,10 @@ import tempfile
 import tomllib
 from pathlib import Path
 
+import values_csv
+from values_csv import Refused, number
+
 ROOT = Path(__file__).resolve().parents[1]
-COLUMNS = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 PORTS = ["VDD", "VSS", "EN", "IOUT"]
 SUPPLIES = [1.08, 1.2, 1.32]
@@ -52,20 +53,6 @@ ROLES = {
 }
 
 
-class Refused(Exception):
-    pass
-
-
-def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise Refused(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise Refused(f"{where}: {text!r} is not a finite number")
-    return value
-
-
 def read_text(path):
     try:
         return Path(path).read_text(encoding="utf-8")
@@ -102,22 +89,8 @@ def find_table(text, header, path):
 
 
 def read_values(path):
-    try:
-        with open(path, newline="", encoding="utf-8") as stream:
-            lines = list(csv.reader(stream))
-    except FileNotFoundError:
-        raise Refused(f"{path} does not exist") from None
-    except (UnicodeDecodeError, csv.Error) as error:
-        raise Refused(f"{path} cannot be read as CSV: {error}") from None
-
-    if not lines or lines[0] != COLUMNS:
-        raise Refused(f"{path} does not start with the header {','.join(COLUMNS)}")
     values = {}
-    for index, line in enumerate(lines[1:], start=2):
-        at = f"{path} line {index}"
-        if len(line) != len(COLUMNS):
-            raise Refused(f"{at} has {len(line)} fields, not {len(COLUMNS)}")
-        row, where, value, unit, netlist = line
+    for at, row, where, value, unit, netlist in values_csv.lines(path):
         if not row or not where:
             raise Refused(f"{at} has no row or no corner")
         values.setdefault(row, []).append({"where": where, "value": number(value, at), "unit": unit, "netlist": netlist})

@@ -1,5 +1,4 @@
 import argparse
-import csv
 import math
 import os
 import re
@@ -8,25 +7,13 @@ import sys
 import tomllib
 from pathlib import Path
 
+import values_csv
+from values_csv import Refused, number
+
 SAMPLE_ROW = "iout_mismatch"
 SPREAD_ROW = "mismatch_spread"
-COLUMNS = ["row", "where", "value", "unit", "netlist"]
 WHERE = re.compile(r"^(\w+) sample (\d+)$")
 CI_SAMPLES = 40
-
-
-class Refused(Exception):
-    pass
-
-
-def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise Refused(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise Refused(f"{where}: {text!r} is not a finite number")
-    return value
 
 
 def read_limits(path):
@@ -58,23 +45,8 @@ def read_limits(path):
 
 
 def read_values(path):
-    try:
-        with open(path, newline="", encoding="utf-8") as stream:
-            lines = list(csv.reader(stream))
-    except FileNotFoundError:
-        raise Refused(f"{path} does not exist") from None
-    except (UnicodeDecodeError, csv.Error) as error:
-        raise Refused(f"{path} cannot be read as CSV: {error}") from None
-
-    if not lines or lines[0] != COLUMNS:
-        raise Refused(f"{path} does not start with the header {','.join(COLUMNS)}")
-
     samples, corners, netlists, units, spread = {}, set(), set(), set(), []
-    for index, line in enumerate(lines[1:], start=2):
-        at = f"{path} line {index}"
-        if len(line) != len(COLUMNS):
-            raise Refused(f"{at} has {len(line)} fields, not {len(COLUMNS)}")
-        row, where, value, unit, netlist = line
+    for at, row, where, value, unit, netlist in values_csv.lines(path):
         if row == SPREAD_ROW:
             spread.append(number(value, at))
         if row != SAMPLE_ROW:
