@@ -8,11 +8,10 @@ import shutil
 import subprocess
 import sys
 import tempfile
-import tomllib
 from pathlib import Path
 
-import values_csv
-from values_csv import Refused, number
+import spec_files
+from spec_files import Refused, number
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -90,7 +89,7 @@ def find_table(text, header, path):
 
 def read_values(path):
     values = {}
-    for at, row, where, value, unit, netlist in values_csv.lines(path):
+    for at, row, where, value, unit, netlist in spec_files.lines(path):
         if not row or not where:
             raise Refused(f"{at} has no row or no corner")
         values.setdefault(row, []).append({"where": where, "value": number(value, at), "unit": unit, "netlist": netlist})
@@ -158,13 +157,7 @@ def read_report(path):
 
 
 def read_specs(path):
-    try:
-        with open(path, "rb") as stream:
-            config = tomllib.load(stream)
-    except FileNotFoundError:
-        raise Refused(f"{path} does not exist") from None
-    except tomllib.TOMLDecodeError as error:
-        raise Refused(f"{path} is not TOML: {error}") from None
+    config = spec_files.read_toml(path)
     specs = []
     for spec in config.get("spec", []):
         if not spec.get("name") or not spec.get("about"):

@@ -4,11 +4,10 @@ import os
 import re
 import statistics
 import sys
-import tomllib
 from pathlib import Path
 
-import values_csv
-from values_csv import Refused, number
+import spec_files
+from spec_files import Refused, number
 
 SAMPLE_ROW = "iout_mismatch"
 SPREAD_ROW = "mismatch_spread"
@@ -17,13 +16,7 @@ CI_SAMPLES = 40
 
 
 def read_limits(path):
-    try:
-        with open(path, "rb") as stream:
-            limits = tomllib.load(stream)
-    except FileNotFoundError:
-        raise Refused(f"{path} does not exist") from None
-    except tomllib.TOMLDecodeError as error:
-        raise Refused(f"{path} is not TOML: {error}") from None
+    limits = spec_files.read_toml(path)
 
     rows = {row.get("name"): row for row in limits.get("spec", [])}
     for name, keys in ((SAMPLE_ROW, ("min", "max")), (SPREAD_ROW, ("max",))):
@@ -46,7 +39,7 @@ def read_limits(path):
 
 def read_values(path):
     samples, corners, netlists, units, spread = {}, set(), set(), set(), []
-    for at, row, where, value, unit, netlist in values_csv.lines(path):
+    for at, row, where, value, unit, netlist in spec_files.lines(path):
         if row == SPREAD_ROW:
             spread.append(number(value, at))
         if row != SAMPLE_ROW:

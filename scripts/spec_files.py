@@ -1,5 +1,6 @@
 import csv
 import math
+import tomllib
 
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
@@ -35,3 +36,13 @@ def lines(path):
         if len(line) != len(COLUMNS):
             raise Refused(f"{at} has {len(line)} fields, not {len(COLUMNS)}")
         yield (at, *line)
+
+
+def read_toml(path):
+    try:
+        with open(path, "rb") as stream:
+            return tomllib.load(stream)
+    except FileNotFoundError:
+        raise Refused(f"{path} does not exist") from None
+    except tomllib.TOMLDecodeError as error:
+        raise Refused(f"{path} is not TOML: {error}") from None

@@ -55,7 +55,7 @@ Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGN
 | `scripts/stb_crosscheck.py` | phase margin from the overshoot of a step into ND, set beside the probe's figure |
 | `scripts/check_klayout.py` | LU.b and the spacing beside wide Metal1 measured again with KLayout's regions |
 | `scripts/mc_report.py` | the Monte Carlo report and histogram |
-| `scripts/values_csv.py` | the strict reader of signoff's `spec/values.csv`, shared by the report and datasheet scripts |
+| `scripts/spec_files.py` | strict readers of signoff's `spec/values.csv` and of TOML files, shared by the report and datasheet scripts |
 | `scripts/table_time.sh` | cold and cached table times against bare ngspice on the same decks, on one core |
 | `cells/iref.spice` | the generated netlist, compared with the built one by signoff |
 | `views/iref.lef` | the generated LEF abstract, compared with the built one by signoff |
