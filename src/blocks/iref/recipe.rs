@@ -144,15 +144,14 @@ fn per_um(current: f64, size: &MosSize) -> f64 {
 }
 
 /// The current density at which MN1's VGS over RREF, the branch current, moves least between
-/// -40 and 125 C at tt, with RREF following the kit's rppd temperature coefficients. Returns
-/// the density and VGS at 27 C.
-fn flat_density(tables: &Tables, l_nm: u32, rppd: &RppdTemp) -> Result<(f64, f64), String> {
+/// -40 and 125 C at tt, with RREF following the kit's rppd temperature coefficients.
+fn flat_density(tables: &Tables, l_nm: u32, rppd: &RppdTemp) -> Result<f64, String> {
     let temperatures = ["tt_m40", "tt_27", "tt_125"];
     let mut ratios = Vec::new();
     for name in temperatures {
         ratios.push(rppd.ratio(f64::from(Corner::find(name)?.temp)));
     }
-    let mut best: Option<(f64, f64, f64)> = None;
+    let mut best: Option<(f64, f64)> = None;
     for step in 0..=400 {
         let density = 0.05e-6 * 10f64.powf(f64::from(step) / 200.0);
         let mut currents = Vec::new();
@@ -173,11 +172,11 @@ fn flat_density(tables: &Tables, l_nm: u32, rppd: &RppdTemp) -> Result<(f64, f64
         }
         let (low, high) = least_and_greatest(&currents);
         let spread = (high - low) / vgs_27;
-        if best.is_none_or(|(least, _, _)| spread < least) {
-            best = Some((spread, density, vgs_27));
+        if best.is_none_or(|(least, _)| spread < least) {
+            best = Some((spread, density));
         }
     }
-    best.map(|(_, density, vgs)| (density, vgs)).ok_or_else(|| format!("no current density of L {l_nm} nm lies in the tables"))
+    best.map(|(_, density)| density).ok_or_else(|| format!("no current density of L {l_nm} nm lies in the tables"))
 }
 
 /// The density at which the clamp device reaches `gm_id` at tt, 27 C.
@@ -276,13 +275,8 @@ pub fn size(recipe: &Recipe, tables: &Tables, rppd: &RppdTemp) -> Result<Outcome
     let nominal = tables.get(MosKind::Nmos, "tt_27")?;
 
     // reference branch where VGS / RREF is flattest over temperature
-    let (flat, vgs_flat) = flat_density(tables, recipe.reference_l_nm, rppd)?;
-    let density = flat * recipe.reference_density_scale;
-    let vgs_flat = if recipe.reference_density_scale == 1.0 {
-        vgs_flat
-    } else {
-        tables.get(MosKind::Nmos, "tt_27")?.vgs_for(recipe.reference_l_nm, 0.6, 0.0, density)?
-    };
+    let density = flat_density(tables, recipe.reference_l_nm, rppd)? * recipe.reference_density_scale;
+    let vgs_flat = nominal.vgs_for(recipe.reference_l_nm, 0.6, 0.0, density)?;
     let mn1 = halves(recipe.iref / density, recipe.reference_l_nm, recipe.finger_max_nm)?;
     let start_ohm = vgs_flat / recipe.iref;
 
