@@ -15,7 +15,7 @@ CHECK_POINTS := 40
 CHECK_SEED := 1
 CHECK_CORNERS := --corner tt_27 --corner ss_m40 --corner ff_125
 
-.PHONY: all size build check tables signoff crossings model datasheet mc picture test clean
+.PHONY: all size build check tables venv signoff crossings lna crosscheck model datasheet mc picture test clean
 
 all: size build signoff
 
@@ -25,12 +25,23 @@ tables:
 
 size: tables
 	$(TOOL) size iref
+	$(TOOL) size lna
+
+# the Python that the scripts import, pinned; the stamp names the pins so that a new pin installs again
+VENV_PACKAGES := matplotlib==3.11.2 scikit-rf==2.2.0
+VENV_STAMP := $(VENV)/.installed
+
+venv:
+	@if [ "$$(cat $(VENV_STAMP) 2>/dev/null)" != "$(VENV_PACKAGES)" ]; then \
+		python3 -m venv $(VENV) && $(VENV)/bin/pip install --quiet $(VENV_PACKAGES) && echo "$(VENV_PACKAGES)" > $(VENV_STAMP); \
+	fi
 
 # the kit's PCell library writes fixed file names under the temporary folder,
 # so every KLayout run gets a folder of its own
 build:
 	cargo build --release --locked
 	$(TOOL) netlist iref
+	$(TOOL) netlist lna
 	$(TOOL) leaves iref
 	mkdir -p build/leaf/tmp
 	TMPDIR=$(CURDIR)/build/leaf/tmp KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -rd leaves=build/leaf/iref.leaves -rd out=build/leaf -r scripts/leaf.py
@@ -49,14 +60,20 @@ signoff:
 crossings:
 	signoff run signoff/iref-crossings.toml
 
+lna: venv
+	signoff run signoff/lna.toml
+
+# the S11, gain and noise figure at tt_27 against a second simulation and the hand relations
+crosscheck: venv
+	$(VENV)/bin/python scripts/lna_crosscheck.py --netlist build/netlist/lna.spice --out build/crosscheck/lna
+
 # views/iref.va is fitted to one extracted run at tt_27 and committed
 model: build
 	signoff extract signoff/iref.toml
 	python3 scripts/fit_iref_model.py build/extracted/iref.spice views/iref.va
 
 # from the last whole runs of make signoff and make crossings, which must be of HEAD
-datasheet:
-	$(VENV)/bin/python -c "import matplotlib" 2>/dev/null || { python3 -m venv $(VENV) && $(VENV)/bin/pip install --quiet matplotlib==3.11.2; }
+datasheet: venv
 	$(VENV)/bin/python scripts/datasheet.py --commit $$(git rev-parse --short HEAD) \
 		--command "signoff run signoff/iref.toml" --crossings-command "signoff run signoff/iref-crossings.toml"
 
@@ -67,8 +84,7 @@ picture:
 # so its status is only printed and the report script judges the values.
 # signoff leaves its folder alone when the configuration fails to load, so the
 # old one is removed first to keep a stale values.csv out of the report.
-mc: build
-	$(VENV)/bin/python -c "import matplotlib" 2>/dev/null || { python3 -m venv $(VENV) && $(VENV)/bin/pip install --quiet matplotlib==3.11.2; }
+mc: build venv
 	rm -rf $(MC_DIR)
 	mkdir -p $(MC_DIR)
 	start=$$(date +%s); \
@@ -79,11 +95,12 @@ mc: build
 		--report reports/iref-mc.md --plot reports/iref-mc.png
 
 # the model comparison needs the extracted netlist, so the tests build and extract first
-test: tables build
+test: tables build venv
 	$(TOOL) tables --check $(CHECK_POINTS) --seed $(CHECK_SEED) $(CHECK_CORNERS)
 	cargo test --locked
 	signoff extract signoff/iref.toml
 	python3 -m unittest discover -s tests/python -v
+	$(VENV)/bin/python -m unittest discover -s tests/rf -v
 
 clean:
 	rm -rf build

@@ -96,9 +96,40 @@ pub fn two_finger_units(w_um: f64, l_nm: u32, finger_max_nm: u32, least: u32) ->
     Ok(size)
 }
 
+/// The current density at which a device of `table` falls to `gm_id` as VGS rises.
+pub fn density_at_gm_id(table: &Table, l_nm: u32, vds: f64, vsb: f64, gm_id: f64) -> Result<f64, String> {
+    let mut vgs = 0.1;
+    while vgs <= 1.2 {
+        let point = table.at(l_nm, vds, vsb, vgs)?;
+        if point.ids > 0.0 && point.gm / point.ids <= gm_id {
+            return Ok(point.ids);
+        }
+        vgs += 0.005;
+    }
+    Err(format!("L {l_nm} nm never falls to gm/ID {gm_id}"))
+}
+
+/// A size in nm as rustfmt writes the literal, 38_185 for 38185.
+pub fn group(nm: u32) -> String {
+    if nm < 10_000 {
+        nm.to_string()
+    } else {
+        format!("{}_{:03}", nm / 1000, nm % 1000)
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn groups_thousands_as_rustfmt_would() {
+        assert_eq!(group(500), "500");
+        assert_eq!(group(5000), "5000");
+        assert_eq!(group(10_000), "10_000");
+        assert_eq!(group(38_005), "38_005");
+    }
+
 
     #[test]
     fn one_finger_up_to_the_limit() {

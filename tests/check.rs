@@ -130,7 +130,7 @@ fn pair() -> (Circuit, Recipe) {
 
 fn ring_case(name: &str, gap: bool, contacts: bool, rail: &str, drawn: bool) -> Drawing {
     let (circuit, _) = pair();
-    let leaf = leaves::leaf_of(circuit.device("M1").unwrap()).name;
+    let leaf = leaves::leaf_of(circuit.device("M1").unwrap()).unwrap().name;
     let boxes = vec![
         (layers::ACTIV, Rect::new(0, 0, 1000, 1000)),
         (layers::GATPOLY, Rect::new(400, -180, 600, 1180)),

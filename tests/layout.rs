@@ -71,7 +71,7 @@ fn leaf_copy(tag: &str) -> PathBuf {
 }
 
 fn leaf_file(folder: &Path, circuit: &Circuit, device: &str) -> PathBuf {
-    let leaf = leaves::leaf_of(circuit.device(device).unwrap());
+    let leaf = leaves::leaf_of(circuit.device(device).unwrap()).unwrap();
     folder.join(format!("{}.gds", leaf.name))
 }
 
@@ -188,7 +188,7 @@ fn every_device_is_placed_once_from_its_leaf() {
     let dummies = 2 * iref::layout::recipe().groups().len() + 2;
     assert_eq!(drawing.instances.len(), transistors + resistors + ties + dummies);
     for device in &circuit.devices {
-        let leaf = leaves::leaf_of(device).name;
+        let leaf = leaves::leaf_of(device).unwrap().name;
         assert!(drawing.instances.iter().any(|p| p.leaf == leaf), "{} is not placed", device.name());
     }
     assert_eq!((drawing.bbox.x0, drawing.bbox.y0), (0, 0));
@@ -392,7 +392,7 @@ fn every_matched_row_and_the_resistor_have_dummies_outside_the_schematic() {
     let units: Vec<i32> = order.iter().map(|name| x(name)).collect();
     assert!(x("mirror_dummy1") < *units.iter().min().unwrap() && x("mirror_dummy2") > *units.iter().max().unwrap());
 
-    let rppd = leaves::leaf_of(circuit.device("RREF1").unwrap()).name;
+    let rppd = leaves::leaf_of(circuit.device("RREF1").unwrap()).unwrap().name;
     let segments = drawing.instances.iter().filter(|placed| placed.leaf == rppd).count();
     assert_eq!(segments, iref::sizes::RREF_SEGMENTS + 2);
     let text = kumbiasizer::netlist::spice::write(&circuit, "test");
@@ -453,7 +453,7 @@ fn every_ring_of_the_recipe_is_drawn_round_what_it_guards() {
     }
     // the resistor's segments sit inside its own ring
     let circuit = iref::circuit();
-    let rppd = leaves::leaf_of(circuit.device("RREF1").unwrap()).name;
+    let rppd = leaves::leaf_of(circuit.device("RREF1").unwrap()).unwrap().name;
     let cell = drawing.leaves.iter().find(|l| l.name == rppd).unwrap();
     let resistor = ring("resistor_ring").inside();
     for placed in drawing.instances.iter().filter(|p| p.leaf == rppd) {

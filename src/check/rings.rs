@@ -146,7 +146,7 @@ fn kind(tie: Tie) -> &'static str {
 
 /// One verdict for each ring of `specs`.
 pub fn judge(layout: &Layout, specs: &[RingSpec], circuit: &Circuit) -> Result<Vec<Verdict>, String> {
-    let device_leaves: BTreeSet<String> = circuit.devices.iter().map(|d| leaves::leaf_of(d).name).collect();
+    let device_leaves: BTreeSet<String> = circuit.devices.iter().filter_map(|d| leaves::leaf_of(d).map(|leaf| leaf.name)).collect();
     let wires = Wires::new(&layout.shapes);
     let (contacts, metal1) = (layout.on(layers::CONT), layout.on(layers::METAL1));
     let mut verdicts = Vec::new();
@@ -154,7 +154,9 @@ pub fn judge(layout: &Layout, specs: &[RingSpec], circuit: &Circuit) -> Result<V
         let mut mine = BTreeSet::new();
         for name in &spec.devices {
             let device = circuit.device(name).ok_or_else(|| format!("{name} of ring {} is not in {}", spec.name, circuit.name))?;
-            mine.insert(leaves::leaf_of(device).name);
+            if let Some(leaf) = leaves::leaf_of(device) {
+                mine.insert(leaf.name);
+            }
         }
         let targets: Vec<Rect> = layout.placed.iter().filter(|(leaf, _)| mine.contains(leaf)).map(|(_, r)| *r).collect();
         if targets.is_empty() {

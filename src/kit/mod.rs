@@ -17,6 +17,11 @@ pub const FINGER_W_FINE_NM: u32 = 300;
 pub const FINGER_W_FINE_STEP_NM: u32 = 10;
 pub const RPPD_W_MIN_NM: u32 = 500;
 pub const RPPD_L_MIN_NM: u32 = 500;
+// cmim plate rules Mim.a, Mim.f and Mim.g, areas in nm2
+pub const CMIM_SIDE_MIN_NM: u32 = 1140;
+pub const CMIM_AREA_MIN_NM2: u64 = 1_300_000;
+pub const CMIM_AREA_MAX_NM2: u64 = 5_625_000_000;
+pub const CMIM_F_PER_UM2: f64 = 1.5e-15;
 pub const VDS_MAX_V: f64 = 1.5;
 
 pub const CORNERS: [&str; 5] = ["tt", "ss", "ff", "sf", "fs"];

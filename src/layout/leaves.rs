@@ -2,7 +2,7 @@ use std::collections::HashSet;
 use std::fmt::Write;
 
 use crate::kit::um;
-use crate::netlist::{Circuit, Device, MosKind};
+use crate::netlist::{Circuit, Device, Mos, MosKind, Res};
 
 /// One cell that scripts/leaf.py draws from a kit PCell.
 #[derive(Debug, Clone, PartialEq, Eq)]
@@ -40,29 +40,43 @@ fn tag(value: &str) -> String {
     value.trim_end_matches('u').replace('.', "p")
 }
 
-/// The leaf that draws `device`. Devices of equal size share one leaf.
-pub fn leaf_of(device: &Device) -> Leaf {
-    match device {
-        Device::Mos(m) => {
-            let pcell = match m.kind {
-                MosKind::Nmos => "nmos",
-                MosKind::Pmos => "pmos",
-            };
-            let (w, l) = (um(m.w_nm), um(m.l_nm));
+/// The leaf that draws `device`. Devices of equal size share one leaf, and an instance of
+/// another circuit has none.
+pub fn leaf_of(device: &Device) -> Option<Leaf> {
+    Some(match device {
+        Device::Inst(_) => return None,
+        Device::Cap(c) => {
+            let (w, l) = (um(c.w_nm), um(c.l_nm));
             Leaf {
-                name: format!("{pcell}_w{}_l{}_ng{}", tag(&w), tag(&l), m.nf),
-                pcell: pcell.to_string(),
-                params: vec![("w".into(), w), ("l".into(), l), ("ng".into(), m.nf.to_string())],
+                name: format!("cmim_w{}_l{}", tag(&w), tag(&l)),
+                pcell: "cmim".to_string(),
+                params: vec![("w".into(), w), ("l".into(), l)],
             }
         }
-        Device::Res(r) => {
-            let (w, l) = (um(r.w_nm), um(r.l_nm));
-            Leaf {
-                name: format!("rppd_w{}_l{}_b{}", tag(&w), tag(&l), r.bends),
-                pcell: "rppd".to_string(),
-                params: vec![("w".into(), w), ("l".into(), l), ("b".into(), r.bends.to_string())],
-            }
-        }
+        Device::Mos(m) => mos_leaf(m),
+        Device::Res(r) => res_leaf(r),
+    })
+}
+
+pub fn mos_leaf(m: &Mos) -> Leaf {
+    let pcell = match m.kind {
+        MosKind::Nmos => "nmos",
+        MosKind::Pmos => "pmos",
+    };
+    let (w, l) = (um(m.w_nm), um(m.l_nm));
+    Leaf {
+        name: format!("{pcell}_w{}_l{}_ng{}", tag(&w), tag(&l), m.nf),
+        pcell: pcell.to_string(),
+        params: vec![("w".into(), w), ("l".into(), l), ("ng".into(), m.nf.to_string())],
+    }
+}
+
+pub fn res_leaf(r: &Res) -> Leaf {
+    let (w, l) = (um(r.w_nm), um(r.l_nm));
+    Leaf {
+        name: format!("rppd_w{}_l{}_b{}", tag(&w), tag(&l), r.bends),
+        pcell: "rppd".to_string(),
+        params: vec![("w".into(), w), ("l".into(), l), ("b".into(), r.bends.to_string())],
     }
 }
 
@@ -70,7 +84,7 @@ pub fn leaf_of(device: &Device) -> Leaf {
 pub fn list(circuit: &Circuit) -> Vec<Leaf> {
     let mut seen = HashSet::new();
     let mut leaves: Vec<Leaf> =
-        circuit.devices.iter().map(leaf_of).filter(|leaf| seen.insert(leaf.name.clone())).collect();
+        circuit.devices.iter().filter_map(leaf_of).filter(|leaf| seen.insert(leaf.name.clone())).collect();
     let on_substrate =
         circuit.devices.iter().any(|device| !matches!(device, Device::Mos(m) if m.kind == MosKind::Pmos));
     let in_well = circuit.devices.iter().any(|device| matches!(device, Device::Mos(m) if m.kind == MosKind::Pmos));
@@ -149,7 +163,7 @@ mod tests {
         let leaves = list(&circuit);
         let mut sizes: Vec<Leaf> = Vec::new();
         for device in &circuit.devices {
-            let leaf = leaf_of(device);
+            let leaf = leaf_of(device).unwrap();
             if !sizes.contains(&leaf) {
                 sizes.push(leaf);
             }
@@ -164,7 +178,7 @@ mod tests {
         let circuit = iref::circuit();
         let leaves = list(&circuit);
         for device in &circuit.devices {
-            let leaf = leaf_of(device);
+            let leaf = leaf_of(device).unwrap();
             assert!(leaves.contains(&leaf), "{} has no leaf", device.name());
         }
         let rref = leaf_of(circuit.device("RREF1").unwrap());
@@ -175,7 +189,7 @@ mod tests {
     fn leaf_parameters_follow_the_netlist() {
         let circuit = iref::circuit();
         let Some(Device::Mos(mn2)) = circuit.device("MN2_1") else { panic!("MN2_1 is missing") };
-        let leaf = leaf_of(circuit.device("MN2_1").unwrap());
+        let leaf = leaf_of(circuit.device("MN2_1").unwrap()).unwrap();
         assert_eq!(leaf.pcell, "nmos");
         let expected = vec![
             ("w".to_string(), um(mn2.w_nm)),
@@ -183,6 +197,15 @@ mod tests {
             ("ng".to_string(), mn2.nf.to_string()),
         ];
         assert_eq!(leaf.params, expected);
+    }
+
+    #[test]
+    fn a_cmim_has_a_leaf_and_an_instance_none() {
+        let circuit = crate::blocks::lna::circuit();
+        let leaf = leaf_of(circuit.device("CC").unwrap()).unwrap();
+        assert_eq!(leaf.pcell, "cmim");
+        assert!(leaf_of(circuit.device("X1").unwrap()).is_none());
+        assert!(list(&circuit).iter().all(|leaf| leaf.pcell != "iref"));
     }
 
     #[test]

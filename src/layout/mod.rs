@@ -269,7 +269,7 @@ fn build_row(
             let mut items = Vec::new();
             let mut devices: Vec<&Mos> = Vec::new();
             let item = |device: &Mos, leaves: &mut Leaves| -> Result<Item, String> {
-                let cell = leaves.get(&leaves::leaf_of(&Device::Mos(device.clone())).name)?;
+                let cell = leaves.get(&leaves::mos_leaf(device).name)?;
                 let mut item = place::mos(device, &cell)?;
                 kelvin_terminals(&mut item, kelvin);
                 Ok(item)
@@ -323,7 +323,7 @@ fn build_row(
         RowKind::Serpentine { start, group, ring } => {
             let links = place::chain(circuit, start)?;
             let names: BTreeSet<String> =
-                links.iter().map(|l| leaves::leaf_of(&Device::Res(l.device.clone())).name).collect();
+                links.iter().map(|l| leaves::res_leaf(l.device).name).collect();
             if names.len() != 1 {
                 return Err(format!(
                     "the rppd chain from {start} mixes the leaves {}",

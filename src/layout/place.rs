@@ -204,10 +204,7 @@ pub fn chain<'a>(circuit: &'a Circuit, start: &str) -> Result<Vec<Link<'a>>, Str
         circuit
             .devices
             .iter()
-            .map(|d| match d {
-                Device::Mos(m) => [&m.d, &m.g, &m.s].iter().filter(|n| **n == net).count(),
-                Device::Res(r) => [&r.p, &r.n].iter().filter(|n| **n == net).count(),
-            })
+            .map(|d| d.nets().into_iter().filter(|n| *n == net).count())
             .sum::<usize>()
             + circuit.ports.iter().filter(|p| *p == net).count()
     };

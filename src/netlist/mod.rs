@@ -94,10 +94,36 @@ pub struct Res {
     pub bends: u32,
 }
 
+/// A kit cmim. The top plate (TopMetal1) is written first, as the kit's model and LVS expect.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Cap {
+    pub name: String,
+    pub top: Net,
+    pub bottom: Net,
+    pub w_nm: u32,
+    pub l_nm: u32,
+}
+
+impl Cap {
+    pub fn farad(&self) -> f64 {
+        kit::CMIM_F_PER_UM2 * f64::from(self.w_nm) * f64::from(self.l_nm) * 1e-6
+    }
+}
+
+/// An instance of another circuit, whose pins follow that circuit's ports.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Instance {
+    pub name: String,
+    pub cell: Circuit,
+    pub pins: Vec<Net>,
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub enum Device {
     Mos(Mos),
     Res(Res),
+    Cap(Cap),
+    Inst(Instance),
 }
 
 impl Device {
@@ -105,6 +131,18 @@ impl Device {
         match self {
             Device::Mos(m) => &m.name,
             Device::Res(r) => &r.name,
+            Device::Cap(c) => &c.name,
+            Device::Inst(i) => &i.name,
+        }
+    }
+
+    /// The nets on the device's terminals, bulk and substrate left out.
+    pub fn nets(&self) -> Vec<&Net> {
+        match self {
+            Device::Mos(m) => vec![&m.d, &m.g, &m.s],
+            Device::Res(r) => vec![&r.p, &r.n],
+            Device::Cap(c) => vec![&c.top, &c.bottom],
+            Device::Inst(i) => i.pins.iter().collect(),
         }
     }
 }
@@ -163,6 +201,30 @@ pub const fn rppd_fault(w: u32, l: u32) -> Option<&'static str> {
     None
 }
 
+/// The first rule that a cmim of W by L breaks, if any.
+pub const fn cmim_fault(w: u32, l: u32) -> Option<&'static str> {
+    if w % kit::GRID_NM != 0 || l % kit::GRID_NM != 0 {
+        return Some("cmim side is off the 5 nm grid");
+    }
+    if w < kit::CMIM_SIDE_MIN_NM || l < kit::CMIM_SIDE_MIN_NM {
+        return Some("cmim side is under 1.14 um (Mim.a)");
+    }
+    let area = w as u64 * l as u64;
+    if area < kit::CMIM_AREA_MIN_NM2 {
+        return Some("cmim area is under 1.3 um2 (Mim.f)");
+    }
+    if area > kit::CMIM_AREA_MAX_NM2 {
+        return Some("cmim area is over 5625 um2 (Mim.g)");
+    }
+    None
+}
+
+const fn check_cmim(w: u32, l: u32) {
+    if let Some(rule) = cmim_fault(w, l) {
+        panic!("{}", rule);
+    }
+}
+
 const fn check_mos(w: u32, l: u32, nf: u32) {
     if let Some(rule) = mos_fault(w, l, nf) {
         panic!("{}", rule);
@@ -216,6 +278,45 @@ impl<const W: u32, const L: u32, const B: u32> Rppd<W, L, B> {
     }
 }
 
+pub struct CapPins<'a> {
+    pub top: &'a Net,
+    pub bottom: &'a Net,
+}
+
+pub struct Cmim<const W: u32, const L: u32>(Cap);
+
+impl<const W: u32, const L: u32> Cmim<W, L> {
+    const LEGAL: () = check_cmim(W, L);
+
+    pub fn new(name: &str, pins: CapPins<'_>) -> Self {
+        let () = Self::LEGAL;
+        Cmim(Cap { name: name.to_string(), top: pins.top.clone(), bottom: pins.bottom.clone(), w_nm: W, l_nm: L })
+    }
+}
+
+/// A circuit that other circuits can instantiate. Its pins are a struct of typed nets, so a
+/// supply on the wrong well or a missing pin fails the build.
+pub trait Cell {
+    type Pins<'a>;
+
+    fn circuit() -> Circuit;
+
+    /// The pins' nets in the order of the circuit's ports.
+    fn order(pins: &Self::Pins<'_>) -> Vec<Net>;
+}
+
+pub struct Sub<C: Cell>(Instance, PhantomData<C>);
+
+impl<C: Cell> Sub<C> {
+    pub fn new(name: &str, pins: C::Pins<'_>) -> Self {
+        let cell = C::circuit();
+        let pins = C::order(&pins);
+        assert!(name.starts_with('X'), "instance {name} must be named X...");
+        assert_eq!(pins.len(), cell.ports.len(), "{name}: {} pins for the {} ports of {}", pins.len(), cell.ports.len(), cell.name);
+        Sub(Instance { name: name.to_string(), cell, pins }, PhantomData)
+    }
+}
+
 #[allow(clippy::too_many_arguments)]
 fn mos(name: &str, kind: MosKind, d: &Net, g: &Net, s: &Net, b: &Net, w: u32, l: u32, nf: u32) -> Mos {
     Mos {
@@ -246,6 +347,18 @@ impl<const W: u32, const L: u32, const NF: u32> From<Pmos<W, L, NF>> for Device 
 impl<const W: u32, const L: u32, const B: u32> From<Rppd<W, L, B>> for Device {
     fn from(device: Rppd<W, L, B>) -> Device {
         Device::Res(device.0)
+    }
+}
+
+impl<const W: u32, const L: u32> From<Cmim<W, L>> for Device {
+    fn from(device: Cmim<W, L>) -> Device {
+        Device::Cap(device.0)
+    }
+}
+
+impl<C: Cell> From<Sub<C>> for Device {
+    fn from(device: Sub<C>) -> Device {
+        Device::Inst(device.0)
     }
 }
 
@@ -301,6 +414,26 @@ mod tests {
         assert_eq!(rppd_fault(500, 38_000), None);
         assert_eq!(rppd_fault(495, 38_000), Some("rppd W is under 0.5 um"));
         assert_eq!(rppd_fault(500, 495), Some("rppd L is under 0.5 um"));
+        assert_eq!(cmim_fault(36_500, 36_500), None);
+        assert_eq!(cmim_fault(1140, 1145), None);
+        assert_eq!(cmim_fault(1135, 36_500), Some("cmim side is under 1.14 um (Mim.a)"));
+        assert_eq!(cmim_fault(36_500, 1135), Some("cmim side is under 1.14 um (Mim.a)"));
+        assert_eq!(cmim_fault(1140, 1140), Some("cmim area is under 1.3 um2 (Mim.f)"));
+        assert_eq!(cmim_fault(75_000, 75_000), None);
+        assert_eq!(cmim_fault(75_000, 75_005), Some("cmim area is over 5625 um2 (Mim.g)"));
+        assert_eq!(cmim_fault(36_502, 36_500), Some("cmim side is off the 5 nm grid"));
+    }
+
+    #[test]
+    fn a_cmim_keeps_its_plates_in_order() {
+        let (top, bottom) = (Net::new("T"), Net::new("B"));
+        match Device::from(Cmim::<36_500, 36_500>::new("CC", CapPins { top: &top, bottom: &bottom })) {
+            Device::Cap(c) => {
+                assert_eq!((c.top.name(), c.bottom.name()), ("T", "B"));
+                assert!((c.farad() - 1.998_375e-12).abs() < 1e-18, "{}", c.farad());
+            }
+            other => panic!("expected a capacitor, got {other:?}"),
+        }
     }
 
     #[test]

@@ -4,8 +4,30 @@ pub mod layout;
 pub mod recipe;
 pub mod sizes;
 
-use crate::netlist::{Circuit, MosPins, Net, NWell, PSub, Rail, ResPins};
+use crate::netlist::{Cell, Circuit, MosPins, Net, NWell, PSub, Rail, ResPins};
 use sizes::*;
+
+/// The reference as a subcircuit of another block.
+pub struct Iref;
+
+pub struct IrefPins<'a> {
+    pub vdd: &'a Rail<NWell>,
+    pub vss: &'a Rail<PSub>,
+    pub en: &'a Net,
+    pub iout: &'a Net,
+}
+
+impl Cell for Iref {
+    type Pins<'a> = IrefPins<'a>;
+
+    fn circuit() -> Circuit {
+        circuit()
+    }
+
+    fn order(pins: &IrefPins<'_>) -> Vec<Net> {
+        vec![pins.vdd.net().clone(), pins.vss.net().clone(), pins.en.clone(), pins.iout.clone()]
+    }
+}
 
 pub fn circuit() -> Circuit {
     let vdd: Rail<NWell> = Rail::new("VDD");

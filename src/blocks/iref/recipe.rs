@@ -1,10 +1,10 @@
 //! The sizing recipe of the reference, worked from the gm/ID tables.
 
-use crate::gmid::{Table, L_NM};
+use crate::gmid::L_NM;
 use crate::kit::corners::Corner;
 use crate::kit::rppd::RppdTemp;
 use crate::netlist::{rppd_fault, MosKind};
-use crate::sizer::{halves, two_finger_units, MosSize, Tables};
+use crate::sizer::{density_at_gm_id, group, halves, two_finger_units, MosSize, Tables};
 
 pub struct Recipe {
     /// branch current aimed at when MN1 is placed at its zero-temperature-coefficient point
@@ -179,19 +179,6 @@ fn flat_density(tables: &Tables, l_nm: u32, rppd: &RppdTemp) -> Result<f64, Stri
     best.map(|(_, density)| density).ok_or_else(|| format!("no current density of L {l_nm} nm lies in the tables"))
 }
 
-/// The density at which the clamp device reaches `gm_id` at tt, 27 C.
-fn density_at_gm_id(table: &Table, l_nm: u32, vds: f64, vsb: f64, gm_id: f64) -> Result<f64, String> {
-    let mut vgs = 0.1;
-    while vgs <= 1.2 {
-        let point = table.at(l_nm, vds, vsb, vgs)?;
-        if point.ids > 0.0 && point.gm / point.ids <= gm_id {
-            return Ok(point.ids);
-        }
-        vgs += 0.005;
-    }
-    Err(format!("L {l_nm} nm never falls to gm/ID {gm_id}"))
-}
-
 /// Solves the self-bias loop at one corner and supply from the tables.
 pub fn solve(recipe: &Recipe, tables: &Tables, sizes: &Sizes, corner: &str, vdd: f64) -> Result<Bias, String> {
     let nmos = tables.get(MosKind::Nmos, corner)?;
@@ -338,6 +325,13 @@ pub fn size(recipe: &Recipe, tables: &Tables, rppd: &RppdTemp) -> Result<Outcome
     Err(misses.join("; "))
 }
 
+/// The reference's entry in the block list.
+pub fn sized(kit: &crate::kit::Kit, tables: &Tables, model_hash: &str) -> Result<crate::blocks::Sized, String> {
+    let rppd = crate::kit::rppd::read(kit)?;
+    let outcome = size(&RECIPE, tables, &rppd)?;
+    Ok(crate::blocks::Sized { summary: summary(&RECIPE, &outcome), sizes_rs: render(&outcome, model_hash) })
+}
+
 /// What the sizer chose and what the tables predict, a line each.
 pub fn summary(recipe: &Recipe, outcome: &Outcome) -> Vec<String> {
     let s = &outcome.sizes;
@@ -403,25 +397,9 @@ pub type Msn = Nmos<1000, 5000, 1>;
     )
 }
 
-fn group(nm: u32) -> String {
-    if nm < 10_000 {
-        nm.to_string()
-    } else {
-        format!("{}_{:03}", nm / 1000, nm % 1000)
-    }
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
-
-    #[test]
-    fn groups_thousands_as_rustfmt_would() {
-        assert_eq!(group(500), "500");
-        assert_eq!(group(5000), "5000");
-        assert_eq!(group(10_000), "10_000");
-        assert_eq!(group(38_005), "38_005");
-    }
 
     #[test]
     fn least_and_greatest_in_either_order() {
