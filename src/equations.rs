@@ -112,6 +112,12 @@ pub fn feedback_noise_factor(gamma: f64, gm: f64, rs: f64, rf: f64) -> f64 {
     coupled_noise_factor(gamma, gm, gm, rs, rf)
 }
 
+/// The same with the stage at `kelvin` and the source at the standard 290 K, as the noise
+/// figure is defined: the stage's own terms grow with its temperature.
+pub fn feedback_noise_factor_at(gamma: f64, gm: f64, rs: f64, rf: f64, kelvin: f64) -> f64 {
+    1.0 + kelvin / 290.0 * (feedback_noise_factor(gamma, gm, rs, rf) - 1.0)
+}
+
 /// The same where the devices' channel noise comes from `gm_noise` but only `gm_signal`
 /// amplifies the input, as when one of two devices is driven through a coupling capacitor:
 /// 1 + gamma gm_noise / (gm_signal^2 Rs) + Rs / RF.
@@ -196,6 +202,9 @@ mod tests {
         let factor = feedback_noise_factor(1.0, 25e-3, 50.0, 1000.0);
         assert!(close(factor, 1.85, 1e-12));
         assert!(close(10.0 * factor.log10(), 2.672, 1e-3));
+        // at 125 C the stage's terms of 0.85 grow by 398.15 / 290
+        assert!(close(feedback_noise_factor_at(1.0, 25e-3, 50.0, 1000.0, 398.15), 1.0 + 0.85 * 1.372_93, 1e-5));
+        assert!(close(feedback_noise_factor_at(1.0, 25e-3, 50.0, 1000.0, 290.0), factor, 1e-12));
         // 20 mS driven fully and 15 mS through a coupling of 0.8: gm 32 mS amplifies, 35 mS is noisy
         let coupled = coupled_noise_factor(1.0, 35e-3, 32e-3, 50.0, 1000.0);
         assert!(close(coupled, 1.0 + 35e-3 / (32e-3 * 32e-3 * 50.0) + 0.05, 1e-12));

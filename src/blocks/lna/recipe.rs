@@ -4,6 +4,7 @@ use crate::blocks::iref::recipe as reference;
 use crate::blocks::Sized;
 use crate::equations::{self, Complex};
 use crate::gmid::Table;
+use crate::kit::corners::Corner;
 use crate::kit::{self, Kit};
 use crate::netlist::{cmim_fault, rppd_fault, MosKind};
 use crate::sizer::{density_at_gm_id, fingered, group, MosSize, Tables};
@@ -295,7 +296,8 @@ pub fn predict(recipe: &Recipe, tables: &Tables, sizes: &Sizes, corner: &str, ir
         }
     }
     let (_, gain, _) = small.response(recipe.signal_hz, recipe.load_farad);
-    let factor = equations::feedback_noise_factor(recipe.gamma, small.gm_n + small.gm_p, recipe.source_ohm, small.rf);
+    let kelvin = f64::from(Corner::find(corner)?.temp) + 273.15;
+    let factor = equations::feedback_noise_factor_at(recipe.gamma, small.gm_n + small.gm_p, recipe.source_ohm, small.rf, kelvin);
     let gate = small.cc + small.c_gate_p;
 
     Ok(Prediction {

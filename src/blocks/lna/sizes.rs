@@ -9,11 +9,11 @@ pub const MP_UNITS: usize = 23;
 
 // core
 pub type NmosUnit = Nmos<4000, 130, 2>;
-pub const MN_UNITS: usize = 58;
-pub type Feedback = Rppd<1000, 2635, 0>;
-pub type BiasSegment = Rppd<500, 11_445, 0>;
+pub const MN_UNITS: usize = 57;
+pub type Feedback = Rppd<1000, 2630, 0>;
+pub type BiasSegment = Rppd<500, 11_450, 0>;
 pub const RB_SEGMENTS: usize = 1;
-pub type Coupling = Cmim<59_370, 59_370>;
+pub type Coupling = Cmim<59_350, 59_350>;
 
 // fixed by the recipe: EN low holds MP's gate at VDD
 pub type EnablePmos = Pmos<500, 130, 1>;
