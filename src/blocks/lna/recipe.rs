@@ -60,7 +60,10 @@ pub const RECIPE: Recipe = Recipe {
     signal_hz: 868e6,
     // the locked limit is 1.5 mA at every corner
     supply_target: 1.40e-3,
-    gamma: 1.0,
+    // the textbook 1 read the noise bench 0.7 to 1.1 dB low, and with the sizer's own gm
+    // 1.63 to 1.65 fits all 15 corners of the first sizes (signoff run signoff/lna.toml at
+    // commit 0bc88d2)
+    gamma: 1.64,
     coupling: 0.8,
     highpass_below: 100.0,
     slew_target: 100e-9,
@@ -73,7 +76,7 @@ pub const RECIPE: Recipe = Recipe {
 
 const VDD: f64 = 1.2;
 
-const SEARCH_CORNERS: [&str; 6] = ["tt_27", "tt_125", "ss_125", "ff_125", "sf_125", "fs_125"];
+const SEARCH_CORNERS: [&str; 9] = ["tt_27", "tt_125", "ss_125", "ff_125", "sf_125", "fs_125", "ff_m40", "sf_m40", "tt_m40"];
 
 // rppd's heads: 35 Ohm um of contact at each end, and 6 nm of extra width (the kit's rppd subcircuit)
 const RPPD_HEAD_OHM_UM: f64 = 35.0;
@@ -390,8 +393,8 @@ fn least_margin(recipe: &Recipe, predictions: &[Prediction]) -> f64 {
 
 /// The sizes for a core current `core` with the greatest least margin over the rows. MN's
 /// and MP's gm/ID and the input resistance that sets RF are searched on a grid at the hot
-/// corners and tt, 27 C, where gain and match are poorest, and the best is then predicted at
-/// every corner.
+/// corners, where gain and noise are poorest, the fast cold ones, where the match is, and
+/// tt, 27 C, and the best is then predicted at every corner.
 fn size_for_margin(recipe: &Recipe, tables: &Tables, iref: &[(String, f64)], core: f64) -> Result<Outcome, String> {
     let current = |corner: &str| iref.iter().find(|(c, _)| c == corner).map(|(_, i)| *i).ok_or(format!("no reference current at {corner}"));
     let iref_tt = current("tt_27")?;

@@ -3,17 +3,17 @@ use crate::netlist::{Cmim, Nmos, Pmos, Rppd};
 
 // bias mirror: MB1 is the standard load, MB2 repeats it and MB3 is one unit of MP
 pub type BiasUnit = Nmos<2000, 1000, 1>;
-pub const MB2_UNITS: usize = 16;
-pub type PmosUnit = Pmos<18_100, 130, 10>;
-pub const MP_UNITS: usize = 23;
+pub const MB2_UNITS: usize = 23;
+pub type PmosUnit = Pmos<43_230, 130, 22>;
+pub const MP_UNITS: usize = 15;
 
 // core
 pub type NmosUnit = Nmos<4000, 130, 2>;
-pub const MN_UNITS: usize = 57;
-pub type Feedback = Rppd<1000, 2630, 0>;
-pub type BiasSegment = Rppd<500, 11_450, 0>;
+pub const MN_UNITS: usize = 103;
+pub type Feedback = Rppd<1000, 2865, 0>;
+pub type BiasSegment = Rppd<500, 7530, 0>;
 pub const RB_SEGMENTS: usize = 1;
-pub type Coupling = Cmim<59_350, 59_350>;
+pub type Coupling = Cmim<72_750, 72_750>;
 
 // fixed by the recipe: EN low holds MP's gate at VDD
 pub type EnablePmos = Pmos<500, 130, 1>;
