@@ -18,52 +18,52 @@ MN and MP share one current and both amplify RFIN. MN's gate is RFIN itself, and
 |---|---|---|
 | X1 | `iref` | 2 uA into IB while EN is high |
 | MB1 | 2/1 um | the standard load |
-| MB2 | 16 units of 2/1 um | first mirror step, 32 uA into PB |
-| MB3 | 18.1/0.13 um in 10 fingers | PMOS diode, one unit of MP |
-| MP | 23 units of 18.1/0.13 um, 416.3 um | current source and second amplifier |
-| MN | 57 units of 4/0.13 um in 2 fingers, 228 um | amplifier |
-| RF | rppd 1/2.63 um, 750 Ohm | feedback from RFOUT to RFIN |
-| RB | rppd 0.5/11.45 um, 6.0 kOhm | PB to PGATE |
-| CC | cmim 59.35 um square, 5.28 pF | RFIN to PGATE, top plate on PGATE |
+| MB2 | 23 units of 2/1 um | first mirror step, 46 uA into PB |
+| MB3 | 43.23/0.13 um in 22 fingers | PMOS diode, one unit of MP |
+| MP | 15 units of 43.23/0.13 um, 648.4 um | current source and second amplifier |
+| MN | 103 units of 4/0.13 um in 2 fingers, 412 um | amplifier |
+| RF | rppd 1/2.865 um, 810 Ohm | feedback from RFOUT to RFIN |
+| RB | rppd 0.5/7.53 um, 4.0 kOhm | PB to PGATE |
+| CC | cmim 72.75 um square, 7.94 pF | RFIN to PGATE, top plate on PGATE |
 | MEN | 0.5/0.13 um | holds PB at VDD while EN is low |
 
 ## Sizing
 
-`kumbiasizer size lna` works from the gm/ID tables at the 15 locked corners and from the currents that the reference's own recipe predicts at 1.2 V. A finger is at most 2 um wide, the width of the tables' reference device. In an ngspice operating point at tt_27 of a first trial netlist with 5 um fingers (run in a scratch folder, not kept, its commit not recorded), MN carried 4.57 uA per um where the tables give 3.42 uA per um at the same bias, 34% more. The recipe searches the gm/ID of MN (8 to 22) and of MP (6 to 20) at tt_27 and the input resistance that sets RF through Rin = (RF + Zo) / (1 + gm Zo) (50 to 90 Ohm). For each point it sizes CC so that CC / (CC + Cgate) is 0.8, with MP's drain overlap counted at the Miller factor of 15 dB, RB for a high-pass corner 100 times under 0.4 GHz, and MB2 so that its current fills a unit of two 2 um fingers of MB3 and slews PGATE by its VSG within 100 ns. It then predicts the bias, the input reflection from 0.4 to 1.0 GHz and the gain at 868 MHz from a three-node model (RFIN, RFOUT and PGATE) with the tables' gm, gds and cgg and the overlap and junction capacitance per um of the kit's operating point. It keeps the point with the greatest least margin to the S11, gain and noise limits at tt_27 and the five 125 C corners, and scales the core current until the predicted supply stays under 1.40 mA at every corner.
+`kumbiasizer size lna` works from the gm/ID tables at the 15 locked corners and from the currents that the reference's own recipe predicts at 1.2 V. A finger is at most 2 um wide, the width of the tables' reference device. In an ngspice operating point at tt_27 of a first trial netlist with 5 um fingers (run in a scratch folder, not kept, its commit not recorded), MN carried 4.57 uA per um where the tables give 3.42 uA per um at the same bias, 34% more. The recipe searches the gm/ID of MN (8 to 22) and of MP (6 to 20) at tt_27 and the input resistance that sets RF through Rin = (RF + Zo) / (1 + gm Zo) (50 to 90 Ohm). For each point it sizes CC so that CC / (CC + Cgate) is 0.8, with MP's drain overlap counted at the Miller factor of 15 dB, RB for a high-pass corner 100 times under 0.4 GHz, and MB2 so that its current fills a unit of two 2 um fingers of MB3 and slews PGATE by its VSG within 100 ns. It then predicts the bias, the input reflection from 0.4 to 1.0 GHz and the gain at 868 MHz from a three-node model (RFIN, RFOUT and PGATE) with the tables' gm, gds and cgg and the overlap and junction capacitance per um of the kit's operating point. It keeps the point with the greatest least margin to the S11, gain and noise limits at tt_27, the five 125 C corners and tt_m40, ff_m40 and sf_m40, and scales the core current until the predicted supply stays under 1.40 mA at every corner.
 
-The noise figure is predicted as F = 1 + (T / 290 K) (gamma / (gm Rs) + Rs / RF) with gamma = 1 and gm the sum of MN's and MP's. It reads 0.7 to 1.1 dB below the noise bench at every corner, so the search never treats the noise row as binding. MP contributes its full channel noise while only 77% of RFIN reaches its gate, and gamma of the kit's model at L = 0.13 um is above 1. This was not studied further.
+The noise figure is predicted as F = 1 + (T / 290 K) (gamma / (gm Rs) + Rs / RF), with gm the sum of MN's and MP's. With the textbook gamma of 1 it read 0.7 to 1.1 dB below the noise bench at every corner of the first sizes (commit 0bc88d2), and the search never treated the noise row as binding, so those sizes met it by only 0.004 dB at fs_125. gamma of 1.63 to 1.65 fits all 15 of those runs, and the recipe takes 1.64. MP contributes its full channel noise while only 77 to 80% of RFIN reaches its gate, and the kit's model at L = 0.13 um has more channel noise than the textbook figure, so the fitted value holds for sizes near these only. A relation that counted MP through its coupling chose a design with a 56 um MN whose noise bench gave 4.38 dB at fs_125, so it was not kept.
 
 ## Figures on the schematic
 
-The table gives each row at every corner from `signoff run signoff/lna.toml` at commit 0bc88d2, with the sizer's prediction of the same commit (`kumbiasizer size lna`) in parentheses. The sizer predicts no wake time. It gives RB (CC + Cgate) as 33.5 ns and the slew of PGATE as 46 to 82 ns.
+The table gives each row at every corner from `signoff run signoff/lna.toml` at commit 42e4da4, with the sizer's prediction of the same commit (`kumbiasizer size lna`) in parentheses. The sizer predicts no wake time. It gives RB (CC + Cgate) as 33.5 ns and the slew of PGATE as 42 to 81 ns. It reads S11 up to 0.71 dB better than the bench at the cold corners, the gain within 0.11 dB, the noise figure within 0.09 dB and the supply up to 5.2% low.
 
 | Corner | S11 (dB) | Gain (dB) | Noise figure (dB) | Wake (us) | Supply (mA) |
 |---|---|---|---|---|---|
-| tt_27 | -12.78 (-12.84) | 17.06 (17.10) | 3.05 (2.17) | 1.338 | 1.190 (1.155) |
-| tt_m40 | -13.17 (-13.41) | 17.59 (17.64) | 2.44 (1.70) | 1.467 | 1.129 (1.084) |
-| tt_125 | -11.74 (-11.73) | 16.29 (16.32) | 3.91 (2.84) | 1.182 | 1.292 (1.282) |
-| ss_27 | -13.29 (-13.21) | 17.12 (17.16) | 3.10 (2.22) | 1.419 | 1.121 (1.079) |
-| ss_m40 | -13.75 (-13.81) | 17.61 (17.66) | 2.50 (1.74) | 1.581 | 1.040 (0.990) |
-| ss_125 | -12.17 (-12.12) | 16.41 (16.45) | 3.94 (2.86) | 1.263 | 1.248 (1.231) |
-| ff_27 | -12.56 (-12.76) | 17.18 (17.22) | 2.97 (2.12) | 1.253 | 1.234 (1.211) |
-| ff_m40 | -12.85 (-13.31) | 17.78 (17.84) | 2.35 (1.64) | 1.376 | 1.199 (1.163) |
-| ff_125 | -11.64 (-11.64) | 16.34 (16.32) | 3.84 (2.81) | 1.037 | 1.323 (1.309) |
-| sf_27 | -13.00 (-13.14) | 17.37 (17.41) | 2.97 (2.12) | 1.365 | 1.251 (1.210) |
-| sf_m40 | -13.31 (-13.68) | 17.88 (17.94) | 2.38 (1.66) | 1.483 | 1.184 (1.133) |
-| sf_125 | -12.17 (-12.19) | 16.62 (16.65) | 3.80 (2.76) | 1.183 | 1.365 (1.351) |
-| fs_27 | -12.70 (-12.69) | 16.86 (16.91) | 3.11 (2.22) | 1.339 | 1.124 (1.097) |
-| fs_m40 | -13.15 (-13.30) | 17.42 (17.48) | 2.49 (1.73) | 1.470 | 1.071 (1.033) |
-| fs_125 | -11.48 (-11.45) | 16.05 (16.08) | 4.00 (2.91) | 1.184 | 1.217 (1.208) |
+| tt_27 | -10.90 (-11.23) | 16.71 (16.78) | 2.67 (2.74) | 1.321 | 1.225 (1.189) |
+| tt_m40 | -10.63 (-11.17) | 17.31 (17.40) | 2.12 (2.15) | 1.462 | 1.165 (1.119) |
+| tt_125 | -10.87 (-10.95) | 15.84 (15.90) | 3.48 (3.56) | 1.154 | 1.327 (1.315) |
+| ss_27 | -11.53 (-11.69) | 16.76 (16.84) | 2.70 (2.79) | 1.406 | 1.149 (1.106) |
+| ss_m40 | -11.30 (-11.66) | 17.30 (17.41) | 2.15 (2.20) | 1.579 | 1.067 (1.015) |
+| ss_125 | -11.40 (-11.35) | 15.96 (16.07) | 3.49 (3.58) | 1.238 | 1.280 (1.261) |
+| ff_27 | -10.47 (-10.95) | 16.81 (16.87) | 2.62 (2.68) | 1.236 | 1.273 (1.248) |
+| ff_m40 | -10.09 (-10.80) | 17.50 (17.57) | 2.05 (2.08) | 1.366 | 1.242 (1.204) |
+| ff_125 | -10.51 (-10.74) | 15.88 (15.87) | 3.45 (3.53) | 1.008 | 1.360 (1.344) |
+| sf_27 | -10.82 (-11.21) | 17.04 (17.10) | 2.60 (2.67) | 1.351 | 1.287 (1.244) |
+| sf_m40 | -10.51 (-11.12) | 17.61 (17.70) | 2.06 (2.09) | 1.483 | 1.221 (1.167) |
+| sf_125 | -10.86 (-10.98) | 16.20 (16.26) | 3.38 (3.46) | 1.138 | 1.400 (1.385) |
+| fs_27 | -11.03 (-11.30) | 16.48 (16.56) | 2.73 (2.80) | 1.320 | 1.158 (1.129) |
+| fs_m40 | -10.76 (-11.24) | 17.13 (17.22) | 2.15 (2.18) | 1.455 | 1.107 (1.067) |
+| fs_125 | -10.92 (-10.98) | 15.56 (15.63) | 3.57 (3.65) | 1.168 | 1.250 (1.241) |
 
 | Row | Limit | Worst | Corner | Margin |
 |---|---|---|---|---|
-| s11 | at most -10 dB | -11.482 dB | fs_125 | 1.48 dB |
-| gain | at least 15 dB | 16.050 dB | fs_125 | 1.05 dB |
-| noise_figure | at most 4 dB | 3.9962 dB | fs_125 | 0.004 dB |
-| wake | at most 2 us | 1.5814 us | ss_m40 | 0.42 us |
-| isupply | at most 1.5 mA | 1.3645 mA | sf_125 | 0.135 mA |
+| s11 | at most -10 dB | -10.090 dB | ff_m40 | 0.09 dB |
+| gain | at least 15 dB | 15.565 dB | fs_125 | 0.56 dB |
+| noise_figure | at most 4 dB | 3.5712 dB | fs_125 | 0.43 dB |
+| wake | at most 2 us | 1.5793 us | ss_m40 | 0.42 us |
+| isupply | at most 1.5 mA | 1.4004 mA | sf_125 | 0.10 mA |
 
-The worst reflection lies at 1.0 GHz at the cold and room-temperature corners and at 0.4 GHz at the five 125 C corners. The rows are stretch rows, so signoff prints them as notes. Its spec check ends in ERROR, because no binding row is measured, and `signoff/pending` holds that item under `lna:spec`. The noise figure is met by 0.004 dB at fs_125 and will need margin before extraction adds wiring resistance. With EN low the cell draws 0.057 uA at tt_27 and 7.65 uA at ff_125 in the same run (the wake bench's `isupply_off_ua`), most of it the subthreshold leakage of MP and MN at 125 C. No row limits it.
+The worst reflection lies at 1.0 GHz at every corner. The rows are stretch rows, so signoff prints them as notes. Its spec check ends in ERROR, because no binding row is measured, and `signoff/pending` holds that item under `lna:spec`. Every row is met, the match by only 0.09 dB at ff_m40, and wiring capacitance on RFIN after extraction will take from it. With EN low the cell draws 0.092 uA at tt_27 and 11.9 uA at ff_125 in the same run (the wake bench's `isupply_off_ua`), most of it the subthreshold leakage of MP and MN at 125 C. No row limits it.
 
 ## Benches
 
@@ -78,12 +78,12 @@ Every bench reaches RFIN and RFOUT through 1 nF, so no port or source moves the 
 
 ## Cross-checks at tt_27
 
-`make crosscheck` (`scripts/lna_crosscheck.py`) ran at commit 0bc88d2 on `build/netlist/lna.spice` and passed all three comparisons.
+`make crosscheck` (`scripts/lna_crosscheck.py`) ran at commit 42e4da4 on `build/netlist/lna.spice` and passed all three comparisons.
 
 | Figure | Bench | Second method | Difference | Tolerance |
 |---|---|---|---|---|
-| S11 at 868 MHz with 100 fF on RFOUT | -12.890 dB, sp bench terminated by scikit-rf | -12.890 dB, one-port ngspice `sp` with 100 fF on RFOUT | 0.000 dB | 0.2 dB |
-| gain at 868 MHz | 17.063 dB, ac bench | 17.036 dB, the three-node relation with the operating point's gm, gds and capacitances | 0.027 dB | 1 dB |
-| noise figure at 868 MHz | 3.050 dB, noise bench | 2.278 dB, F = 1 + gamma / (gm Rs) + Rs / RF with gamma = 1 and gm = gm_n + 0.773 gm_p | 0.772 dB | 1 dB |
+| S11 at 868 MHz with 100 fF on RFOUT | -11.159 dB, sp bench terminated by scikit-rf | -11.159 dB, one-port ngspice `sp` with 100 fF on RFOUT | 0.000 dB | 0.2 dB |
+| gain at 868 MHz | 16.713 dB, ac bench | 16.687 dB, the three-node relation with the operating point's gm, gds and capacitances | 0.026 dB | 1 dB |
+| noise figure at 868 MHz | 2.671 dB, noise bench | 1.999 dB, F = 1 + gamma / (gm Rs) + Rs / RF with gamma = 1 and gm = gm_n + 0.802 gm_p | 0.672 dB | 1 dB |
 
-ngspice's `sp` needs two ports, so the one-port run puts its second port on a node that touches nothing. The operating point gave gm of 17.75 mS for MN and 18.6 mS for MP, gds of 1.214 and 0.885 mS, 115.4 fF of MN's drain overlap, 154.9 fF of MP's, 301.5 fF on MP's gate and 109.3 fF of drain junction. RF measured alone in ngspice is 745.7 Ohm against the sizer's 750 Ohm, and RB 5.954 kOhm against 6.0 kOhm. PGATE moves 0.773 V per volt at RFIN.
+ngspice's `sp` needs two ports, so the one-port run puts its second port on a node that touches nothing. The operating point gave gm of 21.09 mS for MN and 21.42 mS for MP, gds of 1.495 and 0.968 mS, 208.5 fF of MN's drain overlap, 234.6 fF of MP's, 447.2 fF on MP's gate and 180.5 fF of drain junction. RF measured alone in ngspice is 806.1 Ohm against the sizer's 810 Ohm, and RB 3.964 kOhm against 4.0 kOhm. PGATE moves 0.802 V per volt at RFIN. The hand formula keeps gamma at the textbook 1, so that it stays a check apart from the sizer's fitted value.

@@ -18,7 +18,7 @@ The design review found sixteen faults in the architecture, eleven in its first 
 | 12 | The ring_missing fault could never count as caught | `kumbiasizer check iref` judges the guard rings, LU.b and the wide-metal spacing on the built GDS; `make check` runs it outside `make build`, and `.ci/run` calls it right after `make build`; the fault `ring_missing` patches the generator to leave the mirror's ring out and ties the well with two ntap1 ties among the units instead, with `build = "make build"`, `command = "make check"` and `says` naming the mirror's ring | the `faults` check listing ring_missing as caught; `tests/check.rs` on the cases in `tests/cases/layout/` | built; the patched copy builds, passes DRC and LVS, and `make check` exits 1 with "the ring of group mirror is missing or open" |
 | 13 | The stb probe fails once MN2 is split and extracted with rc | `scripts/stb_probe.py` moves every MN2 gate that sits on any piece of ND (`ND` or `ND__*`) onto the probe net and drives the probe from ND; `iref` is extracted with `parasitics = "rc"`, which leaves the gates of MN2's two halves on two pieces of ND | `tests/python/test_stb_split.py` with two halves of MN2 on two ND pieces in both orders, and a gate off ND, which fails; the `phase_margin` and `phase_margin_vdd` rows, 45 stb runs on the rc netlist | built; 64.19 to 85.364 deg (worst ss_m40 at 1.2 V) in `taskset -c 0,1,4-7 signoff run signoff/iref.toml` at commit a7456bd, where MN1's 10 um halves load the loop more than the 5 um ones of commit 049da1f, which gave 82.841 to 91.758 deg |
 | 14 | Centring RREF cannot bring the resistor crossing into the band | `signoff/iref-crossings.toml` runs the dc and line benches at the 31 crossing corners (`make crossings`, and `.ci/run` after the main sign-off); three attempts changed MN1, not RREF, and the one with MN1 at L = 10 um was kept | `docs/crossings.md` and `docs/attempts/iref-crossings.md` | study done; the crossings' iout row is not met (best ratio 1.776 against 1.667, at commit a7456bd) and stands in `signoff/pending`; isupply and line are met |
-| 15 | S11 judged with 50 Ohm on RFOUT and dc-coupled ports | every LNA bench reaches RFIN and RFOUT through 1 nF; the sp bench measures both ports at 50 Ohm and `benches/lna/sp_post.py` terminates port 2 in 100 fF with scikit-rf before it takes the worst reflection from 0.4 to 1.0 GHz | `tests/rf/test_sp_post.py` (a missing file, garbled lines and an empty band fail, the worst point is found at either end of the band, and a hand-computed termination); `make crosscheck` compares the terminated S11 at 868 MHz with a one-port ngspice `sp` run with 100 fF on RFOUT | built; -12.890 dB both ways at tt_27 in `make crosscheck` at commit 0bc88d2; the s11 row is met on the schematic with -11.482 dB at worst (fs_125) in `signoff run signoff/lna.toml` at the same commit. With 50 Ohm on RFOUT the S11 of the same tt_27 Touchstone file is only -2.90 dB at 868 MHz |
+| 15 | S11 judged with 50 Ohm on RFOUT and dc-coupled ports | every LNA bench reaches RFIN and RFOUT through 1 nF; the sp bench measures both ports at 50 Ohm and `benches/lna/sp_post.py` terminates port 2 in 100 fF with scikit-rf before it takes the worst reflection from 0.4 to 1.0 GHz | `tests/rf/test_sp_post.py` (a missing file, garbled lines and an empty band fail, the worst point is found at either end of the band, and a hand-computed termination); `make crosscheck` compares the terminated S11 at 868 MHz with a one-port ngspice `sp` run with 100 fF on RFOUT | built; -11.159 dB both ways at tt_27 in `make crosscheck` at commit 42e4da4; the s11 row is met on the schematic with -10.090 dB at worst (ff_m40) in `signoff run signoff/lna.toml` at the same commit. With 50 Ohm on RFOUT the S11 of the tt_27 Touchstone file of `signoff run signoff/lna.toml` at commit 0bc88d2 was only -2.90 dB at 868 MHz |
 | 16 | The generator could not wire the MIM capacitor | the typed netlist writes the kit's cmim with its top plate first (`XCC PGATE RFIN cap_cmim`) and refuses a side under 1.14 um (Mim.a), an area under 1.3 um2 (Mim.f) or over 5625 um2 (Mim.g) at compile time; the via stack to TopMetal1 and the layout are not drawn yet | `tests/compile_fail/cmim_*.rs`; LVS of `lna` once it is drawn | partly built; the layout waits for the next issue (`unbuilt:cell:lna`) |
 
 ## Found while building
@@ -46,15 +46,15 @@ The time constant was estimated from an ngspice operating point of the schematic
 
 ## LNA cross-checks
 
-`make crosscheck` (`scripts/lna_crosscheck.py`) runs the LNA's sp, ac and noise benches at tt_27 with a header of its own and sets each beside a second figure. At commit 0bc88d2 it gave:
+`make crosscheck` (`scripts/lna_crosscheck.py`) runs the LNA's sp, ac and noise benches at tt_27 with a header of its own and sets each beside a second figure. At commit 42e4da4 it gave:
 
 | Figure | Bench | Second method | Difference | Tolerance |
 |---|---|---|---|---|
-| S11 at 868 MHz, RFOUT on 100 fF | -12.890 dB, two-port sp terminated by scikit-rf | -12.890 dB, one-port ngspice `sp` with 100 fF on RFOUT | 0.000 dB | 0.2 dB |
-| gain at 868 MHz | 17.063 dB, ac bench | 17.036 dB, the node equations of RFIN, RFOUT and PGATE with the operating point's gm, gds, overlap and junction capacitance | 0.027 dB | 1 dB |
-| noise figure at 868 MHz | 3.050 dB, noise bench | 2.278 dB, F = 1 + gamma / (gm Rs) + Rs / RF with gamma = 1 and gm = gm_n + 0.773 gm_p | 0.772 dB | 1 dB |
+| S11 at 868 MHz, RFOUT on 100 fF | -11.159 dB, two-port sp terminated by scikit-rf | -11.159 dB, one-port ngspice `sp` with 100 fF on RFOUT | 0.000 dB | 0.2 dB |
+| gain at 868 MHz | 16.713 dB, ac bench | 16.687 dB, the node equations of RFIN, RFOUT and PGATE with the operating point's gm, gds, overlap and junction capacitance | 0.026 dB | 1 dB |
+| noise figure at 868 MHz | 2.671 dB, noise bench | 1.999 dB, F = 1 + gamma / (gm Rs) + Rs / RF with gamma = 1 and gm = gm_n + 0.802 gm_p | 0.672 dB | 1 dB |
 
-The gain relation without any capacitance, (gm - 1/RF) / (gds + 1/RF), would give about 20 dB, so the capacitances are needed to come within 1 dB. The noise formula reads low at every corner (`docs/lna.md`). RF and RB, measured alone in ngspice, came to 745.7 Ohm and 5.954 kOhm against the sizer's 750 Ohm and 6.0 kOhm.
+Without any capacitance the gain relation, (gm - 1/RF) / (gds + 1/RF), gives about 21 dB with these figures, so the capacitances are needed to come within 1 dB. The noise formula with gamma 1 reads low at every corner, and the sizer takes a fitted gamma of 1.64 (`docs/lna.md`). RF and RB, measured alone in ngspice, came to 806.1 Ohm and 3.964 kOhm against the sizer's 810 Ohm and 4.0 kOhm. At commit 0bc88d2, with the first sizes, the three comparisons gave 0.000, 0.027 and 0.772 dB.
 
 ## Own layout rules measured twice
 
