@@ -31,7 +31,7 @@ MN and MP share one current and both amplify RFIN. MN's gate is RFIN itself, and
 
 `kumbiasizer size lna` works from the gm/ID tables at the 15 locked corners and from the currents that the reference's own recipe predicts at 1.2 V. A finger is at most 2 um wide, the width of the tables' reference device. In an ngspice operating point at tt_27 of a first trial netlist with 5 um fingers (run in a scratch folder, not kept, its commit not recorded), MN carried 4.57 uA per um where the tables give 3.42 uA per um at the same bias, 34% more. The recipe searches the gm/ID of MN (8 to 22) and of MP (6 to 20) at tt_27 and the input resistance that sets RF through Rin = (RF + Zo) / (1 + gm Zo) (50 to 90 Ohm). For each point it sizes CC so that CC / (CC + Cgate) is 0.8, with MP's drain overlap counted at the Miller factor of 15 dB, RB for a high-pass corner 100 times under 0.4 GHz, and MB2 so that its current fills a unit of two 2 um fingers of MB3 and slews PGATE by its VSG within 100 ns. It then predicts the bias, the input reflection from 0.4 to 1.0 GHz and the gain at 868 MHz from a three-node model (RFIN, RFOUT and PGATE) with the tables' gm, gds and cgg and the overlap and junction capacitance per um of the kit's operating point. It keeps the point with the greatest least margin to the S11, gain and noise limits at tt_27, the five 125 C corners and tt_m40, ff_m40 and sf_m40, and scales the core current until the predicted supply stays under 1.40 mA at every corner.
 
-The noise figure is predicted as F = 1 + (T / 290 K) (gamma / (gm Rs) + Rs / RF), with gm the sum of MN's and MP's. With the textbook gamma of 1 it read 0.7 to 1.1 dB below the noise bench at every corner of the first sizes (commit 0bc88d2), and the search never treated the noise row as binding, so those sizes met it by only 0.004 dB at fs_125. gamma of 1.63 to 1.65 fits all 15 of those runs, and the recipe takes 1.64. MP contributes its full channel noise while only 77 to 80% of RFIN reaches its gate, and the kit's model at L = 0.13 um has more channel noise than the textbook figure, so the fitted value holds for sizes near these only. A relation that counted MP through its coupling chose a design with a 56 um MN whose noise bench gave 4.38 dB at fs_125, so it was not kept.
+The noise figure is predicted as F = 1 + (T / 290 K) (gamma / (gm Rs) + Rs / RF), with gm the sum of MN's and MP's. With the textbook gamma of 1 it read 0.7 to 1.1 dB below the noise bench at every corner of the first sizes (commit 0bc88d2), and the search never treated the noise row as binding, so those sizes met it by only 0.004 dB at fs_125. gamma of 1.63 to 1.65 fits all 15 of those runs, and the recipe takes 1.64. MP contributes its full channel noise while only 77 to 80% of RFIN reaches its gate, and the kit's model at L = 0.13 um has more channel noise than the textbook figure, so the fitted value holds for sizes near these only. A relation that counted MP through its coupling chose a design with a 56 um MN whose noise bench gave 4.38 dB at fs_125 (a `signoff run signoff/lna.toml` of an uncommitted working tree), so it was not kept.
 
 ## Figures on the schematic
 
