@@ -109,6 +109,28 @@ pub fn density_at_gm_id(table: &Table, l_nm: u32, vds: f64, vsb: f64, gm_id: f64
     Err(format!("L {l_nm} nm never falls to gm/ID {gm_id}"))
 }
 
+/// The greatest (or least) of `figure` over `items`, with the corner that `corner` names.
+pub fn worst_by<'a, T>(
+    items: &'a [T],
+    corner: impl Fn(&'a T) -> &'a str,
+    figure: impl Fn(&T) -> f64,
+    greatest: bool,
+) -> (f64, &'a str) {
+    let mut worst = (if greatest { f64::NEG_INFINITY } else { f64::INFINITY }, "");
+    for item in items {
+        let value = figure(item);
+        if (greatest && value > worst.0) || (!greatest && value < worst.0) {
+            worst = (value, corner(item));
+        }
+    }
+    worst
+}
+
+/// Current per um of width, as the tables give it.
+pub fn per_um(current: f64, size: &MosSize) -> f64 {
+    current / size.w_um()
+}
+
 /// A size in nm as rustfmt writes the literal, 38_185 for 38185.
 pub fn group(nm: u32) -> String {
     if nm < 10_000 {
@@ -130,6 +152,15 @@ mod tests {
         assert_eq!(group(38_005), "38_005");
     }
 
+    #[test]
+    fn worst_of_unequal_values_in_either_order() {
+        let items = [("tt_27", 1.0), ("ss_m40", 3.0), ("ff_125", 2.0)];
+        let reversed = [("ff_125", 2.0), ("ss_m40", 3.0), ("tt_27", 1.0)];
+        for set in [&items[..], &reversed[..]] {
+            assert_eq!(worst_by(set, |i| i.0, |i| i.1, true), (3.0, "ss_m40"));
+            assert_eq!(worst_by(set, |i| i.0, |i| i.1, false), (1.0, "tt_27"));
+        }
+    }
 
     #[test]
     fn one_finger_up_to_the_limit() {

@@ -393,6 +393,14 @@ impl Circuit {
     pub fn device(&self, name: &str) -> Option<&Device> {
         self.devices.iter().find(|device| device.name() == name)
     }
+
+    /// The transistor called `name`, if there is one.
+    pub fn mos(&self, name: &str) -> Option<&Mos> {
+        match self.device(name)? {
+            Device::Mos(m) => Some(m),
+            _ => None,
+        }
+    }
 }
 
 #[cfg(test)]

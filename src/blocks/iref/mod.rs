@@ -88,34 +88,27 @@ mod tests {
     use super::*;
     use crate::netlist::Device;
 
-    fn mos<'a>(c: &'a Circuit, name: &str) -> &'a crate::netlist::Mos {
-        match c.device(name) {
-            Some(Device::Mos(m)) => m,
-            other => panic!("{name}: expected a transistor, got {other:?}"),
-        }
-    }
-
     #[test]
     fn loop_is_closed_as_drawn() {
         let c = circuit();
         for half in ["1", "2"] {
-            let mn1 = mos(&c, &format!("MN1_{half}"));
+            let mn1 = c.mos(&format!("MN1_{half}")).unwrap();
             assert_eq!((mn1.d.name(), mn1.g.name(), mn1.s.name()), ("ND", "NX", "VSS"));
-            let mn2 = mos(&c, &format!("MN2_{half}"));
+            let mn2 = c.mos(&format!("MN2_{half}")).unwrap();
             assert_eq!((mn2.d.name(), mn2.g.name(), mn2.s.name()), ("PG", "ND", "NX"));
         }
         for unit in 1..=MIRROR_UNITS {
-            let mp1 = mos(&c, &format!("MP1_{unit}"));
+            let mp1 = c.mos(&format!("MP1_{unit}")).unwrap();
             assert_eq!((mp1.d.name(), mp1.g.name()), ("PG", "PG"));
-            assert_eq!(mos(&c, &format!("MP2_{unit}")).d.name(), "ND");
-            assert_eq!(mos(&c, &format!("MP3_{unit}")).d.name(), "IOUT");
+            assert_eq!(c.mos(&format!("MP2_{unit}")).unwrap().d.name(), "ND");
+            assert_eq!(c.mos(&format!("MP3_{unit}")).unwrap().d.name(), "IOUT");
         }
     }
 
     #[test]
     fn mn1_is_not_a_diode() {
         let c = circuit();
-        let mn1 = mos(&c, "MN1_1");
+        let mn1 = c.mos("MN1_1").unwrap();
         assert_ne!(mn1.d, mn1.g);
     }
 
@@ -131,16 +124,16 @@ mod tests {
         assert!(held("PG", "EN", "VDD"));
         assert!(held("ND", "ENB", "VSS"));
         assert!(held("NX", "ENB", "VSS"));
-        let cut = mos(&c, "MEN4");
+        let cut = c.mos("MEN4").unwrap();
         assert_eq!((cut.g.name(), cut.d.name()), ("EN", "SX"));
-        assert_eq!(mos(&c, "MSU").s.name(), "SX");
+        assert_eq!(c.mos("MSU").unwrap().s.name(), "SX");
     }
 
     #[test]
     fn compensation_sits_on_pg_and_nd() {
         let c = circuit();
         for (name, net) in [("MCP", "PG"), ("MCD", "ND")] {
-            let cap = mos(&c, name);
+            let cap = c.mos(name).unwrap();
             assert_eq!((cap.g.name(), cap.d.name(), cap.s.name()), (net, "VDD", "VDD"));
         }
     }

@@ -4,7 +4,7 @@ use crate::gmid::L_NM;
 use crate::kit::corners::Corner;
 use crate::kit::rppd::RppdTemp;
 use crate::netlist::{rppd_fault, MosKind};
-use crate::sizer::{density_at_gm_id, group, halves, two_finger_units, MosSize, Tables};
+use crate::sizer::{density_at_gm_id, group, halves, per_um, two_finger_units, worst_by, MosSize, Tables};
 
 pub struct Recipe {
     /// branch current aimed at when MN1 is placed at its zero-temperature-coefficient point
@@ -115,32 +115,17 @@ impl Outcome {
 
     /// The worst line change and its corner.
     pub fn worst_line(&self) -> (f64, &str) {
-        worst_by(&self.predictions, |p| p.line_pct(), true)
+        worst_by(&self.predictions, |p| &p.corner, |p| p.line_pct(), true)
     }
 
     /// The least clamp headroom at 1.08 V and its corner.
     pub fn worst_headroom(&self) -> (f64, &str) {
-        worst_by(&self.predictions, |p| p.bias[0].clamp_headroom(), false)
+        worst_by(&self.predictions, |p| &p.corner, |p| p.bias[0].clamp_headroom(), false)
     }
 }
 
 pub fn least_and_greatest(values: &[f64]) -> (f64, f64) {
     values.iter().fold((f64::INFINITY, f64::NEG_INFINITY), |(low, high), &v| (low.min(v), high.max(v)))
-}
-
-fn worst_by<'a>(predictions: &'a [Prediction], figure: impl Fn(&Prediction) -> f64, greatest: bool) -> (f64, &'a str) {
-    let mut worst = (if greatest { f64::NEG_INFINITY } else { f64::INFINITY }, "");
-    for prediction in predictions {
-        let value = figure(prediction);
-        if (greatest && value > worst.0) || (!greatest && value < worst.0) {
-            worst = (value, &prediction.corner);
-        }
-    }
-    worst
-}
-
-fn per_um(current: f64, size: &MosSize) -> f64 {
-    current / size.w_um()
 }
 
 /// The current density at which MN1's VGS over RREF, the branch current, moves least between

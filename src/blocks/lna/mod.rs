@@ -53,13 +53,6 @@ mod tests {
     use super::*;
     use crate::netlist::Device;
 
-    fn mos<'a>(c: &'a Circuit, name: &str) -> &'a crate::netlist::Mos {
-        match c.device(name) {
-            Some(Device::Mos(m)) => m,
-            other => panic!("{name}: expected a transistor, got {other:?}"),
-        }
-    }
-
     #[test]
     fn the_reference_feeds_the_standard_load() {
         let c = circuit();
@@ -71,7 +64,7 @@ mod tests {
             }
             other => panic!("X1: {other:?}"),
         }
-        let mb1 = mos(&c, "MB1");
+        let mb1 = c.mos("MB1").unwrap();
         assert_eq!((mb1.d.name(), mb1.g.name(), mb1.w_nm, mb1.l_nm), ("IB", "IB", 2000, 1000));
     }
 
@@ -79,22 +72,22 @@ mod tests {
     fn both_core_devices_drive_rfout() {
         let c = circuit();
         for unit in 1..=MN_UNITS {
-            let mn = mos(&c, &format!("MN_{unit}"));
+            let mn = c.mos(&format!("MN_{unit}")).unwrap();
             assert_eq!((mn.d.name(), mn.g.name(), mn.s.name()), ("RFOUT", "RFIN", "VSS"));
         }
         for unit in 1..=MP_UNITS {
-            let mp = mos(&c, &format!("MP_{unit}"));
+            let mp = c.mos(&format!("MP_{unit}")).unwrap();
             assert_eq!((mp.d.name(), mp.g.name(), mp.s.name()), ("RFOUT", "PGATE", "VDD"));
         }
-        let mb3 = mos(&c, "MB3");
-        let mp = mos(&c, "MP_1");
+        let mb3 = c.mos("MB3").unwrap();
+        let mp = c.mos("MP_1").unwrap();
         assert_eq!((mb3.w_nm, mb3.l_nm, mb3.nf), (mp.w_nm, mp.l_nm, mp.nf));
     }
 
     #[test]
     fn en_low_holds_the_mirror_gate_high() {
         let c = circuit();
-        let switch = mos(&c, "MEN");
+        let switch = c.mos("MEN").unwrap();
         assert_eq!((switch.d.name(), switch.g.name(), switch.s.name(), switch.kind), ("PB", "EN", "VDD", crate::netlist::MosKind::Pmos));
     }
 
