@@ -82,6 +82,11 @@ impl Kit {
     }
 }
 
+/// The capacitance of a cmim of `w_nm` by `l_nm`.
+pub fn cmim_farad(w_nm: u32, l_nm: u32) -> f64 {
+    CMIM_F_PER_UM2 * f64::from(w_nm) * f64::from(l_nm) * 1e-6
+}
+
 /// Formats a length in nm as a SPICE value in um, such as 130 -> "0.13u".
 pub fn um(nm: u32) -> String {
     let whole = nm / 1000;

@@ -106,7 +106,7 @@ pub struct Cap {
 
 impl Cap {
     pub fn farad(&self) -> f64 {
-        kit::CMIM_F_PER_UM2 * f64::from(self.w_nm) * f64::from(self.l_nm) * 1e-6
+        kit::cmim_farad(self.w_nm, self.l_nm)
     }
 }
 

@@ -113,7 +113,7 @@ impl Sizes {
     }
 
     pub fn cc_farad(&self) -> f64 {
-        kit::CMIM_F_PER_UM2 * (f64::from(self.cc_side_nm) / 1000.0).powi(2)
+        kit::cmim_farad(self.cc_side_nm, self.cc_side_nm)
     }
 }
 
@@ -350,7 +350,7 @@ fn size_at(recipe: &Recipe, tables: &Tables, iref_tt: f64, core: f64, choice: Ch
     let miller = 1.0 + 10f64.powf(recipe.gain_min_db / 20.0);
     let gate_p = (p.cgg + recipe.caps.pmos_overlap * (1.0 + miller)) * mp_w;
     let cc_side_nm = square_cmim(gate_p * recipe.coupling / (1.0 - recipe.coupling))?;
-    let cc = kit::CMIM_F_PER_UM2 * (f64::from(cc_side_nm) / 1000.0).powi(2);
+    let cc = kit::cmim_farad(cc_side_nm, cc_side_nm);
     let rb = 1.0 / (2.0 * std::f64::consts::PI * recipe.band_hz.0 / recipe.highpass_below * (cc + gate_p));
     let rb_total_l = (rb / recipe.rppd_sheet) * (f64::from(recipe.rb_w_nm) + RPPD_WIDTH_GAIN_NM);
     let rb_segments = (rb_total_l / f64::from(recipe.rb_segment_max_nm)).ceil().max(1.0) as u32;
