@@ -9,8 +9,8 @@ use kumbiasizer::kit::layers::{self, Layer};
 use kumbiasizer::layout::flat::{self, Layout};
 use kumbiasizer::layout::geometry::{bounding, Rect};
 use kumbiasizer::layout::import::LeafCell;
-use kumbiasizer::layout::place::{Placed, Shape};
-use kumbiasizer::layout::ring::{self, Ring};
+use kumbiasizer::layout::item::{self, Placed, Ring, Shape};
+use kumbiasizer::layout::ring;
 use kumbiasizer::layout::leaves::{self, Tie};
 use kumbiasizer::layout::geometry::Transform;
 use kumbiasizer::layout::{write, Drawing, Label, Part, Recipe, RowKind};
@@ -33,6 +33,7 @@ fn drawing(name: &str, shapes: Vec<(Layer, Rect)>, labels: Vec<(&str, Layer, i32
     Drawing {
         name: name.to_string(),
         leaves: Vec::new(),
+        subcells: Vec::new(),
         instances: Vec::new(),
         shapes,
         labels,
@@ -156,14 +157,14 @@ fn ring_case(name: &str, gap: bool, contacts: bool, rail: &str, drawn: bool) -> 
     };
     if drawn {
         for s in r.shapes() {
-            if (s.layer == layers::CONT && !contacts) || (gap && s.layer == layers::ACTIV && s.rect.x0 == r.centre.x1 - ring::ACTIV / 2) {
+            if (s.layer == layers::CONT && !contacts) || (gap && s.layer == layers::ACTIV && s.rect.x0 == r.centre.x1 - item::ACTIV / 2) {
                 continue;
             }
             d.shapes.push(Shape::new(s.layer, s.rect, None));
         }
         if gap {
             // the right side's diffusion in two pieces 0.5 um apart
-            let side = Rect::new(r.centre.x1 - ring::ACTIV / 2, r.centre.y0 - ring::ACTIV / 2, r.centre.x1 + ring::ACTIV / 2, r.centre.y1 + ring::ACTIV / 2);
+            let side = Rect::new(r.centre.x1 - item::ACTIV / 2, r.centre.y0 - item::ACTIV / 2, r.centre.x1 + item::ACTIV / 2, r.centre.y1 + item::ACTIV / 2);
             let middle = (side.y0 + side.y1) / 2;
             d.shapes.push(Shape::new(layers::ACTIV, Rect::new(side.x0, side.y0, side.x1, middle - 250), None));
             d.shapes.push(Shape::new(layers::ACTIV, Rect::new(side.x0, middle + 250, side.x1, side.y1), None));

@@ -483,13 +483,13 @@ fn every_ring_is_closed_and_contacted_all_round_in_the_gds() {
         let c = ring.centre;
         // walk the centre line in steps of one contact pitch: diffusion, Metal1 and a contact at each
         let mut points = Vec::new();
-        for k in 0..=c.width() / layout::ring::CONT_PITCH {
-            points.push((c.x0 + k * layout::ring::CONT_PITCH, c.y0));
-            points.push((c.x0 + k * layout::ring::CONT_PITCH, c.y1));
+        for k in 0..=c.width() / layout::item::CONT_PITCH {
+            points.push((c.x0 + k * layout::item::CONT_PITCH, c.y0));
+            points.push((c.x0 + k * layout::item::CONT_PITCH, c.y1));
         }
-        for k in 0..=c.height() / layout::ring::CONT_PITCH {
-            points.push((c.x0, c.y0 + k * layout::ring::CONT_PITCH));
-            points.push((c.x1, c.y0 + k * layout::ring::CONT_PITCH));
+        for k in 0..=c.height() / layout::item::CONT_PITCH {
+            points.push((c.x0, c.y0 + k * layout::item::CONT_PITCH));
+            points.push((c.x1, c.y0 + k * layout::item::CONT_PITCH));
         }
         for (x, y) in points {
             for layer in [layers::ACTIV, layers::METAL1, layers::CONT] {
@@ -543,7 +543,7 @@ fn a_bridge_between_the_force_and_sense_tracks_is_found() {
     let (_, force, sense) = best.expect("an NX track and an NX:sense track share a run");
     let x = force.x0.max(sense.x0);
     let strap = Rect::new(x, force.y0.min(sense.y0), x + 300, force.y1.max(sense.y1));
-    drawing.shapes.push(layout::place::Shape::new(layers::METAL2, strap, None));
+    drawing.shapes.push(layout::item::Shape::new(layers::METAL2, strap, None));
     let faults = flat::kelvin_faults(&flat_gds(&drawing), &kelvin).unwrap();
     assert_eq!(faults.len(), 1, "{faults:?}");
     assert!(faults[0].contains("meet away from the head"), "{faults:?}");
@@ -574,7 +574,7 @@ fn the_built_layout_keeps_every_own_rule() {
 fn a_mirror_without_its_ring_fails_the_check() {
     let mut drawing = drawing();
     let ring = drawing.rings.iter().find(|r| r.name == "mirror_ring").unwrap().clone();
-    let band: Vec<layout::place::Shape> = ring.shapes();
+    let band: Vec<layout::item::Shape> = ring.shapes();
     drawing.shapes.retain(|s| !band.contains(s) || s.layer != layers::ACTIV);
     let out = check_built(&drawing, "no-ring");
     let text = String::from_utf8_lossy(&out.stdout);

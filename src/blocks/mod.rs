@@ -26,7 +26,7 @@ pub struct Block {
 
 pub const BLOCKS: [Block; 2] = [
     Block { name: "iref", circuit: iref::circuit, size: iref::recipe::sized, layout: Some(iref::layout::recipe) },
-    Block { name: "lna", circuit: lna::circuit, size: lna::recipe::sized, layout: None },
+    Block { name: "lna", circuit: lna::circuit, size: lna::recipe::sized, layout: Some(lna::layout::recipe) },
 ];
 
 pub fn find(name: &str) -> Result<&'static Block, String> {

@@ -80,14 +80,24 @@ pub fn res_leaf(r: &Res) -> Leaf {
     }
 }
 
-/// Every distinct leaf of `circuit` in order of first use, then the ties that its wells need.
+/// Every distinct leaf of `circuit` and of the circuits it instantiates, in order of first use,
+/// then the ties that their wells need.
 pub fn list(circuit: &Circuit) -> Vec<Leaf> {
+    let mut devices: Vec<&Device> = Vec::new();
+    let mut todo = vec![circuit];
+    while let Some(cell) = todo.pop() {
+        for device in &cell.devices {
+            match device {
+                Device::Inst(instance) => todo.push(&instance.cell),
+                _ => devices.push(device),
+            }
+        }
+    }
     let mut seen = HashSet::new();
     let mut leaves: Vec<Leaf> =
-        circuit.devices.iter().filter_map(leaf_of).filter(|leaf| seen.insert(leaf.name.clone())).collect();
-    let on_substrate =
-        circuit.devices.iter().any(|device| !matches!(device, Device::Mos(m) if m.kind == MosKind::Pmos));
-    let in_well = circuit.devices.iter().any(|device| matches!(device, Device::Mos(m) if m.kind == MosKind::Pmos));
+        devices.iter().filter_map(|d| leaf_of(d)).filter(|leaf| seen.insert(leaf.name.clone())).collect();
+    let on_substrate = devices.iter().any(|device| !matches!(device, Device::Mos(m) if m.kind == MosKind::Pmos));
+    let in_well = devices.iter().any(|device| matches!(device, Device::Mos(m) if m.kind == MosKind::Pmos));
     if on_substrate {
         leaves.push(Tie::Substrate.leaf());
     }
@@ -205,7 +215,12 @@ mod tests {
         let leaf = leaf_of(circuit.device("CC").unwrap()).unwrap();
         assert_eq!(leaf.pcell, "cmim");
         assert!(leaf_of(circuit.device("X1").unwrap()).is_none());
-        assert!(list(&circuit).iter().all(|leaf| leaf.pcell != "iref"));
+        let listed = list(&circuit);
+        assert!(listed.iter().all(|leaf| leaf.pcell != "iref"));
+        // the instance's own leaves come along, each once
+        for leaf in list(&iref::circuit()) {
+            assert_eq!(listed.iter().filter(|l| **l == leaf).count(), 1, "{}", leaf.name);
+        }
     }
 
     #[test]

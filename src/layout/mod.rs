@@ -8,6 +8,7 @@ use crate::netlist::{Circuit, Device, Mos, MosKind};
 pub mod flat;
 pub mod geometry;
 pub mod import;
+pub mod item;
 pub mod leaves;
 pub mod place;
 pub mod ring;
@@ -18,8 +19,7 @@ use flat::Kelvin;
 use geometry::{bounding, Rect};
 use import::LeafCell;
 use leaves::Tie;
-use place::{Item, Placed, Shape, MARK_FORCE, MARK_HEAD, MARK_SENSE};
-use ring::Ring;
+use item::{Item, Placed, Ring, Shape, MARK_FORCE, MARK_HEAD, MARK_SENSE};
 
 // the cell's own rings lie this far outside everything else and outside each other
 const OUTER_GAP: i32 = 600;
@@ -40,13 +40,33 @@ pub enum Part {
 }
 
 /// What goes into one row, listed from the top of the cell down.
-#[derive(Debug, Clone, PartialEq)]
+#[derive(Debug, Clone)]
 pub enum RowKind {
     /// transistors of one kind and one bulk
     Devices(Vec<Part>),
     /// every rppd, as one series chain starting at net `start`, with a dummy segment above and
     /// below on the bulk net, inside a p+ guard ring named `ring` that guards group `group`
     Serpentine { start: &'static str, group: &'static str, ring: &'static str },
+    /// subcells and capacitors side by side, left to right
+    Blocks(Vec<Block>),
+}
+
+/// A large part of a blocks row.
+#[derive(Debug, Clone)]
+pub enum Block {
+    /// an instance of another circuit, drawn by that circuit's own recipe and placed as a
+    /// subcell whose ports are brought out on Metal3
+    Cell { device: &'static str, recipe: fn() -> Recipe },
+    /// a MIM capacitor with a via stack from Metal2 to each plate
+    Mim { device: &'static str },
+}
+
+impl Block {
+    pub fn device(&self) -> &'static str {
+        match self {
+            Block::Cell { device, .. } | Block::Mim { device } => device,
+        }
+    }
 }
 
 /// A ring around the whole cell, on `net`.
@@ -98,7 +118,7 @@ impl Recipe {
             .iter()
             .flat_map(|row| match row {
                 RowKind::Devices(parts) => parts.as_slice(),
-                RowKind::Serpentine { .. } => &[],
+                RowKind::Serpentine { .. } | RowKind::Blocks(_) => &[],
             })
             .filter_map(|part| match part {
                 Part::Matched { name, order, .. } => Some((*name, order.as_slice())),
@@ -117,6 +137,7 @@ impl Recipe {
                     Part::Free(_) => None,
                 })),
                 RowKind::Serpentine { group, ring, .. } => rings.push((*ring, *group)),
+                RowKind::Blocks(_) => {}
             }
         }
         rings.extend(self.outer.iter().map(|ring| (ring.name, "cell")));
@@ -158,6 +179,7 @@ impl Recipe {
                     let devices = links.iter().map(|l| l.device.name.clone()).collect();
                     specs.push(RingSpec { name: ring, guards: group, tie: Tie::Substrate, net, devices });
                 }
+                RowKind::Blocks(_) => {}
             }
         }
         for outer in &self.outer {
@@ -181,6 +203,8 @@ pub struct Label {
 pub struct Drawing {
     pub name: String,
     pub leaves: Vec<LeafCell>,
+    /// the top cells of other circuits that this one places, each once
+    pub subcells: Vec<Drawing>,
     pub instances: Vec<Placed>,
     pub shapes: Vec<Shape>,
     pub labels: Vec<Label>,
@@ -338,6 +362,7 @@ fn build_row(
             let enclosed = ring::enclose(serpentine, ring, group, Tie::Substrate, &bulk)?;
             (vec![enclosed], bulk, Tie::Substrate, "rppd")
         }
+        RowKind::Blocks(_) => return Err("a blocks row has no devices of its own".to_string()),
     };
     let tie_cell = leaves.get(&tie.leaf().name)?;
     let row = place::row(items, &|n| place::tie(&format!("{what}_tie{n}"), &bulk, &tie_cell))?;
@@ -426,11 +451,52 @@ pub fn centroid_faults(drawing: &Drawing, recipe: &Recipe) -> Result<Vec<String>
 /// Places and routes `circuit` by `recipe` from the leaf GDS files in `folder`.
 pub fn generate(circuit: &Circuit, recipe: &Recipe, folder: &Path) -> Result<Drawing, String> {
     let mut leaves = Leaves { folder, cells: HashMap::new(), order: Vec::new() };
+    let mut subcells = Vec::new();
+    let mut drawing = draw(circuit, recipe, &mut leaves, &mut subcells)?;
+    drawing.leaves = leaves.order.iter().map(|name| leaves.cells[name].clone()).collect();
+    drawing.subcells = subcells;
+    Ok(drawing)
+}
+
+// the top cell of `circuit`, with the leaves and subcells it places gathered in the callers'
+fn draw(circuit: &Circuit, recipe: &Recipe, leaves: &mut Leaves, subcells: &mut Vec<Drawing>) -> Result<Drawing, String> {
+    let (mut rows, wells) = build_rows(circuit, recipe, leaves, subcells)?;
+    let (channels, spans, outlines) = stack(&mut rows, &wells);
+    let left = outlines.iter().map(|outline| outline.x0).min().unwrap_or(0);
+    let mut routing = route::route(&rows, &channels, &spans, left)?;
+    let rings = outer_rings(recipe, &rows, &outlines, &mut routing)?;
+    let (instances, mut shapes) = assemble(circuit, &rows, &wells, &outlines, &routing)?;
+    let (ports, labels) = label(circuit, recipe, &routing, &mut shapes)?;
+    to_origin(circuit, recipe, Drawing {
+        name: circuit.name.clone(),
+        leaves: Vec::new(),
+        subcells: Vec::new(),
+        instances,
+        shapes,
+        labels,
+        ports,
+        bbox: Rect::new(0, 0, 0, 0),
+        channels: Vec::new(),
+        rings,
+        kelvin: None,
+    }, &rows, &outlines)
+}
+
+// every row of the recipe, checking that each device is placed exactly once
+fn build_rows(
+    circuit: &Circuit,
+    recipe: &Recipe,
+    leaves: &mut Leaves,
+    subcells: &mut Vec<Drawing>,
+) -> Result<(Vec<Vec<Item>>, Vec<bool>), String> {
     let mut placed: Vec<String> = Vec::new();
     let mut rows: Vec<Vec<Item>> = Vec::new();
     let mut wells: Vec<bool> = Vec::new();
     for kind in &recipe.rows {
-        let (row, well) = build_row(kind, circuit, recipe.kelvin.as_ref(), &mut leaves, &mut placed)?;
+        let (row, well) = match kind {
+            RowKind::Blocks(blocks) => (build_blocks(blocks, circuit, leaves, subcells, &mut placed)?, false),
+            _ => build_row(kind, circuit, recipe.kelvin.as_ref(), leaves, &mut placed)?,
+        };
         rows.push(row);
         wells.push(well);
     }
@@ -441,9 +507,57 @@ pub fn generate(circuit: &Circuit, recipe: &Recipe, folder: &Path) -> Result<Dra
             _ => return Err(format!("{} is in more than one row of the recipe", device.name())),
         }
     }
+    Ok((rows, wells))
+}
 
-    // rows and channels from the bottom up
-    let channels = route::channels(&rows);
+// a row of subcells and capacitors side by side, which need no ties of their own
+fn build_blocks(
+    blocks: &[Block],
+    circuit: &Circuit,
+    leaves: &mut Leaves,
+    subcells: &mut Vec<Drawing>,
+    placed: &mut Vec<String>,
+) -> Result<Vec<Item>, String> {
+    let mut items = Vec::new();
+    for block in blocks {
+        let name = block.device();
+        let device = circuit.device(name).ok_or_else(|| format!("{name} of the recipe is not in {}", circuit.name))?;
+        let item = match (block, device) {
+            (Block::Cell { recipe, .. }, Device::Inst(instance)) => {
+                let known = subcells.iter().position(|cell| cell.name == instance.cell.name);
+                let index = match known {
+                    Some(index) => index,
+                    None => {
+                        let drawing = draw(&instance.cell, &recipe(), leaves, subcells)?;
+                        subcells.push(drawing);
+                        subcells.len() - 1
+                    }
+                };
+                let cell = &subcells[index];
+                let pins: Vec<(String, Rect)> = cell
+                    .shapes
+                    .iter()
+                    .filter(|s| s.layer == layers::METAL2_PIN)
+                    .filter_map(|s| s.net.clone().map(|net| (net, s.rect)))
+                    .collect();
+                place::instance(instance, &cell.name, cell.bbox, &pins)?
+            }
+            (Block::Mim { .. }, Device::Cap(cap)) => {
+                let cell = leaves.get(&leaves::leaf_of(device).expect("a capacitor has a leaf").name)?;
+                place::mim(cap, &cell)?
+            }
+            (Block::Cell { .. }, _) => return Err(format!("{name} is drawn as a subcell but is no instance of a circuit")),
+            (Block::Mim { .. }, _) => return Err(format!("{name} is drawn as a MIM but is no capacitor")),
+        };
+        placed.push(name.to_string());
+        items.push(item);
+    }
+    Ok(place::line(items))
+}
+
+// rows and channels stacked from the bottom up: each channel's (bottom, top) and each row's outline
+fn stack(rows: &mut [Vec<Item>], wells: &[bool]) -> (Vec<route::Channel>, Vec<(i32, i32)>, Vec<Rect>) {
+    let channels = route::channels(rows);
     let mut spans = vec![(0, 0); channels.len()];
     let mut outlines = vec![Rect::new(0, 0, 0, 0); rows.len()];
     let mut y = 0;
@@ -453,7 +567,7 @@ pub fn generate(circuit: &Circuit, recipe: &Recipe, folder: &Path) -> Result<Dra
         if index > 0 {
             let row = std::mem::take(&mut rows[index - 1]);
             let margin = if wells[index - 1] { WELL_MARGIN } else { 0 };
-            let outline = bounding(row.iter().map(|item| &item.footprint)).expect("a row holds its ties");
+            let outline = bounding(row.iter().map(|item| &item.footprint)).expect("a row holds at least one item");
             let outline = Rect::new(outline.x0 - margin, outline.y0 - margin, outline.x1 + margin, outline.y1 + margin);
             let dy = y - outline.y0;
             rows[index - 1] = row.into_iter().map(|item| item.moved(0, dy)).collect();
@@ -461,28 +575,39 @@ pub fn generate(circuit: &Circuit, recipe: &Recipe, folder: &Path) -> Result<Dra
             y += outline.height();
         }
     }
-    let left = outlines.iter().map(|outline| outline.x0).min().unwrap_or(0);
-    let mut routing = route::route(&rows, &channels, &spans, left)?;
+    (channels, spans, outlines)
+}
 
-    // the rings around the cell, each tied by the Metal2 tracks of its net led out to its left side
+// the rings around the cell, each tied by the Metal2 tracks of its net led out to its left side,
+// after the groups' own rings
+fn outer_rings(recipe: &Recipe, rows: &[Vec<Item>], outlines: &[Rect], routing: &mut route::Routing) -> Result<Vec<Ring>, String> {
     let mut inside = bounding(outlines.iter().chain(routing.shapes.iter().map(|s| &s.rect))).expect("a cell holds rows");
     let mut rings: Vec<Ring> = rows.iter().flatten().flat_map(|item| item.rings.iter().cloned()).collect();
     for outer in &recipe.outer {
         let ring = ring::outside(outer.name, outer.tie, outer.net, &inside, OUTER_GAP);
         let x = ring.centre.x0;
-        if route::lead_left(&mut routing, outer.net, x) == 0 {
+        if route::lead_left(routing, outer.net, x) == 0 {
             return Err(format!("the ring {} has no Metal2 track of {} to tie it", outer.name, outer.net));
         }
         inside = ring.outline();
         routing.shapes.extend(ring.shapes());
         rings.push(ring);
     }
+    Ok(rings)
+}
 
-    // the top cell
+// the placed leaves and subcells and every own shape, with the spacing of known nets judged
+fn assemble(
+    circuit: &Circuit,
+    rows: &[Vec<Item>],
+    wells: &[bool],
+    outlines: &[Rect],
+    routing: &route::Routing,
+) -> Result<(Vec<Placed>, Vec<Shape>), String> {
     let mut instances = Vec::new();
     let mut shapes = Vec::new();
     let mut known = Vec::new();
-    for ((row, well), outline) in rows.iter().zip(&wells).zip(&outlines) {
+    for ((row, well), outline) in rows.iter().zip(wells).zip(outlines) {
         if *well {
             shapes.push(Shape::new(layers::NWELL, *outline, None));
         }
@@ -498,8 +623,17 @@ pub fn generate(circuit: &Circuit, recipe: &Recipe, folder: &Path) -> Result<Dra
     if let Some(fault) = route::spacing_fault(&known) {
         return Err(format!("routing of {} failed: {fault}", circuit.name));
     }
+    Ok((instances, shapes))
+}
 
-    // ports and labels
+// port directions, Metal2 pins on every track of a port, and a label on one track of every
+// port and named net
+fn label(
+    circuit: &Circuit,
+    recipe: &Recipe,
+    routing: &route::Routing,
+    shapes: &mut Vec<Shape>,
+) -> Result<(Vec<(String, Direction)>, Vec<Label>), String> {
     let mut ports = Vec::new();
     for port in &circuit.ports {
         let direction = recipe
@@ -528,52 +662,50 @@ pub fn generate(circuit: &Circuit, recipe: &Recipe, folder: &Path) -> Result<Dra
             labels.push(Label { text: net.to_string(), layer: layers::METAL2_PIN, x, y });
         }
     }
+    Ok((ports, labels))
+}
 
-    // lower left corner to the origin
-    let mut outline: Vec<Rect> = outlines.clone();
-    outline.extend(shapes.iter().map(|s| s.rect));
+// moves the lower left corner to the origin, and takes the channels and Kelvin marks along
+fn to_origin(circuit: &Circuit, recipe: &Recipe, mut drawing: Drawing, rows: &[Vec<Item>], outlines: &[Rect]) -> Result<Drawing, String> {
+    let mut outline: Vec<Rect> = outlines.to_vec();
+    outline.extend(drawing.shapes.iter().map(|s| s.rect));
     let bbox = bounding(&outline).expect("a drawing holds shapes");
     let (dx, dy) = (-bbox.x0, -bbox.y0);
-    for placed in &mut instances {
+    for placed in &mut drawing.instances {
         placed.at = placed.at.moved(dx, dy);
     }
-    for shape in &mut shapes {
+    for shape in &mut drawing.shapes {
         shape.rect = shape.rect.moved(dx, dy);
     }
-    for label in &mut labels {
+    for label in &mut drawing.labels {
         label.x += dx;
         label.y += dy;
     }
-    let channels = rows
+    drawing.bbox = bbox.moved(dx, dy);
+    drawing.channels = rows
         .iter()
         .flatten()
         .flat_map(|item| item.channels.iter().map(|(name, c)| (name.clone(), c.moved(dx, dy))))
         .collect();
-    let rings = rings.iter().map(|ring| ring.moved(dx, dy)).collect();
+    drawing.rings = drawing.rings.iter().map(|ring| ring.moved(dx, dy)).collect();
     let marked = |what: &str| -> Vec<Rect> {
         rows.iter().flatten().flat_map(|item| &item.marks).filter(|(m, _)| m == what).map(|(_, r)| r.moved(dx, dy)).collect()
     };
-    let kelvin = match &recipe.kelvin {
+    drawing.kelvin = match &recipe.kelvin {
         None => None,
         Some(k) => match marked(MARK_HEAD).as_slice() {
             [head] => Some(Kelvin { net: k.net.to_string(), head: *head, force: marked(MARK_FORCE), sense: marked(MARK_SENSE) }),
-            other => return Err(format!("the Kelvin net {} has {} heads, expected one rppd chain from it", k.net, other.len())),
+            other => {
+                return Err(format!(
+                    "the Kelvin net {} of {} has {} heads, expected one rppd chain from it",
+                    k.net,
+                    circuit.name,
+                    other.len()
+                ))
+            }
         },
     };
-
-    let cells = leaves.order.iter().map(|name| leaves.cells[name].clone()).collect();
-    Ok(Drawing {
-        name: circuit.name.clone(),
-        leaves: cells,
-        instances,
-        shapes,
-        labels,
-        ports,
-        bbox: bbox.moved(dx, dy),
-        channels,
-        rings,
-        kelvin,
-    })
+    Ok(drawing)
 }
 
 #[cfg(test)]

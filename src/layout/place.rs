@@ -1,8 +1,9 @@
 use super::geometry::{bounding, snap, Rect, Transform};
 use super::import::LeafCell;
-use super::ring::Ring;
+use super::item::{Item, Pin, Placed, Shape, Side, MARK_HEAD, PAD_HEIGHT, TRACK_END, TRACK_PITCH, TRACK_WIDTH, VIA};
 use crate::kit::layers::{self, Layer, M1_SPACE};
-use crate::netlist::{Circuit, Device, Mos, Net, Res};
+use crate::kit::GRID_NM;
+use crate::netlist::{Cap, Circuit, Device, Instance, Mos, Net, Res};
 
 // gate contact, in nm
 const CONT: i32 = 160;
@@ -15,94 +16,19 @@ pub const TIE_RUN: i32 = 10_000;
 const SEGMENT_GAP: i32 = 300;
 const DUMMY_JOG: i32 = 1000;
 const JOG_PIN: i32 = 300;
+const GRID: i32 = GRID_NM as i32;
+// a subcell's port pads sit this far above its outline, each tall enough for the least
+// Metal2 area of 0.144 um2
+const LAND_GAP: i32 = 600;
+const LAND_HEIGHT: i32 = 500;
 
-/// Which channel a pin is wired to: the one above its row or the one below.
-#[derive(Debug, Clone, Copy, PartialEq, Eq)]
-pub enum Side {
-    Up,
-    Down,
-}
-
-/// Metal1 of a terminal, where a vertical stub starts. A pin with `via` is left by a Via1 at
-/// its centre and a Metal2 wire instead, which only a ring crossing draws.
-#[derive(Debug, Clone, PartialEq)]
-pub struct Pin {
-    pub net: String,
-    pub rect: Rect,
-    pub side: Side,
-    pub via: bool,
-}
-
-impl Pin {
-    pub fn new(net: &str, rect: Rect, side: Side) -> Pin {
-        Pin { net: net.to_string(), rect, side, via: false }
-    }
-}
-
-#[derive(Debug, Clone, PartialEq)]
-pub struct Shape {
-    pub layer: Layer,
-    pub rect: Rect,
-    pub net: Option<String>,
-}
-
-impl Shape {
-    pub fn new(layer: Layer, rect: Rect, net: Option<&str>) -> Shape {
-        Shape { layer, rect, net: net.map(str::to_string) }
-    }
-}
-
-#[derive(Debug, Clone, PartialEq)]
-pub struct Placed {
-    pub leaf: String,
-    pub at: Transform,
-}
-
-/// Leaves and own shapes that move together: one device, one tie or one serpentine.
-#[derive(Debug, Clone)]
-pub struct Item {
-    pub name: String,
-    pub instances: Vec<Placed>,
-    pub shapes: Vec<Shape>,
-    /// leaf metal whose net is known, for the spacing check only
-    pub wires: Vec<Shape>,
-    pub pins: Vec<Pin>,
-    pub footprint: Rect,
-    /// the gate fingers of each transistor in the item by instance name, whose centre is the
-    /// device's centroid
-    pub channels: Vec<(String, Rect)>,
-    /// named rectangles that move with the item, such as the Kelvin head and terminals
-    pub marks: Vec<(String, Rect)>,
-    /// guard rings drawn around the item
-    pub rings: Vec<Ring>,
-}
-
-/// Marks of a Kelvin connection: the head contact, and the terminals of its force and sense wires.
-pub const MARK_HEAD: &str = "kelvin:head";
-pub const MARK_FORCE: &str = "kelvin:force";
-pub const MARK_SENSE: &str = "kelvin:sense";
-
-impl Item {
-    pub fn moved(mut self, dx: i32, dy: i32) -> Item {
-        for placed in &mut self.instances {
-            placed.at = placed.at.moved(dx, dy);
-        }
-        for shape in self.shapes.iter_mut().chain(self.wires.iter_mut()) {
-            shape.rect = shape.rect.moved(dx, dy);
-        }
-        for pin in &mut self.pins {
-            pin.rect = pin.rect.moved(dx, dy);
-        }
-        self.footprint = self.footprint.moved(dx, dy);
-        for (_, rect) in self.channels.iter_mut().chain(self.marks.iter_mut()) {
-            *rect = rect.moved(dx, dy);
-        }
-        for ring in &mut self.rings {
-            *ring = ring.moved(dx, dy);
-        }
-        self
-    }
-}
+// a MIM's via stacks: pads on every metal, their vias 0.22 um apart, TopVia1 and the strap from
+// the top plate at TopMetal1's least width, and the stacks this far above the Metal5 plate
+const STACK: i32 = 1000;
+const STACK_VIA_SPACE: i32 = 220;
+const TOP_VIA: i32 = 420;
+const STRAP: i32 = 1640;
+const STACK_GAP: i32 = 1000;
 
 /// A transistor with fingers upright, source and drain wired down and the gate wired up
 /// through a poly bar over the fingers.
@@ -189,8 +115,8 @@ pub struct Link<'a> {
     pub to: Net,
 }
 
-/// Every rppd of `circuit` as one series chain from net `start`. A net between two links
-/// must join exactly those two and nothing else.
+/// The rppd segments of `circuit` in series from net `start`, up to the first net that joins
+/// anything but the two links beside it.
 pub fn chain<'a>(circuit: &'a Circuit, start: &str) -> Result<Vec<Link<'a>>, String> {
     let resistors: Vec<&Res> = circuit
         .devices
@@ -234,9 +160,6 @@ pub fn chain<'a>(circuit: &'a Circuit, start: &str) -> Result<Vec<Link<'a>>, Str
             break;
         }
         net = to;
-    }
-    if let Some(left) = resistors.iter().find(|r| !links.iter().any(|l| l.device.name == r.name)) {
-        return Err(format!("{} is not in the rppd chain from {start}", left.name));
     }
     Ok(links)
 }
@@ -307,24 +230,31 @@ pub fn serpentine(links: &[Link], cell: &LeafCell, dummy: Option<&str>, sense: O
 
     let first = links[0].from.name();
     let head = ends[0].0;
-    let mut top_pin = head;
-    if let Some((net, (low_left, low_right), (high_left, high_right))) = dummies {
-        // the top dummy sits right above the first head, so that head is led out sideways
-        // before it is wired up; the jog only abuts the head, so that a sense wire that
-        // leaves the head by a via meets it at the head alone
-        let away = if head.x0 < body.x0 - outline.x0 { -1 } else { 1 };
-        let jog = if away < 0 {
+    let (tail, end) = (ends[last].1, links[last].to.name());
+    let (mut top_pin, mut bottom_pin) = (head, tail);
+    // a head sideways by a jog that only abuts it, so that a sense wire that leaves the head by
+    // a via meets it at the head alone; the jog's far end is where the head is wired
+    let mut lead = |head: Rect, net: &str| {
+        let jog = if head.x0 < body.x0 - outline.x0 {
             Rect::new(head.x0 - DUMMY_JOG, head.y0, head.x0, head.y1)
         } else {
             Rect::new(head.x1, head.y0, head.x1 + DUMMY_JOG, head.y1)
         };
-        item.shapes.push(Shape::new(layers::METAL1, jog, Some(first)));
+        item.shapes.push(Shape::new(layers::METAL1, jog, Some(net)));
         item.footprint = item.footprint.union(&jog);
-        top_pin = if away < 0 {
+        if jog.x1 == head.x0 {
             Rect::new(jog.x0, jog.y0, jog.x0 + JOG_PIN, jog.y1)
         } else {
             Rect::new(jog.x1 - JOG_PIN, jog.y0, jog.x1, jog.y1)
-        };
+        }
+    };
+    if let Some((net, (low_left, low_right), (high_left, high_right))) = dummies {
+        // the dummies sit right above the first head and right below the last, so the first
+        // is led out before it is wired up, and the last too unless it is on the dummies' net
+        top_pin = lead(head, first);
+        if end != net {
+            bottom_pin = lead(tail, end);
+        }
         for (head, side) in [(low_left, Side::Down), (low_right, Side::Down), (high_left, Side::Up), (high_right, Side::Up)] {
             item.wires.push(Shape::new(layers::METAL1, head, Some(net)));
             item.pins.push(Pin::new(net, head, side));
@@ -338,8 +268,131 @@ pub fn serpentine(links: &[Link], cell: &LeafCell, dummy: Option<&str>, sense: O
         item.marks.push((MARK_HEAD.to_string(), head));
     }
     item.pins.push(Pin::new(first, top_pin, Side::Up));
-    item.pins.push(Pin::new(links[last].to.name(), ends[last].1, Side::Down));
+    item.pins.push(Pin::new(end, bottom_pin, Side::Down));
     Ok(item)
+}
+
+/// Items side by side, ITEM_GAP apart, on one baseline, with no ties between them.
+pub fn line(items: Vec<Item>) -> Vec<Item> {
+    let mut placed = Vec::new();
+    let mut x = 0;
+    for item in items {
+        put(item, &mut placed, &mut x);
+    }
+    placed
+}
+
+/// The top cell `cell` of another circuit, placed whole for `instance`. Each port is brought up
+/// from a Via2 on one of its Metal2 `pins` (in the cell's own nm, by port name) on a Metal3
+/// column to a pad just above `bbox`, where a Via2 and a Via1 take it down to Metal1. The
+/// columns keep the track pitch, so that the pads above the cell do not meet.
+pub fn instance(instance: &Instance, cell: &str, bbox: Rect, pins: &[(String, Rect)]) -> Result<Item, String> {
+    let land = bbox.y1 + LAND_GAP + LAND_HEIGHT / 2;
+    let mut columns: Vec<i32> = Vec::new();
+    let mut item = Item {
+        name: instance.name.clone(),
+        instances: vec![Placed { leaf: cell.to_string(), at: Transform::shift(0, 0) }],
+        shapes: Vec::new(),
+        wires: Vec::new(),
+        pins: Vec::new(),
+        footprint: bbox,
+        channels: Vec::new(),
+        marks: Vec::new(),
+        rings: Vec::new(),
+    };
+    if instance.pins.len() != instance.cell.ports.len() {
+        return Err(format!("{} has {} pins for the {} ports of {cell}", instance.name, instance.pins.len(), instance.cell.ports.len()));
+    }
+    for (port, net) in instance.cell.ports.iter().zip(&instance.pins) {
+        let mut tracks: Vec<&Rect> = pins.iter().filter(|(name, _)| name == port.name()).map(|(_, r)| r).collect();
+        if tracks.is_empty() {
+            return Err(format!("port {} of {cell} has no Metal2 pin", port.name()));
+        }
+        // the track nearest the top gives the shortest column
+        tracks.sort_by_key(|r| -r.y1);
+        let free = |x: i32| columns.iter().all(|c| (c - x).abs() >= TRACK_PITCH);
+        let found = tracks.iter().find_map(|track| {
+            let (low, high) = (track.x0 + TRACK_END, track.x1 - TRACK_END);
+            (0..).map(|k| snap(low) + k * GRID).take_while(|x| *x <= high).find(|x| free(*x)).map(|x| (x, *track))
+        });
+        let Some((x, track)) = found else {
+            return Err(format!("port {} of {cell} has no free column on its Metal2 pins", port.name()));
+        };
+        columns.push(x);
+        let y = track.centre_y();
+        let wire = Some(net.name());
+        item.shapes.push(Shape::new(layers::VIA2, Rect::centred(x, y, VIA, VIA), None));
+        let column = Rect::new(x - TRACK_WIDTH / 2, y - PAD_HEIGHT / 2, x + TRACK_WIDTH / 2, land + LAND_HEIGHT / 2);
+        item.shapes.push(Shape::new(layers::METAL3, column, wire));
+        let pad = Rect::centred(x, land, TRACK_WIDTH, LAND_HEIGHT);
+        item.shapes.push(Shape::new(layers::VIA2, Rect::centred(x, land, VIA, VIA), None));
+        item.shapes.push(Shape::new(layers::METAL2, pad, wire));
+        item.shapes.push(Shape::new(layers::VIA1, Rect::centred(x, land, VIA, VIA), None));
+        item.shapes.push(Shape::new(layers::METAL1, pad, wire));
+        item.footprint = item.footprint.union(&pad);
+        item.pins.push(Pin::new(net.name(), pad, Side::Up));
+    }
+    Ok(item)
+}
+
+/// A MIM capacitor with both plates brought down to Metal1 pads above it: the bottom plate
+/// (Metal5) through a tab at its left end, the top plate (TopMetal1) through a strap at its
+/// right end onto a Metal5 island of its own. Each stack has a pad on every metal from
+/// Metal1 up, joined by arrays of vias.
+pub fn mim(cap: &Cap, cell: &LeafCell) -> Result<Item, String> {
+    let one = |layer: Layer, what: &str| {
+        bounding(&cell.on(layer)).ok_or_else(|| format!("{}: leaf {} has no {what}", cap.name, cell.name))
+    };
+    let (plate, top) = (one(layers::METAL5, "Metal5 plate")?, one(layers::TOPMETAL1, "TopMetal1 plate")?);
+    let y = plate.y1 + STACK_GAP + STACK / 2;
+    let (left, right) = (plate.x0 + STACK / 2, top.x1 - STRAP / 2);
+    let mut item = Item {
+        name: cap.name.clone(),
+        instances: vec![Placed { leaf: cell.name.clone(), at: Transform::shift(0, 0) }],
+        shapes: Vec::new(),
+        wires: Vec::new(),
+        pins: Vec::new(),
+        footprint: cell.bbox(),
+        channels: Vec::new(),
+        marks: Vec::new(),
+        rings: Vec::new(),
+    };
+
+    // bottom plate: a Metal5 tab up from the plate
+    let bottom = Some(cap.bottom.name());
+    let tab = Rect::new(left - STACK / 2, plate.y1 - STACK / 2, left + STACK / 2, y + STACK / 2);
+    item.shapes.push(Shape::new(layers::METAL5, tab, bottom));
+    item.shapes.extend(via_stack(left, y, bottom));
+
+    // top plate: a TopMetal1 strap over the plate's edge onto its own Metal5 island
+    let wire = Some(cap.top.name());
+    let strap = Rect::new(right - STRAP / 2, top.y1 - STRAP, right + STRAP / 2, y + STRAP / 2);
+    item.shapes.push(Shape::new(layers::TOPMETAL1, strap, wire));
+    item.shapes.push(Shape::new(layers::TOPVIA1, Rect::centred(right, y, TOP_VIA, TOP_VIA), None));
+    item.shapes.extend(via_stack(right, y, wire));
+
+    for (x, net) in [(left, cap.bottom.name()), (right, cap.top.name())] {
+        let pad = Rect::centred(x, y, STACK, STACK);
+        item.footprint = item.footprint.union(&pad).union(&strap);
+        item.pins.push(Pin::new(net, pad, Side::Up));
+    }
+    Ok(item)
+}
+
+// square pads on Metal1 to Metal5 at (x, y), each pair joined by a 2 by 2 via array
+fn via_stack(x: i32, y: i32, net: Option<&str>) -> Vec<Shape> {
+    let pad = Rect::centred(x, y, STACK, STACK);
+    let mut shapes: Vec<Shape> = [layers::METAL1, layers::METAL2, layers::METAL3, layers::METAL4, layers::METAL5]
+        .into_iter()
+        .map(|layer| Shape::new(layer, pad, net))
+        .collect();
+    let half = (VIA + STACK_VIA_SPACE) / 2;
+    for via in [layers::VIA1, layers::VIA2, layers::VIA3, layers::VIA4] {
+        for (dx, dy) in [(-half, -half), (half, -half), (-half, half), (half, half)] {
+            shapes.push(Shape::new(via, Rect::centred(x + dx, y + dy, VIA, VIA), None));
+        }
+    }
+    shapes
 }
 
 /// Items side by side, ITEM_GAP apart, merged into one item named `name`. Their channels are
@@ -508,7 +561,7 @@ mod tests {
     }
 
     #[test]
-    fn chain_refuses_a_branch_and_a_missing_start() {
+    fn chain_refuses_a_branch_and_a_missing_start_and_ends_at_a_tap() {
         let (top, a) = (Net::new("TOP"), Net::new("A"));
         let vss: Rail<PSub> = Rail::new("VSS");
         let mut fork = Circuit::new("fork", &[vss.net(), &top]);
@@ -516,8 +569,8 @@ mod tests {
         fork.add(Rppd::<500, 2000, 0>::new("R2", ResPins { p: &top, n: vss.net(), b: &vss }));
         let err = chain(&fork, "TOP").unwrap_err();
         assert!(err.contains("net TOP joins 2 rppd segments"), "{err}");
-        let err = chain(&ladder(true), "TOP").unwrap_err();
-        assert!(err.contains("R2 is not in the rppd chain from TOP"), "{err}");
+        let stops: Vec<String> = chain(&ladder(true), "TOP").unwrap().iter().map(|l| l.device.name.clone()).collect();
+        assert_eq!(stops, ["R1"], "a net that joins three segments ends the chain");
         let err = chain(&ladder(false), "NOWHERE").unwrap_err();
         assert!(err.contains("no rppd starts at net NOWHERE"), "{err}");
     }

@@ -3,119 +3,15 @@
 //! carried over the band on Metal2, so that the band's Metal1 is never cut.
 
 use super::geometry::{snap, Rect};
+use super::item::{Item, Pin, Ring, Shape, Side, METAL, CONT_PITCH, PAD_HEIGHT, PAD_LEAST, STUB_MOST, TRACK_WIDTH, VIA};
 use super::leaves::Tie;
-use super::place::{Item, Pin, Shape, Side};
-use super::route::{PAD_HEIGHT, PAD_LEAST, STUB_MOST, TRACK_WIDTH, VIA};
 use crate::kit::layers;
-
-// the band, in nm
-pub const ACTIV: i32 = 440;
-/// Metal1 over the contacts, kept at 0.28 um so that the wide-metal spacing (lines wider than
-/// 0.3 um) does not apply to it
-pub const METAL: i32 = 280;
-const CONT: i32 = 160;
-/// 0.16 um contacts 0.18 um apart, the kit's least pitch
-pub const CONT_PITCH: i32 = 340;
-// pSD beyond the p+ band (pSD.c1 asks for 0.03 um) and NWell beyond the n+ band, as the kit's ntap1
-const PSD_OVER: i32 = 50;
-const NWELL_OVER: i32 = 240;
 
 // a crossing: its first pad this far from the enclosed item, and every pad 0.22 um from the band
 const PAD_GAP: i32 = 200;
 const WIDE_SPACE: i32 = 220;
 /// From the enclosed item to the inner edge of the band's Metal1
 pub const INNER: i32 = PAD_GAP + PAD_HEIGHT + WIDE_SPACE;
-
-/// One ring: its name, what it guards (a matched group or the whole cell), its diffusion and its rail.
-#[derive(Debug, Clone, PartialEq)]
-pub struct Ring {
-    pub name: String,
-    pub guards: String,
-    pub tie: Tie,
-    pub net: String,
-    /// the centre line of the band; every side is a whole number of contact pitches long, and a
-    /// contact sits at every pitch
-    pub centre: Rect,
-}
-
-impl Ring {
-    pub fn moved(&self, dx: i32, dy: i32) -> Ring {
-        Ring { centre: self.centre.moved(dx, dy), ..self.clone() }
-    }
-
-    fn implant_half(&self) -> i32 {
-        match self.tie {
-            Tie::Substrate => ACTIV / 2 + PSD_OVER,
-            Tie::Well => ACTIV / 2 + NWELL_OVER,
-        }
-    }
-
-    /// The outer edge of the ring's pSD or NWell.
-    pub fn outline(&self) -> Rect {
-        grow(&self.centre, self.implant_half())
-    }
-
-    /// The area of the band out to its pSD or NWell edges, in um2.
-    pub fn area_um2(&self) -> f64 {
-        let half = self.implant_half();
-        let (outer, inner) = (grow(&self.centre, half), grow(&self.centre, -half));
-        let area = |r: &Rect| f64::from(r.width()) * f64::from(r.height()) / 1e6;
-        area(&outer) - area(&inner)
-    }
-
-    /// The inner edge of the band's Metal1: everything the ring encloses lies within it.
-    pub fn inside(&self) -> Rect {
-        grow(&self.centre, -METAL / 2)
-    }
-
-    /// Every contact of the band, corners once.
-    pub fn contacts(&self) -> Vec<Rect> {
-        let c = &self.centre;
-        let (nx, ny) = (c.width() / CONT_PITCH, c.height() / CONT_PITCH);
-        let mut at: Vec<(i32, i32)> = Vec::new();
-        for k in 0..=nx {
-            at.push((c.x0 + k * CONT_PITCH, c.y0));
-            at.push((c.x0 + k * CONT_PITCH, c.y1));
-        }
-        for k in 1..ny {
-            at.push((c.x0, c.y0 + k * CONT_PITCH));
-            at.push((c.x1, c.y0 + k * CONT_PITCH));
-        }
-        at.into_iter().map(|(x, y)| Rect::centred(x, y, CONT, CONT)).collect()
-    }
-
-    /// Diffusion, implant or well, contacts and Metal1 of the band, each side one rectangle.
-    pub fn shapes(&self) -> Vec<Shape> {
-        let mut shapes = Vec::new();
-        let mut band = |layer, half: i32, net: Option<&str>| {
-            for side in sides(&self.centre, half) {
-                shapes.push(Shape::new(layer, side, net));
-            }
-        };
-        band(layers::ACTIV, ACTIV / 2, None);
-        band(layers::METAL1, METAL / 2, Some(self.net.as_str()));
-        match self.tie {
-            Tie::Substrate => band(layers::PSD, self.implant_half(), None),
-            Tie::Well => band(layers::NWELL, self.implant_half(), None),
-        }
-        shapes.extend(self.contacts().into_iter().map(|r| Shape::new(layers::CONT, r, None)));
-        shapes
-    }
-}
-
-fn grow(rect: &Rect, by: i32) -> Rect {
-    Rect::new(rect.x0 - by, rect.y0 - by, rect.x1 + by, rect.y1 + by)
-}
-
-// top, bottom, left and right of a band `half` either side of the centre line
-fn sides(c: &Rect, half: i32) -> [Rect; 4] {
-    [
-        Rect::new(c.x0 - half, c.y1 - half, c.x1 + half, c.y1 + half),
-        Rect::new(c.x0 - half, c.y0 - half, c.x1 + half, c.y0 + half),
-        Rect::new(c.x0 - half, c.y0 - half, c.x0 + half, c.y1 + half),
-        Rect::new(c.x1 - half, c.y0 - half, c.x1 + half, c.y1 + half),
-    ]
-}
 
 /// The centre line of a ring whose band Metal1 lies at least `clearance` outside `inside`,
 /// each side rounded up to whole contact pitches.
@@ -194,6 +90,7 @@ pub fn enclose(mut item: Item, name: &str, guards: &str, tie: Tie, net: &str) ->
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::layout::item::{grow, sides};
 
     fn ring(tie: Tie, centre: Rect) -> Ring {
         Ring { name: "r".into(), guards: "g".into(), tie, net: "VSS".into(), centre }
@@ -225,36 +122,6 @@ mod tests {
             assert!(inner.x0 > -600 - CONT_PITCH, "{tie:?} {inner:?}");
             assert_eq!(r.guards, "cell");
         }
-    }
-
-    #[test]
-    fn contacts_run_all_round_at_the_least_spacing_and_never_overlap() {
-        let r = ring(Tie::Well, Rect::new(0, 0, 4 * CONT_PITCH, 2 * CONT_PITCH));
-        let contacts = r.contacts();
-        assert_eq!(contacts.len(), 2 * 5 + 2);
-        for (i, a) in contacts.iter().enumerate() {
-            for b in &contacts[i + 1..] {
-                assert!(a.gap(b) >= 180, "{a:?} {b:?}");
-            }
-            let metal = r.shapes().into_iter().filter(|s| s.layer == layers::METAL1).map(|s| s.rect).collect::<Vec<_>>();
-            assert!(metal.iter().any(|m| m.x0 <= a.x0 && a.x1 <= m.x1 && m.y0 <= a.y0 && a.y1 <= m.y1));
-        }
-    }
-
-    #[test]
-    fn the_implant_follows_the_diffusion() {
-        let c = Rect::new(0, 0, 3400, 3400);
-        let p = ring(Tie::Substrate, c);
-        let n = ring(Tie::Well, c);
-        assert!(p.shapes().iter().any(|s| s.layer == layers::PSD));
-        assert!(!p.shapes().iter().any(|s| s.layer == layers::NWELL));
-        assert!(n.shapes().iter().any(|s| s.layer == layers::NWELL));
-        assert!(!n.shapes().iter().any(|s| s.layer == layers::PSD));
-        assert_eq!(p.outline(), Rect::new(-270, -270, 3670, 3670));
-        // 3.94 um square less 2.86 um square, and 4.32 less 2.48 for the well's 0.92 um band
-        assert!((p.area_um2() - (3.94 * 3.94 - 2.86 * 2.86)).abs() < 1e-9);
-        assert!((n.area_um2() - (4.32 * 4.32 - 2.48 * 2.48)).abs() < 1e-9);
-        assert_eq!(n.outline(), Rect::new(-460, -460, 3860, 3860));
     }
 
     fn device() -> Item {

@@ -1,20 +1,10 @@
 use std::collections::BTreeMap;
 
 use super::geometry::{bounding, snap, Rect};
-use super::place::{Item, Shape, Side};
+use super::item::{Item, Shape, Side, CHANNEL_LEAST, CLEARANCE, PAD_HEIGHT, PAD_LEAST, STUB_MOST, TRACK_END, TRACK_PITCH, TRACK_WIDTH, VIA};
 use crate::kit::layers::{self, M1_SPACE, M2_SPACE};
 
-// routing, in nm: Metal1 runs vertically, Metal2 horizontally
-pub const TRACK_WIDTH: i32 = 300;
-pub const TRACK_PITCH: i32 = 560;
-pub const TRACK_END: i32 = 150;
 const TRACK_LEAST: i32 = 600;
-pub const VIA: i32 = 190;
-pub const PAD_HEIGHT: i32 = 290;
-pub const PAD_LEAST: i32 = 210;
-pub const STUB_MOST: i32 = 300;
-pub const CLEARANCE: i32 = 450;
-pub const CHANNEL_LEAST: i32 = 1500;
 const SPINE_WIDTH: i32 = 300;
 const SPINE_PITCH: i32 = 560;
 const SPINE_GAP: i32 = 1200;

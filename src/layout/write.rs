@@ -6,7 +6,7 @@ use lef21::{
 
 use super::geometry::Rect;
 use super::{Direction, Drawing};
-use crate::kit::layers;
+use crate::kit::layers::{self, Layer};
 
 pub fn boundary(layer: (i16, i16), rect: &Rect) -> GdsElement {
     GdsElement::GdsBoundary(GdsBoundary {
@@ -23,7 +23,8 @@ pub fn boundary(layer: (i16, i16), rect: &Rect) -> GdsElement {
     })
 }
 
-/// The drawing as GDS: the top cell placing one structure per leaf.
+/// The drawing as GDS: one structure per leaf, then the top cells of the subcells, then the
+/// top cell.
 pub fn gds(drawing: &Drawing) -> Result<Vec<u8>, String> {
     let mut library = GdsLibrary::new(drawing.name.as_str());
     library.units = GdsUnits::new(1e-3, 1e-9);
@@ -32,6 +33,14 @@ pub fn gds(drawing: &Drawing) -> Result<Vec<u8>, String> {
         cell.elems = leaf.elements.clone();
         library.structs.push(cell);
     }
+    for subcell in &drawing.subcells {
+        library.structs.push(top_cell(subcell));
+    }
+    library.structs.push(top_cell(drawing));
+    stream(&library)
+}
+
+fn top_cell(drawing: &Drawing) -> GdsStruct {
     let mut top = GdsStruct::new(drawing.name.as_str());
     for placed in &drawing.instances {
         top.elems.push(GdsElement::GdsStructRef(GdsStructRef {
@@ -53,8 +62,7 @@ pub fn gds(drawing: &Drawing) -> Result<Vec<u8>, String> {
             ..Default::default()
         }));
     }
-    library.structs.push(top);
-    stream(&library)
+    top
 }
 
 /// The bytes of `library`, with fixed dates.
@@ -83,6 +91,20 @@ fn fix_dates(bytes: &mut [u8]) {
         }
         at += length;
     }
+}
+
+const UPPER: [(Layer, &str); 4] =
+    [(layers::METAL3, "Metal3"), (layers::METAL4, "Metal4"), (layers::METAL5, "Metal5"), (layers::TOPMETAL1, "TopMetal1")];
+
+// the own shapes of every subcell where the drawing places it
+fn subcell_shapes(drawing: &Drawing) -> Vec<(Layer, Rect)> {
+    let mut shapes = Vec::new();
+    for placed in &drawing.instances {
+        if let Some(cell) = drawing.subcells.iter().find(|cell| cell.name == placed.leaf) {
+            shapes.extend(cell.shapes.iter().map(|s| (s.layer, placed.at.rect(&s.rect))));
+        }
+    }
+    shapes
 }
 
 fn micron(nm: i32) -> LefDecimal {
@@ -141,14 +163,27 @@ pub fn lef(drawing: &Drawing) -> Result<String, String> {
     }
 
     // a port's Metal2 that is not under its pin, such as a jumper over a guard ring, is obstruction
-    let pinned = |shape: &super::place::Shape| {
+    let pinned = |shape: &super::item::Shape| {
         drawing.shapes.iter().any(|p| p.layer == layers::METAL2_PIN && p.net == shape.net && p.rect == shape.rect)
     };
-    let blocked: Vec<Rect> =
+    let mut blocked: Vec<Rect> =
         drawing.shapes.iter().filter(|s| s.layer == layers::METAL2 && !pinned(s)).map(|s| s.rect).collect();
+    let inner = subcell_shapes(drawing);
+    blocked.extend(inner.iter().filter(|(layer, _)| *layer == layers::METAL2).map(|(_, rect)| *rect));
     cell.obs.push(on_layer("Metal1", &[drawing.bbox]));
     if !blocked.is_empty() {
         cell.obs.push(on_layer("Metal2", &blocked));
+    }
+
+    // the upper metals of subcells and leaves, such as a MIM's plates, block the whole cell
+    let leaf_layers: Vec<Layer> = drawing.leaves.iter().flat_map(|leaf| leaf.shapes.iter().map(|(layer, _)| *layer)).collect();
+    for (layer, name) in UPPER {
+        let drawn = drawing.shapes.iter().any(|s| s.layer == layer)
+            || inner.iter().any(|(l, _)| *l == layer)
+            || leaf_layers.contains(&layer);
+        if drawn {
+            cell.obs.push(on_layer(name, &[drawing.bbox]));
+        }
     }
 
     let mut library = LefLibrary::new();

@@ -1,5 +1,6 @@
 //! The resistive-feedback low-noise amplifier, biased by an `iref` instance.
 
+pub mod layout;
 pub mod recipe;
 pub mod sizes;
 
@@ -36,7 +37,8 @@ pub fn circuit() -> Circuit {
         c.add(PmosUnit::new(&format!("MP_{unit}"), MosPins { d: &rfout, g: &pgate, s: vdd.net(), b: &vdd }));
     }
     c.add(Feedback::new("RF", ResPins { p: &rfout, n: &rfin, b: &vss }));
-    c.add(Coupling::new("CC", CapPins { top: &pgate, bottom: &rfin }));
+    // the Metal5 bottom plate, with the larger capacitance to the substrate, goes on the bias side
+    c.add(Coupling::new("CC", CapPins { top: &rfin, bottom: &pgate }));
 
     // RB feeds MB3's gate voltage to MP's gate
     let taps: Vec<Net> = (1..RB_SEGMENTS).map(|i| Net::new(&format!("NB{i}"))).collect();
@@ -99,7 +101,7 @@ mod tests {
             other => panic!("RF: {other:?}"),
         }
         match c.device("CC") {
-            Some(Device::Cap(cap)) => assert_eq!((cap.top.name(), cap.bottom.name()), ("PGATE", "RFIN")),
+            Some(Device::Cap(cap)) => assert_eq!((cap.top.name(), cap.bottom.name()), ("RFIN", "PGATE")),
             other => panic!("CC: {other:?}"),
         }
         let mut net = "PB".to_string();
