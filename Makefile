@@ -42,10 +42,12 @@ build:
 	cargo build --release --locked
 	$(TOOL) netlist iref
 	$(TOOL) netlist lna
-	$(TOOL) leaves iref
+	$(TOOL) leaves lna
 	mkdir -p build/leaf/tmp
-	TMPDIR=$(CURDIR)/build/leaf/tmp KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -rd leaves=build/leaf/iref.leaves -rd out=build/leaf -r scripts/leaf.py
+	# the LNA's list holds its iref instance's leaves too, so one KLayout run draws every leaf
+	TMPDIR=$(CURDIR)/build/leaf/tmp KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -rd leaves=build/leaf/lna.leaves -rd out=build/leaf -r scripts/leaf.py
 	$(TOOL) layout iref
+	$(TOOL) layout lna
 	$(TOOL) budget iref
 	mkdir -p build/osdi
 	openvaf views/iref.va -o build/osdi/iref.osdi
@@ -53,6 +55,7 @@ build:
 # the own layout rules stay out of build, so that a fault whose layout breaks them still builds
 check:
 	$(TOOL) check iref
+	$(TOOL) check lna
 
 signoff:
 	signoff run signoff/iref.toml
@@ -79,6 +82,7 @@ datasheet: venv
 
 picture:
 	klayout -zz -rd gds=build/gds/iref.gds -rd lyp=$(KLAYOUT_KIT)/tech/sg13g2.lyp -rd out=docs/iref-layout.png -r scripts/layout_png.py
+	klayout -zz -rd gds=build/gds/lna.gds -rd lyp=$(KLAYOUT_KIT)/tech/sg13g2.lyp -rd out=docs/lna-layout.png -r scripts/layout_png.py
 
 # a sample outside the band makes signoff sim exit 1 with every value written,
 # so its status is only printed and the report script judges the values.

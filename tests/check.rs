@@ -101,6 +101,8 @@ fn spacing_cases() -> Vec<(&'static str, Drawing)> {
         ("m2_past", drawing("m2_past", beside(layers::METAL2, 395, 235, 1005), vec![])),
         ("m1_10um_inside", drawing("m1_10um_inside", beside(m1, 10_005, 605, 10_005), vec![])),
         ("m1_10um_past", drawing("m1_10um_past", beside(m1, 10_005, 595, 10_005), vec![])),
+        ("tm1_inside", drawing("tm1_inside", beside(layers::TOPMETAL1, 1640, 1640, 1640), vec![])),
+        ("tm1_past", drawing("tm1_past", beside(layers::TOPMETAL1, 1640, 1635, 1640), vec![])),
         ("tm2_inside", drawing("tm2_inside", beside(layers::TOPMETAL2, 5005, 5005, 50_005), vec![])),
         ("tm2_past", drawing("tm2_past", beside(layers::TOPMETAL2, 5005, 4995, 50_005), vec![])),
         ("m1_two_nearer_first", drawing("m1_two_nearer_first", two(true), vec![])),
@@ -295,6 +297,7 @@ fn wide_spacing_is_judged_just_inside_and_just_past_each_limit() {
         ("m1_inside", "m1_past", "Metal1 beside 0.300 um wide", "0.215"),
         ("m2_inside", "m2_past", "Metal2 beside 0.390 um wide", "0.235"),
         ("m1_10um_inside", "m1_10um_past", "Metal1 beside 10.000 um wide", "0.595"),
+        ("tm1_inside", "tm1_past", "TopMetal1 beside 0.000 um wide", "1.635"),
         ("tm2_inside", "tm2_past", "TopMetal2 beside 5.000 um wide", "4.995"),
     ] {
         let rule = |name: &str| spacing(name).into_iter().find(|v| v.rule == title).unwrap_or_else(|| panic!("{name}: no {title}"));

@@ -4,7 +4,7 @@ use std::process::Command;
 use std::sync::OnceLock;
 
 use gds21::{GdsElement, GdsLibrary, GdsStruct};
-use kumbiasizer::blocks::iref;
+use kumbiasizer::blocks::{iref, lna};
 use kumbiasizer::kit::layers;
 use kumbiasizer::layout::geometry::Rect;
 use kumbiasizer::layout::leaves::Tie;
@@ -20,7 +20,8 @@ fn fixtures() -> PathBuf {
         .get_or_init(|| {
             let dir = std::env::temp_dir().join(format!("kz-layout-{}-drawn", std::process::id()));
             let _ = fs::remove_dir_all(&dir);
-            let run = kumbiasizer(&["leaves", "iref", "--out", dir.to_str().unwrap()], None);
+            // the LNA's list holds its iref instance's leaves too
+            let run = kumbiasizer(&["leaves", "lna", "--out", dir.to_str().unwrap()], None);
             assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
             let kit = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the folder that holds ihp-sg13g2");
             // the kit's PCell library writes fixed names under the temporary folder, so this run gets its own
@@ -31,7 +32,7 @@ fn fixtures() -> PathBuf {
                 .env("KLAYOUT_PATH", Path::new(&kit).join("ihp-sg13g2/libs.tech/klayout"))
                 .arg("-zz")
                 .arg("-rd")
-                .arg(format!("leaves={}", dir.join("iref.leaves").display()))
+                .arg(format!("leaves={}", dir.join("lna.leaves").display()))
                 .arg("-rd")
                 .arg(format!("out={}", dir.display()))
                 .arg("-r")
@@ -39,7 +40,7 @@ fn fixtures() -> PathBuf {
                 .output()
                 .expect("klayout must be on PATH");
             assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
-            fs::remove_file(dir.join("iref.leaves")).unwrap();
+            fs::remove_file(dir.join("lna.leaves")).unwrap();
             fs::remove_dir_all(&private).unwrap();
             dir
         })
@@ -504,7 +505,7 @@ fn every_ring_is_closed_and_contacted_all_round_in_the_gds() {
 // the Kelvin connection at the head of RREF
 
 fn flat_gds(drawing: &Drawing) -> Vec<((i16, i16), Rect)> {
-    flat::read(write::gds(drawing).unwrap(), "iref.gds", "iref").unwrap()
+    flat::read(write::gds(drawing).unwrap(), &format!("{}.gds", drawing.name), &drawing.name).unwrap()
 }
 
 #[test]
@@ -580,4 +581,100 @@ fn a_mirror_without_its_ring_fails_the_check() {
     let text = String::from_utf8_lossy(&out.stdout);
     assert_eq!(out.status.code(), Some(1), "{text}");
     assert!(text.contains("the ring of group mirror is missing or open"), "{text}");
+}
+
+fn lna_drawing() -> Drawing {
+    layout::generate(&lna::circuit(), &lna::layout::recipe(), &fixtures()).unwrap_or_else(|e| panic!("{e}"))
+}
+
+#[test]
+fn the_lna_places_iref_once_as_the_cell_that_iref_draws_alone() {
+    let (lna, iref) = (lna_drawing(), drawing());
+    let names: Vec<&str> = lna.subcells.iter().map(|cell| cell.name.as_str()).collect();
+    assert_eq!(names, ["iref"]);
+    let sub = &lna.subcells[0];
+    assert_eq!((&sub.instances, &sub.shapes, &sub.labels), (&iref.instances, &iref.shapes, &iref.labels));
+    assert_eq!(lna.instances.iter().filter(|placed| placed.leaf == "iref").count(), 1);
+
+    // the GDS holds the structure once, and holds it as iref's own GDS does
+    let own = GdsLibrary::from_bytes(write::gds(&iref).unwrap()).unwrap();
+    let library = GdsLibrary::from_bytes(write::gds(&lna).unwrap()).unwrap();
+    let cells: Vec<&GdsStruct> = library.structs.iter().filter(|s| s.name == "iref").collect();
+    assert_eq!(cells.len(), 1);
+    assert_eq!(cells[0].elems, top_cell(&own).elems);
+    let names: Vec<&str> = library.structs.iter().map(|s| s.name.as_str()).collect();
+    for leaf in &own.structs {
+        assert_eq!(names.iter().filter(|n| **n == leaf.name).count(), 1, "{}", leaf.name);
+    }
+}
+
+#[test]
+fn the_lna_ports_and_bias_nets_are_labelled_on_metal2_in_the_top_cell() {
+    let library = GdsLibrary::from_bytes(write::gds(&lna_drawing()).unwrap()).unwrap();
+    let top = library.structs.iter().find(|s| s.name == "lna").unwrap();
+    let metal = boxes(top);
+    for net in ["VDD", "VSS", "EN", "RFIN", "RFOUT", "IB", "PB", "PGATE"] {
+        let texts: Vec<&gds21::GdsTextElem> = top
+            .elems
+            .iter()
+            .filter_map(|element| match element {
+                GdsElement::GdsTextElem(t) if t.string == net => Some(t),
+                _ => None,
+            })
+            .collect();
+        assert!(!texts.is_empty(), "{net} has no label in the top cell");
+        for text in texts {
+            let under = metal.iter().any(|(layer, rect)| *layer == (10, 0) && rect.contains(text.xy.x, text.xy.y));
+            assert!(under, "{net} is on no Metal2");
+        }
+    }
+}
+
+// the reference device of a mirror next to the centre and its copies balancing it: one unit at
+// d and N copies at -d / N
+#[test]
+fn the_lna_groups_hold_their_units_round_one_centre() {
+    let drawing = lna_drawing();
+    let recipe = lna::layout::recipe();
+    let groups = recipe.groups();
+    let names: Vec<&str> = groups.iter().map(|(name, _)| *name).collect();
+    assert_eq!(names, ["core_p", "core_n", "bias"]);
+    for (group, order) in groups {
+        let offsets = layout::centroid_offsets(&drawing.channels, group, order).unwrap();
+        let pitch = {
+            let xs: Vec<i32> = order.iter().map(|unit| drawing.channels.iter().find(|(n, _)| n == unit).unwrap().1.x0).collect();
+            f64::from(xs[1] - xs[0])
+        };
+        let of = |device: &str| offsets.iter().find(|(d, _, _)| d == device).map(|(_, dx, dy)| (*dx, *dy)).unwrap();
+        let (reference, copy, copies) = match group {
+            "core_p" => ("MB3", "MP", lna::sizes::MP_UNITS),
+            "bias" => ("MB1", "MB2", lna::sizes::MB2_UNITS),
+            _ => {
+                let (dx, dy) = of("MN");
+                assert!(dx.abs() <= 5.0 && dy.abs() <= 5.0, "MN: {dx} {dy}");
+                continue;
+            }
+        };
+        let ((rx, ry), (cx, cy)) = (of(reference), of(copy));
+        assert!(rx.abs() <= pitch / 2.0 + 5.0 && ry.abs() <= 5.0 && cy.abs() <= 5.0, "{reference}: {rx} of a {pitch} nm pitch");
+        assert!((rx + copies as f64 * cx).abs() <= 5.0 * copies as f64, "{reference} {rx}, {copy} {cx}");
+    }
+}
+
+#[test]
+fn the_mim_plates_come_down_to_metal1_through_every_via() {
+    let drawing = lna_drawing();
+    let flat = flat_gds(&drawing);
+    let count = |layer: (i16, i16)| flat.iter().filter(|(l, _)| *l == layer).count();
+    // two stacks of 6 by 6 vias on each cut, and 4 by 4 TopVia1 on the top plate's stack alone;
+    // Via2 also brings up the iref instance's ports, and Via1 every routed pin
+    for via in [layers::VIA1, layers::VIA2] {
+        assert!(count(via) >= 72, "{via:?}: {}", count(via));
+    }
+    assert_eq!(count(layers::VIA3), 72);
+    assert_eq!(count(layers::VIA4), 72);
+    assert_eq!(count(layers::TOPVIA1), 16);
+    let cc = drawing.instances.iter().find(|p| p.leaf.starts_with("cmim_")).expect("CC is placed");
+    let plate = flat.iter().filter(|(l, _)| *l == layers::MIM).map(|(_, r)| *r).next().expect("a MIM box");
+    assert!(plate.x0 >= cc.at.dx && plate.y0 >= cc.at.dy, "{plate:?}");
 }

@@ -38,16 +38,19 @@ fn writes_lna_with_iref_as_a_subcircuit_before_it() {
     assert!(iref < lna);
     assert_eq!(text.matches(".subckt ").count(), 2);
     assert!(text.contains("\nX1 VDD VSS EN IB iref\n"));
-    assert!(text.lines().any(|line| line.starts_with("XCC PGATE RFIN cap_cmim ")));
+    assert!(text.lines().any(|line| line.starts_with("XCC RFIN PGATE cap_cmim ")));
     assert!(text.lines().all(|line| !line.contains(" m=")));
     std::fs::remove_dir_all(&out).unwrap();
 }
 
 #[test]
-fn a_block_without_a_layout_recipe_is_refused() {
-    let run = Command::new(env!("CARGO_BIN_EXE_kumbiasizer")).args(["check", "lna", "--gds", "build/gds"]).output().unwrap();
+fn a_block_whose_layout_is_not_built_cannot_be_judged() {
+    let out = scratch("unbuilt");
+    std::fs::create_dir_all(&out).unwrap();
+    let run = Command::new(env!("CARGO_BIN_EXE_kumbiasizer")).args(["check", "lna", "--gds"]).arg(&out).output().unwrap();
     assert_eq!(run.status.code(), Some(2));
-    assert!(String::from_utf8_lossy(&run.stderr).contains("has no layout recipe yet"));
+    assert!(String::from_utf8_lossy(&run.stderr).contains("lna.gds"), "{}", String::from_utf8_lossy(&run.stderr));
+    std::fs::remove_dir_all(&out).unwrap();
 }
 
 #[test]

@@ -15,7 +15,7 @@ pub struct Rule {
     pub space: i32,
 }
 
-pub const RULES: [Rule; 11] = [
+pub const RULES: [Rule; 12] = [
     Rule { name: "Metal1", layer: layers::METAL1, width: 300, run: 1000, space: 220 },
     Rule { name: "Metal1", layer: layers::METAL1, width: 10_000, run: 10_000, space: 600 },
     Rule { name: "Metal2", layer: layers::METAL2, width: 390, run: 1000, space: 240 },
@@ -26,6 +26,8 @@ pub const RULES: [Rule; 11] = [
     Rule { name: "Metal4", layer: layers::METAL4, width: 10_000, run: 10_000, space: 600 },
     Rule { name: "Metal5", layer: layers::METAL5, width: 390, run: 1000, space: 240 },
     Rule { name: "Metal5", layer: layers::METAL5, width: 10_000, run: 10_000, space: 600 },
+    // TopMetal1 has no wider spacing for wide lines, so its least space (TM1.b) holds at every width
+    Rule { name: "TopMetal1", layer: layers::TOPMETAL1, width: 0, run: 0, space: 1640 },
     Rule { name: "TopMetal2", layer: layers::TOPMETAL2, width: 5000, run: 50_000, space: 5000 },
 ];
 

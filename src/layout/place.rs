@@ -22,12 +22,18 @@ const GRID: i32 = GRID_NM as i32;
 const LAND_GAP: i32 = 600;
 const LAND_HEIGHT: i32 = 500;
 
-// a MIM's via stacks: pads on every metal, their vias 0.22 um apart, TopVia1 and the strap from
-// the top plate at TopMetal1's least width, and the stacks this far above the Metal5 plate
-const STACK: i32 = 1000;
-const STACK_VIA_SPACE: i32 = 220;
+// a MIM's via stacks: 6 by 6 cuts at the pitch that arrays over 3 by 3 need (V1.b1, Vn.b1)
+// on 3 um pads, 4 by 4 TopVia1 on a Metal5 island that encloses them by 0.23 um (TV1.c) under
+// a TopMetal1 strap that encloses them by 0.53 um (TV1.d), and the stacks 1 um clear of the
+// Metal5 plate (M5.e asks 0.24 um, which the kit's deck does not catch between two wide shapes)
+const STACK: i32 = 3000;
+const STACK_VIAS: i32 = 6;
+const STACK_VIA_PITCH: i32 = 480;
 const TOP_VIA: i32 = 420;
-const STRAP: i32 = 1640;
+const TOP_VIA_PITCH: i32 = 840;
+const TOP_VIAS: i32 = 4;
+const ISLAND: i32 = 3400;
+const STRAP: i32 = 4000;
 const STACK_GAP: i32 = 1000;
 
 /// A transistor with fingers upright, source and drain wired down and the gate wired up
@@ -344,7 +350,7 @@ pub fn mim(cap: &Cap, cell: &LeafCell) -> Result<Item, String> {
         bounding(&cell.on(layer)).ok_or_else(|| format!("{}: leaf {} has no {what}", cap.name, cell.name))
     };
     let (plate, top) = (one(layers::METAL5, "Metal5 plate")?, one(layers::TOPMETAL1, "TopMetal1 plate")?);
-    let y = plate.y1 + STACK_GAP + STACK / 2;
+    let y = plate.y1 + STACK_GAP + ISLAND / 2;
     let (left, right) = (plate.x0 + STACK / 2, top.x1 - STRAP / 2);
     let mut item = Item {
         name: cap.name.clone(),
@@ -368,7 +374,8 @@ pub fn mim(cap: &Cap, cell: &LeafCell) -> Result<Item, String> {
     let wire = Some(cap.top.name());
     let strap = Rect::new(right - STRAP / 2, top.y1 - STRAP, right + STRAP / 2, y + STRAP / 2);
     item.shapes.push(Shape::new(layers::TOPMETAL1, strap, wire));
-    item.shapes.push(Shape::new(layers::TOPVIA1, Rect::centred(right, y, TOP_VIA, TOP_VIA), None));
+    item.shapes.push(Shape::new(layers::METAL5, Rect::centred(right, y, ISLAND, ISLAND), wire));
+    item.shapes.extend(array(layers::TOPVIA1, right, y, TOP_VIA, TOP_VIA_PITCH, TOP_VIAS));
     item.shapes.extend(via_stack(right, y, wire));
 
     for (x, net) in [(left, cap.bottom.name()), (right, cap.top.name())] {
@@ -379,20 +386,30 @@ pub fn mim(cap: &Cap, cell: &LeafCell) -> Result<Item, String> {
     Ok(item)
 }
 
-// square pads on Metal1 to Metal5 at (x, y), each pair joined by a 2 by 2 via array
+// square pads on Metal1 to Metal4 at (x, y), and on Metal5 where a plate's tab or island does
+// not cover it, each pair joined by an array of vias
 fn via_stack(x: i32, y: i32, net: Option<&str>) -> Vec<Shape> {
     let pad = Rect::centred(x, y, STACK, STACK);
-    let mut shapes: Vec<Shape> = [layers::METAL1, layers::METAL2, layers::METAL3, layers::METAL4, layers::METAL5]
+    let mut shapes: Vec<Shape> = [layers::METAL1, layers::METAL2, layers::METAL3, layers::METAL4]
         .into_iter()
         .map(|layer| Shape::new(layer, pad, net))
         .collect();
-    let half = (VIA + STACK_VIA_SPACE) / 2;
     for via in [layers::VIA1, layers::VIA2, layers::VIA3, layers::VIA4] {
-        for (dx, dy) in [(-half, -half), (half, -half), (-half, half), (half, half)] {
-            shapes.push(Shape::new(via, Rect::centred(x + dx, y + dy, VIA, VIA), None));
-        }
+        shapes.extend(array(via, x, y, VIA, STACK_VIA_PITCH, STACK_VIAS));
     }
     shapes
+}
+
+// `count` by `count` cuts of `size` at `pitch`, centred on (x, y)
+fn array(layer: Layer, x: i32, y: i32, size: i32, pitch: i32, count: i32) -> Vec<Shape> {
+    let first = -(count - 1) * pitch / 2;
+    let mut cuts = Vec::new();
+    for i in 0..count {
+        for j in 0..count {
+            cuts.push(Shape::new(layer, Rect::centred(x + first + i * pitch, y + first + j * pitch, size, size), None));
+        }
+    }
+    cuts
 }
 
 /// Items side by side, ITEM_GAP apart, merged into one item named `name`. Their channels are
