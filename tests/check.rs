@@ -103,6 +103,7 @@ fn spacing_cases() -> Vec<(&'static str, Drawing)> {
         ("m1_10um_past", drawing("m1_10um_past", beside(m1, 10_005, 595, 10_005), vec![])),
         ("tm1_inside", drawing("tm1_inside", beside(layers::TOPMETAL1, 1640, 1640, 1640), vec![])),
         ("tm1_past", drawing("tm1_past", beside(layers::TOPMETAL1, 1640, 1635, 1640), vec![])),
+        ("tm1_alone", drawing("tm1_alone", vec![(layers::TOPMETAL1, Rect::new(0, 0, 1640, 60_000))], vec![])),
         ("tm2_inside", drawing("tm2_inside", beside(layers::TOPMETAL2, 5005, 5005, 50_005), vec![])),
         ("tm2_past", drawing("tm2_past", beside(layers::TOPMETAL2, 5005, 4995, 50_005), vec![])),
         ("m1_two_nearer_first", drawing("m1_two_nearer_first", two(true), vec![])),
@@ -127,6 +128,7 @@ fn pair() -> (Circuit, Recipe) {
         kelvin: None,
         directions: Vec::new(),
         labels: Vec::new(),
+        straps: Vec::new(),
     };
     (c, recipe)
 }
@@ -307,6 +309,8 @@ fn wide_spacing_is_judged_just_inside_and_just_past_each_limit() {
     }
     // a run of 0.995 um is not over 1 um, so 0.215 um is allowed there
     assert!(spacing("m1_short_run").iter().all(|v| v.pass));
+    let alone = spacing("tm1_alone");
+    assert!(alone.iter().any(|v| v.pass && v.figure.ends_with("no other polygon on the layer")), "{alone:?}");
 }
 
 #[test]

@@ -19,8 +19,8 @@ if isupply < 0.1e-3
   quit 1
 end
 
-* 2 MHz steps, so that 868 MHz is a point
-sp lin 301 0.4g 1.0g
+* 4 MHz steps, so that 868 MHz is a point
+sp lin 151 0.4g 1.0g
 let Rbase = 50
 wrs2p lna.s2p
 .endc

@@ -109,8 +109,12 @@ pub fn judge(layout: &Layout) -> Vec<Verdict> {
         let condition = format!("wider than {} um over a run above {} um", um(rule.width.into()), um(rule.run.into()));
         verdicts.push(match worst(&rects, rule) {
             None => {
-                let near = nearest(&rects, rule.width)
-                    .map_or(String::from("no line is that wide"), |g| format!("nearest beside such a line at any run {} um", um(g.into())));
+                let wide = rects.iter().any(|r| r.width().min(r.height()) > rule.width);
+                let near = match nearest(&rects, rule.width) {
+                    Some(g) => format!("nearest beside such a line at any run {} um", um(g.into())),
+                    None if wide => String::from("no other polygon on the layer"),
+                    None => String::from("no line is that wide"),
+                };
                 Verdict { rule: title, figure: format!("no line {condition}; {near}"), pass: true }
             }
             Some((gap, a, b)) => {

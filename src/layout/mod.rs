@@ -109,6 +109,9 @@ pub struct Recipe {
     pub kelvin: Option<KelvinNet>,
     pub directions: Vec<(&'static str, Direction)>,
     pub labels: Vec<&'static str>,
+    /// nets whose tracks in neighbouring channels are joined by Metal3 straps across the rows
+    /// between them, the RF nets of an amplifier
+    pub straps: Vec<&'static str>,
 }
 
 impl Recipe {
@@ -464,6 +467,7 @@ fn draw(circuit: &Circuit, recipe: &Recipe, leaves: &mut Leaves, subcells: &mut 
     let (channels, spans, outlines) = stack(&mut rows, &wells);
     let left = outlines.iter().map(|outline| outline.x0).min().unwrap_or(0);
     let mut routing = route::route(&rows, &channels, &spans, left)?;
+    strap(recipe, &rows, &mut routing)?;
     let rings = outer_rings(recipe, &rows, &outlines, &mut routing)?;
     let (instances, mut shapes) = assemble(circuit, &rows, &wells, &outlines, &routing)?;
     let (ports, labels) = label(circuit, recipe, &routing, &mut shapes)?;
@@ -553,6 +557,18 @@ fn build_blocks(
         items.push(item);
     }
     Ok(place::line(items))
+}
+
+// Metal3 straps of the recipe's nets, clear of the Metal3 that the rows already hold
+fn strap(recipe: &Recipe, rows: &[Vec<Item>], routing: &mut route::Routing) -> Result<(), String> {
+    let mut taken: Vec<Rect> =
+        rows.iter().flatten().flat_map(|item| &item.shapes).filter(|s| s.layer == layers::METAL3).map(|s| s.rect).collect();
+    for net in &recipe.straps {
+        if route::strap(routing, net, &mut taken) == 0 {
+            return Err(format!("net {net} has no two tracks that a Metal3 strap can join"));
+        }
+    }
+    Ok(())
 }
 
 // rows and channels stacked from the bottom up: each channel's (bottom, top) and each row's outline

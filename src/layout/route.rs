@@ -9,6 +9,13 @@ const SPINE_WIDTH: i32 = 300;
 const SPINE_PITCH: i32 = 560;
 const SPINE_GAP: i32 = 1200;
 
+// Metal3 straps: two Via2 side by side on each track, 0.22 um apart, and wide metal's 0.24 um
+// spacing kept with a margin
+const STRAP_WIDTH: i32 = 1000;
+const STRAP_VIA_OFFSET: i32 = (VIA + 220) / 2;
+const STRAP_PITCH: i32 = 10_000;
+const STRAP_CLEAR: i32 = 600;
+
 /// One Metal2 track: a net's run through one channel.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Track {
@@ -165,6 +172,40 @@ pub fn route(rows: &[Vec<Item>], channels: &[Channel], spans: &[(i32, i32)], lef
     Ok(routing)
 }
 
+/// Joins the Metal2 tracks of `net` in neighbouring channels by Metal3 straps wherever the two
+/// overlap, one every STRAP_PITCH, so that the net's current crosses the rows between them
+/// where it flows instead of along the tracks to the spine. A strap is left out where it would
+/// come nearer than STRAP_CLEAR to Metal3 in `taken` or to a strap already drawn; the
+/// straps drawn are added to `taken`. Returns how many were drawn.
+pub fn strap(routing: &mut Routing, net: &str, taken: &mut Vec<Rect>) -> usize {
+    let mut tracks: Vec<Track> = routing.tracks.iter().filter(|t| t.net == net).cloned().collect();
+    tracks.sort_by_key(|t| t.y);
+    let mut count = 0;
+    for pair in tracks.windows(2) {
+        let (low, high) = (&pair[0], &pair[1]);
+        let from = low.rect.x0.max(high.rect.x0) + STRAP_WIDTH / 2 + TRACK_END;
+        let to = low.rect.x1.min(high.rect.x1) - STRAP_WIDTH / 2 - TRACK_END;
+        let mut x = from;
+        while x <= to {
+            let strap = Rect::new(x - STRAP_WIDTH / 2, low.y - PAD_HEIGHT / 2, x + STRAP_WIDTH / 2, high.y + PAD_HEIGHT / 2);
+            if taken.iter().any(|t| t.gap(&strap) < STRAP_CLEAR) {
+                x += TRACK_PITCH;
+                continue;
+            }
+            routing.shapes.push(Shape::new(layers::METAL3, strap, Some(net)));
+            for y in [low.y, high.y] {
+                for dx in [-STRAP_VIA_OFFSET, STRAP_VIA_OFFSET] {
+                    routing.shapes.push(Shape::new(layers::VIA2, Rect::centred(x + dx, y, VIA, VIA), None));
+                }
+            }
+            taken.push(strap);
+            count += 1;
+            x += STRAP_PITCH;
+        }
+    }
+    count
+}
+
 /// Leads every Metal2 track of `net` left to `x` and drops a Via1 there, onto a ring's side.
 /// Returns how many tracks were led.
 pub fn lead_left(routing: &mut Routing, net: &str, x: i32) -> usize {
@@ -235,6 +276,44 @@ mod tests {
         assert!(spacing_fault(&[a.clone(), b.clone()]).unwrap().contains("Metal2"));
         let c = Shape::new(layers::METAL2, Rect::new(0, 300 + M2_SPACE, 1000, 800), Some("B"));
         assert_eq!(spacing_fault(&[c, a]), None);
+    }
+
+    fn track(net: &str, y: i32, x0: i32, x1: i32) -> Track {
+        Track { net: net.to_string(), y, rect: Rect::new(x0, y - TRACK_WIDTH / 2, x1, y + TRACK_WIDTH / 2) }
+    }
+
+    fn straps_of(routing: &Routing) -> Vec<Rect> {
+        routing.shapes.iter().filter(|s| s.layer == layers::METAL3).map(|s| s.rect).collect()
+    }
+
+    #[test]
+    fn straps_join_neighbouring_tracks_where_they_overlap_in_either_order() {
+        let (low, high) = (track("A", 0, 0, 40_000), track("A", 20_000, 5000, 60_000));
+        for tracks in [vec![low.clone(), high.clone()], vec![high.clone(), low.clone()]] {
+            let mut routing = Routing { shapes: Vec::new(), tracks: [tracks, vec![track("B", 10_000, 0, 60_000)]].concat() };
+            assert_eq!(strap(&mut routing, "A", &mut Vec::new()), 4);
+            let straps = straps_of(&routing);
+            let first = 5000 + STRAP_WIDTH / 2 + TRACK_END;
+            let xs: Vec<i32> = straps.iter().map(|r| r.centre_x()).collect();
+            assert_eq!(xs, [first, first + STRAP_PITCH, first + 2 * STRAP_PITCH, first + 3 * STRAP_PITCH]);
+            assert!(straps.iter().all(|r| r.y0 == -PAD_HEIGHT / 2 && r.y1 == 20_000 + PAD_HEIGHT / 2));
+            // two Via2 on each track under every strap
+            assert_eq!(routing.shapes.iter().filter(|s| s.layer == layers::VIA2).count(), 16);
+        }
+        let mut apart = Routing { shapes: Vec::new(), tracks: vec![track("A", 0, 0, 4000), track("A", 5000, 9000, 20_000)] };
+        assert_eq!(strap(&mut apart, "A", &mut Vec::new()), 0);
+    }
+
+    #[test]
+    fn a_strap_keeps_its_clearance_from_metal3_already_drawn() {
+        let tracks = vec![track("A", 0, 0, 3000), track("A", 20_000, 0, 3000)];
+        let x = STRAP_WIDTH / 2 + TRACK_END;
+        for (gap, drawn) in [(STRAP_CLEAR, 1), (STRAP_CLEAR - 5, 0)] {
+            let mut taken = vec![Rect::new(x + STRAP_WIDTH / 2 + gap, 0, x + STRAP_WIDTH / 2 + gap + 300, 20_000)];
+            let mut routing = Routing { shapes: Vec::new(), tracks: tracks.clone() };
+            assert_eq!(strap(&mut routing, "A", &mut taken), drawn, "{gap}");
+            assert_eq!(taken.len(), 1 + drawn);
+        }
     }
 
     #[test]

@@ -36,5 +36,7 @@ pub fn recipe() -> Recipe {
         ],
         // the benches probe PG, ND and NX, and signoff keeps only labelled inner nets under a fault
         labels: vec!["VDD", "VSS", "EN", "IOUT", "PG", "ND", "NX"],
+        // Metal3 stays free for the consumer
+        straps: Vec::new(),
     }
 }

@@ -41,5 +41,7 @@ pub fn recipe() -> Recipe {
             ("RFOUT", Direction::Output),
         ],
         labels: vec!["VDD", "VSS", "EN", "RFIN", "RFOUT", "IB", "PB", "PGATE"],
+        // MP's and MN's drains, MN's gates and RF's ends, and CC's plates, joined across the rows
+        straps: vec!["RFOUT", "RFIN", "PGATE"],
     }
 }
