@@ -129,6 +129,7 @@ fn pair() -> (Circuit, Recipe) {
         directions: Vec::new(),
         labels: Vec::new(),
         straps: Vec::new(),
+        tied: Vec::new(),
     };
     (c, recipe)
 }

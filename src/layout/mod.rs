@@ -19,7 +19,7 @@ use flat::Kelvin;
 use geometry::{bounding, Rect};
 use import::LeafCell;
 use leaves::Tie;
-use item::{Item, Placed, Ring, Shape, MARK_FORCE, MARK_HEAD, MARK_SENSE};
+use item::{Item, Pin, Placed, Ring, Shape, Side, MARK_FORCE, MARK_HEAD, MARK_SENSE};
 
 // the cell's own rings lie this far outside everything else and outside each other
 const OUTER_GAP: i32 = 600;
@@ -109,9 +109,12 @@ pub struct Recipe {
     pub kelvin: Option<KelvinNet>,
     pub directions: Vec<(&'static str, Direction)>,
     pub labels: Vec<&'static str>,
-    /// nets whose tracks in neighbouring channels are joined by Metal3 straps across the rows
-    /// between them, the RF nets of an amplifier
+    /// nets on wide tracks whose tracks in neighbouring channels are joined by Metal3 straps
+    /// across the rows between them, the RF nets of an amplifier
     pub straps: Vec<&'static str>,
+    /// rings whose band is wired to the channel below at every terminal of its net that lands
+    /// on it, where the devices' sources carry a signal current
+    pub tied: Vec<&'static str>,
 }
 
 impl Recipe {
@@ -464,7 +467,7 @@ pub fn generate(circuit: &Circuit, recipe: &Recipe, folder: &Path) -> Result<Dra
 // the top cell of `circuit`, with the leaves and subcells it places gathered in the callers'
 fn draw(circuit: &Circuit, recipe: &Recipe, leaves: &mut Leaves, subcells: &mut Vec<Drawing>) -> Result<Drawing, String> {
     let (mut rows, wells) = build_rows(circuit, recipe, leaves, subcells)?;
-    let (channels, spans, outlines) = stack(&mut rows, &wells);
+    let (channels, spans, outlines) = stack(&mut rows, &wells, &recipe.straps);
     let left = outlines.iter().map(|outline| outline.x0).min().unwrap_or(0);
     let mut routing = route::route(&rows, &channels, &spans, left)?;
     strap(recipe, &rows, &mut routing)?;
@@ -499,7 +502,13 @@ fn build_rows(
     for kind in &recipe.rows {
         let (row, well) = match kind {
             RowKind::Blocks(blocks) => (build_blocks(blocks, circuit, leaves, subcells, &mut placed)?, false),
-            _ => build_row(kind, circuit, recipe.kelvin.as_ref(), leaves, &mut placed)?,
+            _ => {
+                let (mut row, well) = build_row(kind, circuit, recipe.kelvin.as_ref(), leaves, &mut placed)?;
+                for item in &mut row {
+                    tie_along(item, &recipe.tied);
+                }
+                (row, well)
+            }
         };
         rows.push(row);
         wells.push(well);
@@ -512,6 +521,24 @@ fn build_rows(
         }
     }
     Ok((rows, wells))
+}
+
+// a pin on the bottom side of each ring named in `tied` wherever a terminal of the ring's own net
+// lands there, so that the band is wired to the channel below all along and not at its corners
+// alone
+fn tie_along(item: &mut Item, tied: &[&str]) {
+    for ring in item.rings.iter().filter(|ring| tied.contains(&ring.name.as_str())) {
+        let bottom = ring.centre.y0;
+        let landings: Vec<i32> = item
+            .shapes
+            .iter()
+            .filter(|s| s.layer == layers::METAL1 && s.net.as_deref() == Some(ring.net.as_str()) && s.rect.y0 == bottom)
+            .map(|s| s.rect.centre_x())
+            .collect();
+        for x in landings {
+            item.pins.push(Pin::new(&ring.net, Rect::centred(x, bottom, item::METAL, item::METAL), Side::Down));
+        }
+    }
 }
 
 // a row of subcells and capacitors side by side, which need no ties of their own
@@ -561,8 +588,13 @@ fn build_blocks(
 
 // Metal3 straps of the recipe's nets, clear of the Metal3 that the rows already hold
 fn strap(recipe: &Recipe, rows: &[Vec<Item>], routing: &mut route::Routing) -> Result<(), String> {
-    let mut taken: Vec<Rect> =
-        rows.iter().flatten().flat_map(|item| &item.shapes).filter(|s| s.layer == layers::METAL3).map(|s| s.rect).collect();
+    let mut taken: Vec<(String, Rect)> = rows
+        .iter()
+        .flatten()
+        .flat_map(|item| &item.shapes)
+        .filter(|s| s.layer == layers::METAL3)
+        .map(|s| (s.net.clone().unwrap_or_default(), s.rect))
+        .collect();
     for net in &recipe.straps {
         if route::strap(routing, net, &mut taken) == 0 {
             return Err(format!("net {net} has no two tracks that a Metal3 strap can join"));
@@ -572,8 +604,8 @@ fn strap(recipe: &Recipe, rows: &[Vec<Item>], routing: &mut route::Routing) -> R
 }
 
 // rows and channels stacked from the bottom up: each channel's (bottom, top) and each row's outline
-fn stack(rows: &mut [Vec<Item>], wells: &[bool]) -> (Vec<route::Channel>, Vec<(i32, i32)>, Vec<Rect>) {
-    let channels = route::channels(rows);
+fn stack(rows: &mut [Vec<Item>], wells: &[bool], wide: &[&str]) -> (Vec<route::Channel>, Vec<(i32, i32)>, Vec<Rect>) {
+    let channels = route::channels(rows, wide);
     let mut spans = vec![(0, 0); channels.len()];
     let mut outlines = vec![Rect::new(0, 0, 0, 0); rows.len()];
     let mut y = 0;

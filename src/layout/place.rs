@@ -341,9 +341,9 @@ pub fn instance(instance: &Instance, cell: &str, bbox: Rect, pins: &[(String, Re
     Ok(item)
 }
 
-/// A MIM capacitor with both plates brought down to Metal1 pads above it: the bottom plate
-/// (Metal5) through a tab at its left end, the top plate (TopMetal1) through a strap at its
-/// right end onto a Metal5 island of its own. Each stack has a pad on every metal from
+/// A MIM capacitor with both plates brought down to Metal1 pads above it: the top plate
+/// (TopMetal1) through a strap at its left end onto a Metal5 island of its own, the bottom
+/// plate (Metal5) through a tab at its right end. Each stack has a pad on every metal from
 /// Metal1 up, joined by arrays of vias.
 pub fn mim(cap: &Cap, cell: &LeafCell) -> Result<Item, String> {
     let one = |layer: Layer, what: &str| {
@@ -351,7 +351,7 @@ pub fn mim(cap: &Cap, cell: &LeafCell) -> Result<Item, String> {
     };
     let (plate, top) = (one(layers::METAL5, "Metal5 plate")?, one(layers::TOPMETAL1, "TopMetal1 plate")?);
     let y = plate.y1 + STACK_GAP + ISLAND / 2;
-    let (left, right) = (plate.x0 + STACK / 2, top.x1 - STRAP / 2);
+    let (left, right) = (top.x0 + STRAP / 2, plate.x1 - STACK / 2);
     let mut item = Item {
         name: cap.name.clone(),
         instances: vec![Placed { leaf: cell.name.clone(), at: Transform::shift(0, 0) }],
@@ -364,21 +364,21 @@ pub fn mim(cap: &Cap, cell: &LeafCell) -> Result<Item, String> {
         rings: Vec::new(),
     };
 
-    // bottom plate: a Metal5 tab up from the plate
-    let bottom = Some(cap.bottom.name());
-    let tab = Rect::new(left - STACK / 2, plate.y1 - STACK / 2, left + STACK / 2, y + STACK / 2);
-    item.shapes.push(Shape::new(layers::METAL5, tab, bottom));
-    item.shapes.extend(via_stack(left, y, bottom));
-
     // top plate: a TopMetal1 strap over the plate's edge onto its own Metal5 island
     let wire = Some(cap.top.name());
-    let strap = Rect::new(right - STRAP / 2, top.y1 - STRAP, right + STRAP / 2, y + STRAP / 2);
+    let strap = Rect::new(left - STRAP / 2, top.y1 - STRAP, left + STRAP / 2, y + STRAP / 2);
     item.shapes.push(Shape::new(layers::TOPMETAL1, strap, wire));
-    item.shapes.push(Shape::new(layers::METAL5, Rect::centred(right, y, ISLAND, ISLAND), wire));
-    item.shapes.extend(array(layers::TOPVIA1, right, y, TOP_VIA, TOP_VIA_PITCH, TOP_VIAS));
-    item.shapes.extend(via_stack(right, y, wire));
+    item.shapes.push(Shape::new(layers::METAL5, Rect::centred(left, y, ISLAND, ISLAND), wire));
+    item.shapes.extend(array(layers::TOPVIA1, left, y, TOP_VIA, TOP_VIA_PITCH, TOP_VIAS));
+    item.shapes.extend(via_stack(left, y, wire));
 
-    for (x, net) in [(left, cap.bottom.name()), (right, cap.top.name())] {
+    // bottom plate: a Metal5 tab up from the plate
+    let bottom = Some(cap.bottom.name());
+    let tab = Rect::new(right - STACK / 2, plate.y1 - STACK / 2, right + STACK / 2, y + STACK / 2);
+    item.shapes.push(Shape::new(layers::METAL5, tab, bottom));
+    item.shapes.extend(via_stack(right, y, bottom));
+
+    for (x, net) in [(left, cap.top.name()), (right, cap.bottom.name())] {
         let pad = Rect::centred(x, y, STACK, STACK);
         item.footprint = item.footprint.union(&pad).union(&strap);
         item.pins.push(Pin::new(net, pad, Side::Up));

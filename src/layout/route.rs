@@ -15,6 +15,7 @@ const STRAP_WIDTH: i32 = 1000;
 const STRAP_VIA_OFFSET: i32 = (VIA + 220) / 2;
 const STRAP_PITCH: i32 = 10_000;
 const STRAP_CLEAR: i32 = 600;
+const STRAP_TRIES: i32 = 4;
 
 /// One Metal2 track: a net's run through one channel.
 #[derive(Debug, Clone, PartialEq)]
@@ -22,6 +23,8 @@ pub struct Track {
     pub net: String,
     pub y: i32,
     pub rect: Rect,
+    /// where the pins' stubs meet the track, the spine's joint left out
+    pub pins: Vec<i32>,
 }
 
 type Run = (String, i32, Vec<i32>);
@@ -44,20 +47,43 @@ pub struct Routing {
 
 /// The nets that a channel carries: those wired up from the row below it and those wired
 /// down from the row above it. Each group keeps its own tracks, so that no stub from
-/// below meets one from above.
+/// below meets one from above. A net in `wide` takes two track pitches and a track as wide
+/// as both.
 #[derive(Debug, Default, Clone)]
 pub struct Channel {
     pub from_below: Vec<String>,
     pub from_above: Vec<String>,
+    pub wide: Vec<String>,
 }
 
 impl Channel {
+    fn pitches(&self, net: &str) -> i32 {
+        if self.wide.iter().any(|w| w == net) { 2 } else { 1 }
+    }
+
+    // the centre of `net`'s track, `CLEARANCE` plus the pitches of the nets before it from `edge`
+    fn offset(&self, group: &[String], net: &str) -> Option<i32> {
+        let index = group.iter().position(|n| n == net)?;
+        let before: i32 = group[..index].iter().map(|n| self.pitches(n)).sum();
+        Some(CLEARANCE + before * TRACK_PITCH + (self.pitches(net) - 1) * TRACK_PITCH / 2)
+    }
+
+    /// The track of `net` among the nets wired down into the channel, whose top is at `top`.
+    pub fn above(&self, net: &str, top: i32) -> Option<i32> {
+        self.offset(&self.from_above, net).map(|offset| top - offset)
+    }
+
+    /// The track of `net` among the nets wired up into the channel, whose bottom is at `bottom`.
+    pub fn below(&self, net: &str, bottom: i32) -> Option<i32> {
+        self.offset(&self.from_below, net).map(|offset| bottom + offset)
+    }
+
     pub fn height(&self) -> i32 {
-        let tracks = (self.from_below.len() + self.from_above.len()) as i32;
-        if tracks == 0 {
+        let pitches: i32 = self.from_below.iter().chain(&self.from_above).map(|n| self.pitches(n)).sum();
+        if pitches == 0 {
             return CHANNEL_LEAST;
         }
-        (2 * CLEARANCE + (tracks - 1) * TRACK_PITCH).max(CHANNEL_LEAST)
+        (2 * CLEARANCE + (pitches - 1) * TRACK_PITCH).max(CHANNEL_LEAST)
     }
 }
 
@@ -73,12 +99,13 @@ fn nets_by_position(items: &[Item], side: Side) -> Vec<String> {
 }
 
 /// Channels of rows listed top to bottom: one above the first row, one between each pair
-/// and one below the last.
-pub fn channels(rows: &[Vec<Item>]) -> Vec<Channel> {
+/// and one below the last. The nets in `wide` get wide tracks.
+pub fn channels(rows: &[Vec<Item>], wide: &[&str]) -> Vec<Channel> {
     (0..=rows.len())
         .map(|i| Channel {
             from_above: if i > 0 { nets_by_position(&rows[i - 1], Side::Down) } else { Vec::new() },
             from_below: rows.get(i).map(|row| nets_by_position(row, Side::Up)).unwrap_or_default(),
+            wide: wide.iter().map(|net| net.to_string()).collect(),
         })
         .collect()
 }
@@ -95,11 +122,11 @@ pub fn route(rows: &[Vec<Item>], channels: &[Channel], spans: &[(i32, i32)], lef
     // channel tracks in order from the top of the cell down
     for (index, channel) in channels.iter().enumerate() {
         let (bottom, top) = spans[index];
-        for (j, net) in channel.from_above.iter().enumerate() {
-            run_of(net, top - CLEARANCE - j as i32 * TRACK_PITCH, &mut runs);
+        for net in &channel.from_above {
+            run_of(net, channel.above(net, top).expect("a net of the channel"), &mut runs);
         }
-        for (j, net) in channel.from_below.iter().enumerate().rev() {
-            run_of(net, bottom + CLEARANCE + j as i32 * TRACK_PITCH, &mut runs);
+        for net in channel.from_below.iter().rev() {
+            run_of(net, channel.below(net, bottom).expect("a net of the channel"), &mut runs);
         }
     }
 
@@ -107,19 +134,8 @@ pub fn route(rows: &[Vec<Item>], channels: &[Channel], spans: &[(i32, i32)], lef
     for (r, row) in rows.iter().enumerate() {
         for pin in row.iter().flat_map(|item| &item.pins) {
             let y = match pin.side {
-                Side::Up => {
-                    let j =
-                        channels[r].from_below.iter().position(|n| *n == pin.net).expect("every up pin has a track");
-                    spans[r].0 + CLEARANCE + j as i32 * TRACK_PITCH
-                }
-                Side::Down => {
-                    let j = channels[r + 1]
-                        .from_above
-                        .iter()
-                        .position(|n| *n == pin.net)
-                        .expect("every down pin has a track");
-                    spans[r + 1].1 - CLEARANCE - j as i32 * TRACK_PITCH
-                }
+                Side::Up => channels[r].below(&pin.net, spans[r].0).expect("every up pin has a track"),
+                Side::Down => channels[r + 1].above(&pin.net, spans[r + 1].1).expect("every down pin has a track"),
             };
             let width = pin.rect.width().min(STUB_MOST);
             let x = pin.rect.centre_x();
@@ -138,6 +154,7 @@ pub fn route(rows: &[Vec<Item>], channels: &[Channel], spans: &[(i32, i32)], lef
     }
 
     // spines for nets on more than one track
+    let pins: Vec<Vec<i32>> = runs.iter().map(|(_, _, xs)| xs.clone()).collect();
     let mut spines: Vec<String> = Vec::new();
     for (net, _, _) in &runs {
         if !spines.contains(net) && runs.iter().filter(|(n, _, _)| n == net).count() > 1 {
@@ -159,25 +176,27 @@ pub fn route(rows: &[Vec<Item>], channels: &[Channel], spans: &[(i32, i32)], lef
     }
 
     // the tracks themselves
-    for (net, y, xs) in runs {
+    for ((net, y, xs), pins) in runs.into_iter().zip(pins) {
         if xs.is_empty() {
             continue;
         }
         let (low, high) = (*xs.iter().min().unwrap(), *xs.iter().max().unwrap());
         let x1 = (high + TRACK_END).max(low - TRACK_END + TRACK_LEAST);
-        let rect = Rect::new(low - TRACK_END, y - TRACK_WIDTH / 2, x1, y + TRACK_WIDTH / 2);
+        let half = if channels.iter().any(|c| c.pitches(&net) == 2) { (TRACK_PITCH + TRACK_WIDTH) / 2 } else { TRACK_WIDTH / 2 };
+        let rect = Rect::new(low - TRACK_END, y - half, x1, y + half);
         routing.shapes.push(Shape::new(layers::METAL2, rect, Some(&net)));
-        routing.tracks.push(Track { net, y, rect });
+        routing.tracks.push(Track { net, y, rect, pins });
     }
     Ok(routing)
 }
 
-/// Joins the Metal2 tracks of `net` in neighbouring channels by Metal3 straps wherever the two
-/// overlap, one every STRAP_PITCH, so that the net's current crosses the rows between them
-/// where it flows instead of along the tracks to the spine. A strap is left out where it would
-/// come nearer than STRAP_CLEAR to Metal3 in `taken` or to a strap already drawn; the
-/// straps drawn are added to `taken`. Returns how many were drawn.
-pub fn strap(routing: &mut Routing, net: &str, taken: &mut Vec<Rect>) -> usize {
+/// Joins the Metal2 tracks of `net` in neighbouring channels by Metal3 straps where the two
+/// overlap: first at the pins of the track that has fewer, then one every STRAP_PITCH, so that
+/// the net's current crosses the rows between them where it flows instead of along the tracks
+/// to the spine. A strap moves along by a track pitch, up to STRAP_TRIES times, where it would
+/// come nearer than STRAP_CLEAR to Metal3 of another net in `taken`; the straps drawn are added
+/// to `taken`. Returns how many were drawn.
+pub fn strap(routing: &mut Routing, net: &str, taken: &mut Vec<(String, Rect)>) -> usize {
     let mut tracks: Vec<Track> = routing.tracks.iter().filter(|t| t.net == net).cloned().collect();
     tracks.sort_by_key(|t| t.y);
     let mut count = 0;
@@ -185,22 +204,35 @@ pub fn strap(routing: &mut Routing, net: &str, taken: &mut Vec<Rect>) -> usize {
         let (low, high) = (&pair[0], &pair[1]);
         let from = low.rect.x0.max(high.rect.x0) + STRAP_WIDTH / 2 + TRACK_END;
         let to = low.rect.x1.min(high.rect.x1) - STRAP_WIDTH / 2 - TRACK_END;
-        let mut x = from;
-        while x <= to {
-            let strap = Rect::new(x - STRAP_WIDTH / 2, low.y - PAD_HEIGHT / 2, x + STRAP_WIDTH / 2, high.y + PAD_HEIGHT / 2);
-            if taken.iter().any(|t| t.gap(&strap) < STRAP_CLEAR) {
-                x += TRACK_PITCH;
+        if from > to {
+            continue;
+        }
+        let fewer = if low.pins.len() <= high.pins.len() { &low.pins } else { &high.pins };
+        let mut wanted: Vec<i32> = fewer.iter().map(|x| (*x).clamp(from, to)).collect();
+        wanted.extend((0..).map(|k| from + k * STRAP_PITCH).take_while(|x| *x <= to));
+        let mut drawn: Vec<i32> = Vec::new();
+        for x in wanted {
+            if drawn.iter().any(|d| (d - x).abs() < STRAP_PITCH) {
                 continue;
             }
+            let at = |x: i32| Rect::new(x - STRAP_WIDTH / 2, low.y - PAD_HEIGHT / 2, x + STRAP_WIDTH / 2, high.y + PAD_HEIGHT / 2);
+            let clear = |x: i32| taken.iter().all(|(n, t)| n == net || t.gap(&at(x)) >= STRAP_CLEAR);
+            let Some(x) = (0..=STRAP_TRIES)
+                .flat_map(|k| [x + k * TRACK_PITCH, x - k * TRACK_PITCH])
+                .find(|x| (from..=to).contains(x) && clear(*x))
+            else {
+                continue;
+            };
+            let strap = at(x);
             routing.shapes.push(Shape::new(layers::METAL3, strap, Some(net)));
             for y in [low.y, high.y] {
                 for dx in [-STRAP_VIA_OFFSET, STRAP_VIA_OFFSET] {
                     routing.shapes.push(Shape::new(layers::VIA2, Rect::centred(x + dx, y, VIA, VIA), None));
                 }
             }
-            taken.push(strap);
+            taken.push((net.to_string(), strap));
+            drawn.push(x);
             count += 1;
-            x += STRAP_PITCH;
         }
     }
     count
@@ -279,7 +311,7 @@ mod tests {
     }
 
     fn track(net: &str, y: i32, x0: i32, x1: i32) -> Track {
-        Track { net: net.to_string(), y, rect: Rect::new(x0, y - TRACK_WIDTH / 2, x1, y + TRACK_WIDTH / 2) }
+        Track { net: net.to_string(), y, rect: Rect::new(x0, y - TRACK_WIDTH / 2, x1, y + TRACK_WIDTH / 2), pins: Vec::new() }
     }
 
     fn straps_of(routing: &Routing) -> Vec<Rect> {
@@ -309,11 +341,28 @@ mod tests {
         let tracks = vec![track("A", 0, 0, 3000), track("A", 20_000, 0, 3000)];
         let x = STRAP_WIDTH / 2 + TRACK_END;
         for (gap, drawn) in [(STRAP_CLEAR, 1), (STRAP_CLEAR - 5, 0)] {
-            let mut taken = vec![Rect::new(x + STRAP_WIDTH / 2 + gap, 0, x + STRAP_WIDTH / 2 + gap + 300, 20_000)];
+            let mut taken = vec![("B".to_string(), Rect::new(x + STRAP_WIDTH / 2 + gap, 0, x + STRAP_WIDTH / 2 + gap + 300, 20_000))];
             let mut routing = Routing { shapes: Vec::new(), tracks: tracks.clone() };
             assert_eq!(strap(&mut routing, "A", &mut taken), drawn, "{gap}");
             assert_eq!(taken.len(), 1 + drawn);
         }
+        // Metal3 of the strap's own net is no obstacle
+        let mut own = vec![("A".to_string(), Rect::new(x + STRAP_WIDTH / 2, 0, x + STRAP_WIDTH / 2 + 300, 20_000))];
+        assert_eq!(strap(&mut Routing { shapes: Vec::new(), tracks: tracks.clone() }, "A", &mut own), 1);
+    }
+
+    #[test]
+    fn straps_go_first_where_the_shorter_track_has_its_pins() {
+        let mut busy = track("A", 0, 0, 100_000);
+        busy.pins = (0..50).map(|k| 1000 + k * 2000).collect();
+        let mut short = track("A", 20_000, 0, 30_000);
+        short.pins = vec![17_000, 29_800];
+        let mut routing = Routing { shapes: Vec::new(), tracks: vec![busy, short] };
+        assert_eq!(strap(&mut routing, "A", &mut Vec::new()), 3);
+        let xs: Vec<i32> = straps_of(&routing).iter().map(|r| r.centre_x()).collect();
+        // the pin at 29.8 um lies past the overlap and is drawn at its end; the fill keeps the pitch
+        let end = 30_000 - STRAP_WIDTH / 2 - TRACK_END;
+        assert_eq!(xs, [17_000, end, STRAP_WIDTH / 2 + TRACK_END]);
     }
 
     #[test]
@@ -321,9 +370,20 @@ mod tests {
         let empty = Channel::default();
         assert_eq!(empty.height(), CHANNEL_LEAST);
         let nets = |n: usize| (0..n).map(|i| format!("N{i}")).collect::<Vec<_>>();
-        let below = Channel { from_below: nets(5), from_above: nets(2) };
-        let above = Channel { from_below: nets(2), from_above: nets(5) };
+        let below = Channel { from_below: nets(5), from_above: nets(2), wide: Vec::new() };
+        let above = Channel { from_below: nets(2), from_above: nets(5), wide: Vec::new() };
         assert_eq!(below.height(), 2 * CLEARANCE + 6 * TRACK_PITCH);
         assert_eq!(below.height(), above.height());
+        // a wide net takes two pitches, and its centre lies between them
+        let wide = Channel { wide: vec!["N3".to_string()], ..below.clone() };
+        assert_eq!(wide.height(), 2 * CLEARANCE + 7 * TRACK_PITCH);
+        assert_eq!(wide.below("N2", 0), Some(CLEARANCE + 2 * TRACK_PITCH));
+        assert_eq!(wide.below("N3", 0), Some(CLEARANCE + 3 * TRACK_PITCH + TRACK_PITCH / 2));
+        assert_eq!(wide.below("N4", 0), Some(CLEARANCE + 5 * TRACK_PITCH));
+        let top = Channel { from_below: Vec::new(), ..wide.clone() };
+        assert_eq!(top.above("N1", 10_000), Some(10_000 - CLEARANCE - TRACK_PITCH));
+        let wide_above = Channel { from_above: nets(5), ..top };
+        assert_eq!(wide_above.above("N3", 10_000), Some(10_000 - CLEARANCE - 3 * TRACK_PITCH - TRACK_PITCH / 2));
+        assert_eq!(wide.below("N9", 0), None);
     }
 }

@@ -38,5 +38,6 @@ pub fn recipe() -> Recipe {
         labels: vec!["VDD", "VSS", "EN", "IOUT", "PG", "ND", "NX"],
         // Metal3 stays free for the consumer
         straps: Vec::new(),
+        tied: Vec::new(),
     }
 }

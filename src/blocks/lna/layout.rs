@@ -15,8 +15,8 @@ fn around(reference: &str, copy: &str, copies: usize) -> Vec<String> {
 pub fn recipe() -> Recipe {
     let core_n: Vec<String> = (1..=MN_UNITS).map(|k| format!("MN_{k}")).collect();
     Recipe {
-        // the RF rows first: MP over MN, RF below MN's drains and CC below RF's RFIN end, with
-        // the reference beside CC
+        // the RF rows first: MP over MN, RF below MN's drains, and CC below RF beside the
+        // reference, so that its plates sit under the middle and the end of the core rows
         rows: vec![
             RowKind::Devices(vec![
                 Part::Matched { name: "core_p", order: around("MB3", "MP", MP_UNITS), ring: "core_p_ring" },
@@ -24,7 +24,7 @@ pub fn recipe() -> Recipe {
             ]),
             RowKind::Devices(vec![Part::Matched { name: "core_n", order: core_n, ring: "core_n_ring" }]),
             RowKind::Serpentine { start: "RFOUT", group: "feedback", ring: "feedback_ring" },
-            RowKind::Blocks(vec![Block::Mim { device: "CC" }, Block::Cell { device: "X1", recipe: iref::layout::recipe }]),
+            RowKind::Blocks(vec![Block::Cell { device: "X1", recipe: iref::layout::recipe }, Block::Mim { device: "CC" }]),
             RowKind::Serpentine { start: "PB", group: "bias_resistor", ring: "bias_resistor_ring" },
             RowKind::Devices(vec![Part::Matched { name: "bias", order: around("MB1", "MB2", MB2_UNITS), ring: "bias_ring" }]),
         ],
@@ -43,5 +43,7 @@ pub fn recipe() -> Recipe {
         labels: vec!["VDD", "VSS", "EN", "RFIN", "RFOUT", "IB", "PB", "PGATE"],
         // MP's and MN's drains, MN's gates and RF's ends, and CC's plates, joined across the rows
         straps: vec!["RFOUT", "RFIN", "PGATE"],
+        // MP's and MN's sources reach their rails all along the rows
+        tied: vec!["core_p_ring", "core_n_ring"],
     }
 }
