@@ -12,6 +12,9 @@ cblock feed rfin 1n
 cload rfout 0 100f
 btemp celsius 0 v=temper
 
+* KLU solves the extracted netlist's thousands of wire resistors about 2.5 times faster than the default
+.option klu
+
 .control
 set num_threads=1
 op

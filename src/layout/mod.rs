@@ -464,7 +464,8 @@ pub fn generate(circuit: &Circuit, recipe: &Recipe, folder: &Path) -> Result<Dra
     Ok(drawing)
 }
 
-// the top cell of `circuit`, with the leaves and subcells it places gathered in the callers'
+// the top cell of `circuit`; the leaves and subcells that it places are gathered in `leaves`
+// and `subcells`
 fn draw(circuit: &Circuit, recipe: &Recipe, leaves: &mut Leaves, subcells: &mut Vec<Drawing>) -> Result<Drawing, String> {
     let (mut rows, wells) = build_rows(circuit, recipe, leaves, subcells)?;
     let (channels, spans, outlines) = stack(&mut rows, &wells, &recipe.straps);
