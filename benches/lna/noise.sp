@@ -26,6 +26,8 @@ end
 let kelvin = v(celsius) + 273.15
 set kelvin = $&kelvin
 
+* ngspice has no noise analysis with KLU, so the noise runs on the default solver
+option sparse
 noise v(rfout) vsource lin 1 868meg 868meg
 setplot noise1
 let boltzmann = 1.380649e-23
