@@ -84,6 +84,16 @@ fn top_cell(library: &GdsLibrary) -> &GdsStruct {
     library.structs.iter().find(|s| s.name == "iref").expect("the GDS holds the top cell iref")
 }
 
+fn texts<'a>(cell: &'a GdsStruct, net: &str) -> Vec<&'a gds21::GdsTextElem> {
+    cell.elems
+        .iter()
+        .filter_map(|element| match element {
+            GdsElement::GdsTextElem(t) if t.string == net => Some(t),
+            _ => None,
+        })
+        .collect()
+}
+
 fn boxes(cell: &GdsStruct) -> Vec<((i16, i16), Rect)> {
     cell.elems
         .iter()
@@ -131,14 +141,7 @@ fn every_label_of_the_seven_nets_lies_on_its_metal() {
     let top = top_cell(&library);
     let metal = boxes(top);
     for net in NETS {
-        let texts: Vec<_> = top
-            .elems
-            .iter()
-            .filter_map(|element| match element {
-                GdsElement::GdsTextElem(t) if t.string == net => Some(t),
-                _ => None,
-            })
-            .collect();
+        let texts = texts(top, net);
         assert!(!texts.is_empty(), "{net} has no label in the top cell");
         for text in texts {
             assert!([8, 10].contains(&text.layer), "{net} is labelled on layer {}", text.layer);
@@ -614,14 +617,7 @@ fn the_lna_ports_and_bias_nets_are_labelled_on_metal2_in_the_top_cell() {
     let top = library.structs.iter().find(|s| s.name == "lna").unwrap();
     let metal = boxes(top);
     for net in ["VDD", "VSS", "EN", "RFIN", "RFOUT", "IB", "PB", "PGATE"] {
-        let texts: Vec<&gds21::GdsTextElem> = top
-            .elems
-            .iter()
-            .filter_map(|element| match element {
-                GdsElement::GdsTextElem(t) if t.string == net => Some(t),
-                _ => None,
-            })
-            .collect();
+        let texts = texts(top, net);
         assert!(!texts.is_empty(), "{net} has no label in the top cell");
         for text in texts {
             let under = metal.iter().any(|(layer, rect)| *layer == (10, 0) && rect.contains(text.xy.x, text.xy.y));

@@ -71,7 +71,7 @@ Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGN
 | `reports/iref-mc.md` | the 500-sample Monte Carlo run of IOUT |
 | `tests/faults/` | planted faults that sign-off must catch |
 | `docs/review.md` | the design review's findings and what covers each |
-| `docs/lna.md` | the LNA: circuit, sizes, the sizer's predictions beside the schematic's figures, and the cross-checks |
+| `docs/lna.md` | the LNA: circuit, sizes, layout, its rows after extraction beside the schematic's and the sizer's, what the wiring costs, and the cross-checks |
 | `docs/stb.md` | how the loop is broken and the cross-check of its phase margin |
 | `docs/crossings.md` | the spread of IOUT over the crossing corners, and its parts |
 | `docs/attempts/iref-crossings.md` | the three attempts on the crossings |

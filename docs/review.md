@@ -19,7 +19,12 @@ The design review found sixteen faults in the architecture, eleven in its first 
 | 13 | The stb probe fails once MN2 is split and extracted with rc | `scripts/stb_probe.py` moves every MN2 gate that sits on any piece of ND (`ND` or `ND__*`) onto the probe net and drives the probe from ND; `iref` is extracted with `parasitics = "rc"`, which leaves the gates of MN2's two halves on two pieces of ND | `tests/python/test_stb_split.py` with two halves of MN2 on two ND pieces in both orders, and a gate off ND, which fails; the `phase_margin` and `phase_margin_vdd` rows, 45 stb runs on the rc netlist | built; 64.19 to 85.364 deg (worst ss_m40 at 1.2 V) in `taskset -c 0,1,4-7 signoff run signoff/iref.toml` at commit a7456bd, where MN1's 10 um halves load the loop more than the 5 um ones of commit 049da1f, which gave 82.841 to 91.758 deg |
 | 14 | Centring RREF cannot bring the resistor crossing into the band | `signoff/iref-crossings.toml` runs the dc and line benches at the 31 crossing corners (`make crossings`, and `.ci/run` after the main sign-off); three attempts changed MN1, not RREF, and the one with MN1 at L = 10 um was kept | `docs/crossings.md` and `docs/attempts/iref-crossings.md` | study done; the crossings' iout row is not met (best ratio 1.776 against 1.667, at commit a7456bd) and stands in `signoff/pending`; isupply and line are met |
 | 15 | S11 judged with 50 Ohm on RFOUT and dc-coupled ports | every LNA bench reaches RFIN and RFOUT through 1 nF; the sp bench measures both ports at 50 Ohm and `benches/lna/sp_post.py` terminates port 2 in 100 fF with scikit-rf before it takes the worst reflection from 0.4 to 1.0 GHz | `tests/rf/test_sp_post.py` (a missing file, garbled lines and an empty band fail, the worst point is found at either end of the band, and a hand-computed termination); `make crosscheck` compares the terminated S11 at 868 MHz with a one-port ngspice `sp` run with 100 fF on RFOUT | built; -11.159 dB both ways at tt_27 in `make crosscheck` at commit 42e4da4; the s11 row is met on the schematic with -10.090 dB at worst (ff_m40) in `signoff run signoff/lna.toml` at the same commit. With 50 Ohm on RFOUT the S11 of the tt_27 Touchstone file of `signoff run signoff/lna.toml` at commit 0bc88d2 was only -2.90 dB at 868 MHz |
-| 16 | The generator could not wire the MIM capacitor | the typed netlist writes the kit's cmim with its top plate first (`XCC PGATE RFIN cap_cmim`) and refuses a side under 1.14 um (Mim.a), an area under 1.3 um2 (Mim.f) or over 5625 um2 (Mim.g) at compile time; the via stack to TopMetal1 and the layout are not drawn yet | `tests/compile_fail/cmim_*.rs`; LVS of `lna` once it is drawn | partly built; the layout waits for the next issue (`unbuilt:cell:lna`) |
+| 16 | The generator could not wire the MIM capacitor | the typed netlist writes the kit's cmim with its top plate first (`XCC RFIN PGATE cap_cmim`) and refuses a side under 1.14 um (Mim.a), an area under 1.3 um2 (Mim.f) or over 5625 um2 (Mim.g) at compile time; `place::mim` brings the top plate down from TopMetal1 through a TopVia1 array onto a Metal5 island and the bottom plate through a Metal5 tab, each on to Metal1 by 6 by 6 vias on every cut; `kumbiasizer check lna` judges the wide-metal spacing on Metal1 to Metal5 and TopMetal1 | `tests/compile_fail/cmim_*.rs`; `the_mim_plates_come_down_to_metal1_through_every_via`; LVS of `lna` | built; `signoff run signoff/lna.toml` at commit ea6f60b found no DRC error and matched CC with its top plate on RFIN; a copy of the cmim with its plates swapped failed LVS in a scratch project ("lacks 1 cap_cmim bottom plate") |
+| 17 | A trim of RREF cannot meet its own step row | the trimmed reference is not built | `trimsweep` and both trim faults, when built | unbuilt (`unbuilt:cell:iref_trim`) |
+| 18 | The mixer's transients do not fit CI | the mixer is not built | the mixer's run time, when built | unbuilt (`unbuilt:cell:mixer`) |
+| 19 | The CTAT option leaves `iref`'s start-up device on | the CTAT option is not built | the start-up current test and fault `ctat_iref_startup`, when built | unbuilt (`unbuilt:cell:iref_ctat`) |
+| 20 | The LNA's supply row held at 1.2 V only | the locked supply row now runs the ac bench at 1.08, 1.2 and 1.32 V, and so do the S11, gain and noise-figure rows; no replica bias yet | `isupply` at three supplies in `signoff run signoff/lna.toml` | open; after extraction the supply drew 1.601 mA at sf_125 and 1.32 V, 1.434 mA at 1.2 V and 1.274 mA at 1.08 V (`taskset -c 2,3 signoff run signoff/lna.toml` at commit 03f22de), and 1.563 mA at sf_125 and 1.32 V on the schematic (the same command at commit b9cba67); the row stands in `signoff/pending` for the next LNA issue |
+| 21 | The mixer's bias chain could not bias MG | the mixer is not built | the mixer's dc point and `isupply_off`, when built | unbuilt (`unbuilt:cell:mixer`) |
 
 ## Found while building
 
