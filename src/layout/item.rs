@@ -209,10 +209,10 @@ pub fn sides(c: &Rect, half: i32) -> [Rect; 4] {
 
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
 
-    fn ring(tie: Tie, centre: Rect) -> Ring {
+    pub(crate) fn ring(tie: Tie, centre: Rect) -> Ring {
         Ring { name: "r".into(), guards: "g".into(), tie, net: "VSS".into(), centre }
     }
 

@@ -508,6 +508,61 @@ mod tests {
         Ok(block("tie", 1000, 1000))
     }
 
+    fn buffer() -> Instance {
+        let (a, y) = (Net::new("A"), Net::new("Y"));
+        let vss: Rail<PSub> = Rail::new("VSS");
+        let cell = Circuit::new("buf", &[&a, &y, vss.net()]);
+        Instance { name: "X1".into(), cell, pins: vec![Net::new("IN"), Net::new("OUT"), Net::new("VSS")] }
+    }
+
+    #[test]
+    fn a_subcell_brings_each_port_up_to_its_own_pad_above_it() {
+        let bbox = Rect::new(0, 0, 20_000, 10_000);
+        // A and Y share one stretch of x, so Y moves one pitch along; VSS takes its upper track
+        let pins: Vec<(String, Rect)> = vec![
+            ("A".into(), Rect::new(1000, 2000, 4000, 2300)),
+            ("Y".into(), Rect::new(1000, 5000, 4000, 5300)),
+            ("VSS".into(), Rect::new(0, 500, 20_000, 800)),
+            ("VSS".into(), Rect::new(8000, 9000, 9000, 9300)),
+        ];
+        let item = instance(&buffer(), "buf", bbox, &pins).unwrap();
+        let nets: Vec<&str> = item.pins.iter().map(|p| p.net.as_str()).collect();
+        assert_eq!(nets, ["IN", "OUT", "VSS"]);
+        let xs: Vec<i32> = item.pins.iter().map(|p| p.rect.centre_x()).collect();
+        assert_eq!(xs, [1000 + TRACK_END, 1000 + TRACK_END + TRACK_PITCH, 8000 + TRACK_END]);
+        assert!(item.pins.iter().all(|p| p.side == Side::Up && p.rect.y0 > bbox.y1));
+        let columns: Vec<Rect> = item.shapes.iter().filter(|s| s.layer == layers::METAL3).map(|s| s.rect).collect();
+        assert_eq!(columns.len(), 3);
+        assert!(columns[2].y0 < 9150 && columns[2].y1 > bbox.y1, "{:?}", columns[2]);
+        let pads = item.shapes.iter().filter(|s| s.layer == layers::METAL2).map(|s| s.rect);
+        assert!(pads.clone().all(|r| r.width() * r.height() >= 144_000), "M2.d");
+    }
+
+    #[test]
+    fn a_subcell_port_without_a_pin_or_a_free_column_fails() {
+        let bbox = Rect::new(0, 0, 20_000, 10_000);
+        let pins: Vec<(String, Rect)> = vec![("A".into(), Rect::new(1000, 2000, 4000, 2300))];
+        let err = instance(&buffer(), "buf", bbox, &pins).unwrap_err();
+        assert!(err.contains("port Y of buf has no Metal2 pin"), "{err}");
+        let narrow: Vec<(String, Rect)> = ["A", "Y", "VSS"].iter().map(|n| (n.to_string(), Rect::new(1000, 2000, 1400, 2300))).collect();
+        let err = instance(&buffer(), "buf", bbox, &narrow).unwrap_err();
+        assert!(err.contains("port Y of buf has no free column"), "{err}");
+    }
+
+    #[test]
+    fn a_mim_leaf_without_its_plates_fails() {
+        let (top, bottom) = (Net::new("T"), Net::new("B"));
+        let cap = Cap { name: "C1".into(), top, bottom, w_nm: 10_000, l_nm: 10_000 };
+        let cell = LeafCell { name: "cmim_bare".into(), shapes: vec![(layers::METAL5, Rect::new(0, 0, 11_200, 11_200))], elements: Vec::new() };
+        assert!(mim(&cap, &cell).unwrap_err().contains("has no TopMetal1 plate"));
+        let mut whole = cell.clone();
+        whole.shapes.push((layers::TOPMETAL1, Rect::new(1065, 1065, 10_135, 10_135)));
+        let item = mim(&cap, &whole).unwrap();
+        let nets: Vec<&str> = item.pins.iter().map(|p| p.net.as_str()).collect();
+        assert_eq!(nets, ["T", "B"]);
+        assert!(item.pins[0].rect.centre_x() < item.pins[1].rect.centre_x());
+    }
+
     #[test]
     fn row_sits_on_one_baseline_and_keeps_the_tallest_item() {
         for order in [[("low", 3000), ("tall", 9000)], [("tall", 9000), ("low", 3000)]] {

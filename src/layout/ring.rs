@@ -90,11 +90,8 @@ pub fn enclose(mut item: Item, name: &str, guards: &str, tie: Tie, net: &str) ->
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::layout::item::tests::ring;
     use crate::layout::item::{grow, sides};
-
-    fn ring(tie: Tie, centre: Rect) -> Ring {
-        Ring { name: "r".into(), guards: "g".into(), tie, net: "VSS".into(), centre }
-    }
 
     #[test]
     fn centre_line_clears_the_inside_and_is_whole_pitches() {
