@@ -175,7 +175,7 @@ pub fn lef(drawing: &Drawing) -> Result<String, String> {
         cell.obs.push(on_layer("Metal2", &blocked));
     }
 
-    // the upper metals of subcells and leaves, such as a MIM's plates, block the whole cell
+    // Metal3 and up, wherever drawn, such as a MIM's plates or a strap, blocks the whole cell
     let leaf_layers: Vec<Layer> = drawing.leaves.iter().flat_map(|leaf| leaf.shapes.iter().map(|(layer, _)| *layer)).collect();
     for (layer, name) in UPPER {
         let drawn = drawing.shapes.iter().any(|s| s.layer == layer)

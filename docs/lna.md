@@ -79,7 +79,7 @@ The table gives each row's worst figure over the 15 corners, with its corner and
 | isupply | | 1.32 V | 1.563 mA, sf_125, -0.06 | 1.601 mA, sf_125, -0.10 | 1.405, 1.445 mA |
 | isupply_off | at most 1 uA | 1.2 V | 11.88 uA, ff_125, -10.9 | 11.95 uA, ff_125, -10.9 | 0.092, 0.113 uA |
 
-Only the supply row binds. It misses at 1.32 V at sf_125 (1.601 mA), ff_125 (1.551 mA), tt_125 (1.519 mA) and sf_27 (1.516 mA), because MP at L = 0.13 um follows its VSD, which rises one for one with VDD (design review, finding 20). The extracted cell draws 2 to 3% more than the schematic at every supply. The cause was not studied. The stretch rows are printed by signoff and gate nothing: the match misses at the five 125 C corners at 1.08 V and at fs_125 at 1.2 V, the gain misses at every corner and supply, and the noise figure at every 125 C corner. The wake row holds with 0.35 us to spare, and the off current is the subthreshold leakage of MN and MP at 125 C, as on the schematic.
+Only the supply row binds. It misses at 1.32 V at sf_125 (1.601 mA), ff_125 (1.551 mA), tt_125 (1.519 mA) and sf_27 (1.516 mA), because MP at L = 0.13 um follows its VSD, which rises one for one with VDD (design review, finding 20). The extracted cell draws 2 to 3% more than the schematic at every supply. The cause was not studied. The stretch rows are printed by signoff and gate nothing: the match misses at 1.08 V at every 125 C corner but sf_125, and at fs_125 at 1.2 V, the gain misses at every corner and supply, and the noise figure at every 125 C corner. The wake row holds with 0.35 us to spare, and the off current is the subthreshold leakage of MN and MP at 125 C, as on the schematic.
 
 ## What the wiring costs
 
@@ -94,7 +94,7 @@ The first extracted run drew the RF nets like any other, on 0.3 um tracks joined
 | CC's top-plate stack at its left end, under the middle of MN (ea6f60b) | 12.45 dB |
 | schematic (`cells/lna.spice`) | 16.71 dB |
 
-To see what is left, the ac deck of that run was run again in ngspice outside signoff on its extracted netlist, with the wire resistors of one net divided by 1000. The gain rose to 13.74 dB with RFIN's, 12.73 dB with PGATE's and 12.28 dB with RFOUT's, and to 14.10 dB with every net's. The rest, about 2.6 dB, is capacitance: in the netlist of ea6f60b the wiring puts 509 fF on RFOUT (254 fF of it to VDD and 178 fF to VSS), 285 fF on PGATE and 175 fF on RFIN, against the 100 fF load, beside the drain junctions and overlap of 1060 um of core devices. The core was sized to its schematic with 0.56 dB of gain to spare at the worst corner, so the gain, noise-figure and match rows cannot be met after extraction until the sizer counts this wiring, which is the next LNA issue. Straps that land on CC's Metal3 pad itself, and a second Via1 on the stubs of the RF nets, are the next steps on the layout side.
+To see what is left, the ac deck of the wide-track run at tt_27 was run again in ngspice outside signoff on its extracted netlist, with the wire resistors of one net divided by 1000. The gain rose to 13.74 dB with RFIN's, 12.73 dB with PGATE's and 12.28 dB with RFOUT's, and to 14.10 dB with every net's. The rest, about 2.6 dB, is capacitance: in the netlist of ea6f60b the wiring puts 509 fF on RFOUT (254 fF of it to VDD and 178 fF to VSS), 285 fF on PGATE and 175 fF on RFIN, against the 100 fF load, beside the drain junctions and overlap of 1060 um of core devices. The core was sized to its schematic with 0.56 dB of gain to spare at the worst corner, so the gain, noise-figure and match rows cannot be met after extraction until the sizer counts this wiring, which is the next LNA issue. Straps that land on CC's Metal3 pad itself, and a second Via1 on the stubs of the RF nets, are the next steps on the layout side.
 
 ## Figures on the schematic at 1.2 V, with the sizer's predictions
 
