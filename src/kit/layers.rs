@@ -17,8 +17,6 @@ pub const VIA1: Layer = (19, 0);
 pub const SALBLOCK: Layer = (28, 0);
 pub const VIA2: Layer = (29, 0);
 pub const METAL3: Layer = (30, 0);
-pub const METAL3_PIN: Layer = (30, 2);
-pub const METAL3_TEXT: Layer = (30, 25);
 pub const NWELL: Layer = (31, 0);
 pub const EXTBLOCK: Layer = (111, 0);
 pub const POLYRES: Layer = (128, 0);
@@ -29,7 +27,6 @@ pub const VIA4: Layer = (66, 0);
 pub const METAL5: Layer = (67, 0);
 pub const TOPVIA1: Layer = (125, 0);
 pub const TOPMETAL1: Layer = (126, 0);
-pub const VMIM: Layer = (129, 0);
 pub const TOPMETAL2: Layer = (134, 0);
 
 // least spacing of different nets, in nm

@@ -19,7 +19,7 @@ use flat::Kelvin;
 use geometry::{bounding, Rect};
 use import::LeafCell;
 use leaves::Tie;
-use item::{Item, Pin, Placed, Ring, Shape, Side, MARK_FORCE, MARK_HEAD, MARK_SENSE};
+use item::{Item, Placed, Ring, Shape, MARK_FORCE, MARK_HEAD, MARK_SENSE};
 
 // the cell's own rings lie this far outside everything else and outside each other
 const OUTER_GAP: i32 = 600;
@@ -506,7 +506,7 @@ fn build_rows(
             _ => {
                 let (mut row, well) = build_row(kind, circuit, recipe.kelvin.as_ref(), leaves, &mut placed)?;
                 for item in &mut row {
-                    tie_along(item, &recipe.tied);
+                    ring::tie_along(item, &recipe.tied);
                 }
                 (row, well)
             }
@@ -522,24 +522,6 @@ fn build_rows(
         }
     }
     Ok((rows, wells))
-}
-
-// a pin on the bottom side of each ring named in `tied` wherever a terminal of the ring's own net
-// lands there, so that the band is wired to the channel below all along and not at its corners
-// alone
-fn tie_along(item: &mut Item, tied: &[&str]) {
-    for ring in item.rings.iter().filter(|ring| tied.contains(&ring.name.as_str())) {
-        let bottom = ring.centre.y0;
-        let landings: Vec<i32> = item
-            .shapes
-            .iter()
-            .filter(|s| s.layer == layers::METAL1 && s.net.as_deref() == Some(ring.net.as_str()) && s.rect.y0 == bottom)
-            .map(|s| s.rect.centre_x())
-            .collect();
-        for x in landings {
-            item.pins.push(Pin::new(&ring.net, Rect::centred(x, bottom, item::METAL, item::METAL), Side::Down));
-        }
-    }
 }
 
 // a row of subcells and capacitors side by side, which need no ties of their own

@@ -87,6 +87,24 @@ pub fn enclose(mut item: Item, name: &str, guards: &str, tie: Tie, net: &str) ->
     Ok(item)
 }
 
+/// Adds a pin on the bottom side of each ring of `item` named in `tied` wherever a terminal of
+/// the ring's own net lands there, so that the band is wired to the channel below all along
+/// and not at its corners alone.
+pub fn tie_along(item: &mut Item, tied: &[&str]) {
+    for ring in item.rings.iter().filter(|ring| tied.contains(&ring.name.as_str())) {
+        let bottom = ring.centre.y0;
+        let landings: Vec<i32> = item
+            .shapes
+            .iter()
+            .filter(|s| s.layer == layers::METAL1 && s.net.as_deref() == Some(ring.net.as_str()) && s.rect.y0 == bottom)
+            .map(|s| s.rect.centre_x())
+            .collect();
+        for x in landings {
+            item.pins.push(Pin::new(&ring.net, Rect::centred(x, bottom, METAL, METAL), Side::Down));
+        }
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -168,6 +186,22 @@ mod tests {
         // the VSS terminal reaches the band
         assert!(on(layers::METAL1, "VSS").iter().any(|m| m.x0 == 0 && m.y0 == r.centre.y0));
         assert_eq!(crate::layout::route::spacing_fault(&item.shapes), None);
+    }
+
+    #[test]
+    fn a_tied_ring_gets_a_pin_below_each_terminal_of_its_net_and_others_none() {
+        let item = enclose(device(), "r", "g", Tie::Substrate, "VSS").unwrap();
+        let bottom = item.rings[0].centre.y0;
+        let mut tied = item.clone();
+        tie_along(&mut tied, &["r"]);
+        let added: Vec<&Pin> = tied.pins[item.pins.len()..].iter().collect();
+        // the device's one VSS terminal, at 0 to 0.16 um, lands on the bottom side
+        assert_eq!(added.len(), 1);
+        assert_eq!((added[0].net.as_str(), added[0].side, added[0].rect.centre_y()), ("VSS", Side::Down, bottom));
+        assert_eq!(added[0].rect.centre_x(), 80);
+        let mut other = item.clone();
+        tie_along(&mut other, &["another"]);
+        assert_eq!(other.pins, item.pins);
     }
 
     #[test]
