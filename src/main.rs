@@ -93,6 +93,18 @@ enum Command {
         #[arg(long, default_value = "build/gds")]
         gds: PathBuf,
     },
+    /// Fit the wiring capacitance of extracted netlists, which `size` adds to its model
+    Parasitics {
+        block: String,
+        /// A netlist that signoff extracted with capacitance; two of different core widths give a fixed part
+        #[arg(long, required = true)]
+        netlist: Vec<PathBuf>,
+        /// The sign-off runs the netlists came from, their command and commit
+        #[arg(long)]
+        run: String,
+        #[arg(long, default_value = "src/blocks/lna/parasitics.toml")]
+        out: PathBuf,
+    },
     /// List VDS minus VDSAT of every transistor of the built netlist at every corner and VDD
     Budget {
         block: String,
@@ -228,6 +240,25 @@ fn run(cli: Cli) -> Result<(), String> {
             let out = out.unwrap_or_else(|| PathBuf::from(format!("build/{block}")));
             let text = blocks::size(&kit, &block, &tables)?;
             write(&out.join("sizes.rs"), text.as_bytes())
+        }
+        Command::Parasitics { block, netlist, run, out } => {
+            if block != "lna" {
+                blocks::circuit(&block)?;
+                return Err(format!("block '{block}' has no wiring model; only lna's sizer reads one"));
+            }
+            let mut extractions = Vec::new();
+            for path in &netlist {
+                let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
+                let extraction = blocks::lna::parasitics::read_extracted(&text).map_err(|e| format!("{}: {e}", path.display()))?;
+                let nets: Vec<String> =
+                    ["RFIN", "RFOUT", "PGATE", "PB", "IB"].iter().map(|net| format!("{net} {:.1}", extraction.total(net) * 1e15)).collect();
+                say(&format!("parasitics: {} core {:.1} um, fF: {}", path.display(), extraction.core_width_um, nets.join(", ")));
+                extractions.push(extraction);
+            }
+            let wiring = blocks::lna::parasitics::Wiring::fit(&extractions, &run)?;
+            let paths: Vec<String> = netlist.iter().map(|p| format!("--netlist {}", p.display())).collect();
+            let command = format!("kumbiasizer parasitics lna {} --run '{run}'", paths.join(" "));
+            write(&out, blocks::lna::parasitics::render(&wiring, &command).as_bytes())
         }
         Command::Budget { block, netlist, out } => {
             let kit = Kit::from_env().map_err(|e| e.to_string())?;

@@ -7,11 +7,15 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 VIEWS = ROOT / "views"
-CELL = ROOT / "cells/iref.spice"
+CELLS = ROOT / "cells"
+CASES = ROOT / "tests/cases/xschem"
 DC_BENCH = ROOT / "benches/iref/dc.sp"
 
-# nets the testbench gives each iref pin
-TESTBENCH_NETS = {"VDD": "VDD", "VSS": "GND", "EN": "VDD", "IOUT": "IOUT"}
+# nets each testbench gives the pins of its cell
+TESTBENCH_NETS = {
+    "iref": {"VDD": "VDD", "VSS": "GND", "EN": "VDD", "IOUT": "IOUT"},
+    "lna": {"VDD": "VDD", "VSS": "GND", "EN": "VDD", "RFIN": "RFIN", "RFOUT": "RFOUT"},
+}
 
 
 class NetlistFailure(Exception):
@@ -22,7 +26,13 @@ def kit():
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise AssertionError("PDK_ROOT must name the kit's root for the xschem view tests")
-    return Path(root) / "ihp-sg13g2/libs.tech"
+    folder = Path(root) / "ihp-sg13g2/libs.tech"
+
+    # check the kit here, so that xschem failing on a missing rcfile is never read as a missing symbol
+    for setup in ("xschem/xschemrc", "ngspice/.spiceinit"):
+        if not (folder / setup).is_file():
+            raise AssertionError(f"PDK_ROOT holds no ihp-sg13g2 kit: {folder / setup} is missing")
+    return folder
 
 
 def environment(folder):
@@ -32,12 +42,19 @@ def environment(folder):
     return values
 
 
-def subckt_pins(path):
+def subckt_pins(path, cell):
     for line in path.read_text().splitlines():
         words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == "iref":
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
             return words[2:]
-    raise AssertionError(f"no .subckt iref line in {path}")
+    raise AssertionError(f"no .subckt {cell} line in {path}")
+
+
+def read_symbol(folder, cell):
+    path = Path(folder) / f"{cell}.sym"
+    if not path.is_file():
+        raise AssertionError(f"no xschem symbol {path} for the {cell} testbench")
+    return path.read_text()
 
 
 def symbol_pins(text):
@@ -57,7 +74,7 @@ def swap_pins(text, first, second):
 
 
 # the kit's xschemrc appends XSCHEM_USER_LIBRARY_PATH to the symbol path, so no private rc is needed
-def netlist_testbench(symbols, folder):
+def netlist_testbench(symbols, folder, cell):
     home = Path(folder) / "home"
     home.mkdir()
     values = environment(home)
@@ -65,19 +82,20 @@ def netlist_testbench(symbols, folder):
     command = [
         "xschem", "-n", "-s", "-q", "-x", "-r",
         "--rcfile", str(kit() / "xschem/xschemrc"),
-        "-o", str(folder), "-N", "iref_tb.spice",
-        str(VIEWS / "iref_tb.sch"),
+        "-o", str(folder), "-N", f"{cell}_tb.spice",
+        str(VIEWS / f"{cell}_tb.sch"),
     ]
     result = subprocess.run(command, cwd=folder, env=values, capture_output=True, text=True, timeout=120)
     log = result.stdout + result.stderr
-    netlist = Path(folder) / "iref_tb.spice"
+    netlist = Path(folder) / f"{cell}_tb.spice"
     if result.returncode != 0 or not netlist.exists():
-        raise NetlistFailure(f"xschem could not netlist views/iref_tb.sch (exit {result.returncode}):\n{log}")
+        raise NetlistFailure(f"xschem could not netlist views/{cell}_tb.sch (exit {result.returncode}):\n{log}")
     return netlist.read_text(), log
 
 
-def pin_order_problem(netlist, pins):
-    expected = [TESTBENCH_NETS.get(pin, f"<no net for {pin}>") for pin in pins] + ["iref"]
+def pin_order_problem(netlist, pins, cell):
+    nets = TESTBENCH_NETS[cell]
+    expected = [nets.get(pin, f"<no net for {pin}>") for pin in pins] + [cell]
     for line in netlist.splitlines():
         words = line.split()
         if words and words[0].lower() == "xdut":
@@ -85,10 +103,10 @@ def pin_order_problem(netlist, pins):
             if [word.lower() for word in found] == [word.lower() for word in expected]:
                 return None
             return (
-                f"Xdut carries {' '.join(found)}, but .subckt iref {' '.join(pins)} "
+                f"Xdut carries {' '.join(found)}, but .subckt {cell} {' '.join(pins)} "
                 f"needs {' '.join(expected)}"
             )
-    return "no Xdut line in the testbench netlist: the iref symbol was not placed"
+    return f"no Xdut line in the testbench netlist: the {cell} symbol was not placed"
 
 
 def run_ngspice(deck, folder):
@@ -120,32 +138,72 @@ def dc_bench_deck():
     return f"{title}\n{header}{body}"
 
 
-class XschemViewTest(unittest.TestCase):
+class SymbolChecks:
+    cell = None
+    swapped = None
+
+    def pins(self):
+        return subckt_pins(CELLS / f"{self.cell}.spice", self.cell)
+
     def test_symbol_follows_subckt_pin_order(self):
-        pins = subckt_pins(CELL)
+        pins = self.pins()
 
         # EN shares the VDD net in the testbench, so a VDD/EN swap only shows in the symbol itself
         self.assertEqual(
-            symbol_pins((VIEWS / "iref.sym").read_text()),
+            symbol_pins(read_symbol(VIEWS, self.cell)),
             pins,
-            "views/iref.sym declares its pins out of .subckt iref order",
+            f"views/{self.cell}.sym declares its pins out of .subckt {self.cell} order",
         )
 
         with tempfile.TemporaryDirectory() as folder:
-            netlist, _ = netlist_testbench(VIEWS, folder)
-        problem = pin_order_problem(netlist, pins)
+            netlist, _ = netlist_testbench(VIEWS, folder, self.cell)
+        problem = pin_order_problem(netlist, pins, self.cell)
         self.assertIsNone(problem, f"{problem}\n{netlist}")
+
+    def test_swapped_pins_are_reported(self):
+        pins = self.pins()
+        first, second = self.swapped
+        with tempfile.TemporaryDirectory() as folder:
+            symbols = Path(folder) / "symbols"
+            symbols.mkdir()
+            (symbols / f"{self.cell}.sym").write_text(swap_pins(read_symbol(VIEWS, self.cell), first, second))
+            netlist, _ = netlist_testbench(symbols, folder, self.cell)
+        self.assertIsNotNone(
+            pin_order_problem(netlist, pins, self.cell),
+            f"a symbol with {first} and {second} swapped passed the pin-order check:\n{netlist}",
+        )
+
+    def test_missing_symbol_is_reported(self):
+        pins = self.pins()
+        with tempfile.TemporaryDirectory() as folder:
+            symbols = Path(folder) / "symbols"
+            symbols.mkdir()
+            try:
+                netlist, _ = netlist_testbench(symbols, folder, self.cell)
+            except NetlistFailure as failure:
+                self.assertIn(f"{self.cell}.sym", str(failure))
+                return
+
+        # xschem still writes a netlist, with the instance left out, and the deck then simulates without the cell
+        problem = pin_order_problem(netlist, pins, self.cell)
+        self.assertIsNotNone(problem, f"a testbench without the {self.cell} symbol passed the pin-order check:\n{netlist}")
+        self.assertIn(f"the {self.cell} symbol was not placed", problem)
+
+
+class IrefViewTest(SymbolChecks, unittest.TestCase):
+    cell = "iref"
+    swapped = ("EN", "IOUT")
 
     def test_testbench_current_matches_dc_bench(self):
         with tempfile.TemporaryDirectory() as folder:
-            netlist, _ = netlist_testbench(VIEWS, folder)
+            netlist, _ = netlist_testbench(VIEWS, folder, "iref")
             testbench, figures = run_ngspice(netlist, folder)
         self.assertEqual(testbench.returncode, 0, f"ngspice failed on the testbench netlist:\n{testbench.stdout}{testbench.stderr}")
         self.assertIn("iout_ua", figures, f"no iout_ua from the testbench:\n{testbench.stdout}")
         testbench_iout = figures["iout_ua"]
 
         with tempfile.TemporaryDirectory() as folder:
-            shutil.copy(CELL, Path(folder) / "cell.spice")
+            shutil.copy(CELLS / "iref.spice", Path(folder) / "cell.spice")
             bench, figures = run_ngspice(dc_bench_deck(), folder)
         self.assertEqual(bench.returncode, 0, f"ngspice failed on benches/iref/dc.sp:\n{bench.stdout}{bench.stderr}")
         self.assertIn("iout_ua", figures, f"no iout_ua from benches/iref/dc.sp:\n{bench.stdout}")
@@ -159,32 +217,30 @@ class XschemViewTest(unittest.TestCase):
             msg=f"testbench gives {testbench_iout} uA, dc bench {bench_iout} uA at tt 27 C 1.2 V",
         )
 
-    def test_swapped_pins_are_reported(self):
-        pins = subckt_pins(CELL)
-        with tempfile.TemporaryDirectory() as folder:
-            symbols = Path(folder) / "symbols"
-            symbols.mkdir()
-            (symbols / "iref.sym").write_text(swap_pins((VIEWS / "iref.sym").read_text(), "EN", "IOUT"))
-            netlist, _ = netlist_testbench(symbols, folder)
-        self.assertIsNotNone(
-            pin_order_problem(netlist, pins), f"a symbol with EN and IOUT swapped passed the pin-order check:\n{netlist}"
-        )
 
-    def test_missing_symbol_is_reported(self):
-        pins = subckt_pins(CELL)
-        with tempfile.TemporaryDirectory() as folder:
-            symbols = Path(folder) / "symbols"
-            symbols.mkdir()
-            try:
-                netlist, _ = netlist_testbench(symbols, folder)
-            except NetlistFailure as failure:
-                self.assertIn("iref", str(failure))
-                return
+class LnaViewTest(SymbolChecks, unittest.TestCase):
+    cell = "lna"
+    swapped = ("RFIN", "RFOUT")
 
-        # xschem still writes a netlist, with the instance left out, and the deck then simulates to zero current
-        self.assertIsNotNone(
-            pin_order_problem(netlist, pins), f"a testbench without the iref symbol passed the pin-order check:\n{netlist}"
-        )
+    # loose bounds, because the sizes are still moving
+    def test_testbench_gain_and_supply_current(self):
+        with tempfile.TemporaryDirectory() as folder:
+            netlist, _ = netlist_testbench(VIEWS, folder, "lna")
+            testbench, figures = run_ngspice(netlist, folder)
+        self.assertEqual(testbench.returncode, 0, f"ngspice failed on the testbench netlist:\n{testbench.stdout}{testbench.stderr}")
+
+        self.assertIn("isupply_ma", figures, f"no isupply_ma from the testbench:\n{testbench.stdout}")
+        supply = figures["isupply_ma"]
+        self.assertTrue(0.5 < supply < 2.0, f"testbench draws {supply} mA at tt 27 C 1.2 V, outside 0.5 to 2 mA")
+
+        self.assertIn("gain_db", figures, f"no gain_db from the testbench:\n{testbench.stdout}")
+        gain = figures["gain_db"]
+        self.assertGreater(gain, 5.0, f"testbench gain is {gain} dB at 868 MHz, tt 27 C 1.2 V")
+
+    def test_missing_subckt_is_reported(self):
+        with self.assertRaises(AssertionError) as caught:
+            subckt_pins(CASES / "lna_without_subckt.spice", "lna")
+        self.assertIn("no .subckt lna line", str(caught.exception))
 
 
 if __name__ == "__main__":

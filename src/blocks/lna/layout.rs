@@ -26,7 +26,10 @@ pub fn recipe() -> Recipe {
             RowKind::Serpentine { start: "RFOUT", group: "feedback", ring: "feedback_ring" },
             RowKind::Blocks(vec![Block::Cell { device: "X1", recipe: iref::layout::recipe }, Block::Mim { device: "CC" }]),
             RowKind::Serpentine { start: "PB", group: "bias_resistor", ring: "bias_resistor_ring" },
-            RowKind::Devices(vec![Part::Matched { name: "bias", order: around("MB1", "MB2", MB2_UNITS), ring: "bias_ring" }]),
+            RowKind::Devices(vec![
+                Part::Matched { name: "bias", order: around("MB1", "MB2", MB2_UNITS), ring: "bias_ring" },
+                Part::Free(vec!["MSW".to_string()]),
+            ]),
         ],
         outer: vec![
             OuterRing { name: "outer_p_ring", tie: Tie::Substrate, net: "VSS" },

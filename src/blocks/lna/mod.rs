@@ -1,6 +1,7 @@
 //! The resistive-feedback low-noise amplifier, biased by an `iref` instance.
 
 pub mod layout;
+pub mod parasitics;
 pub mod recipe;
 pub mod sizes;
 
@@ -12,22 +13,25 @@ pub fn circuit() -> Circuit {
     let vdd: Rail<NWell> = Rail::new("VDD");
     let vss: Rail<PSub> = Rail::new("VSS");
     let (en, rfin, rfout) = (Net::new("EN"), Net::new("RFIN"), Net::new("RFOUT"));
-    let (ib, pb, pgate) = (Net::new("IB"), Net::new("PB"), Net::new("PGATE"));
+    let (ib, pb, pgate, ms) = (Net::new("IB"), Net::new("PB"), Net::new("PGATE"), Net::new("MS"));
     let mut c = Circuit::new("lna", &[vdd.net(), vss.net(), &en, &rfin, &rfout]);
 
     // reference
     c.add(Sub::<Iref>::new("X1", IrefPins { vdd: &vdd, vss: &vss, en: &en, iout: &ib }));
 
     // bias mirror: MB1 is the standard load, MB2 copies it into the PMOS diode MB3
-    c.add(BiasUnit::new("MB1", MosPins { d: &ib, g: &ib, s: vss.net(), b: &vss }));
+    c.add(BiasUnit::new("MB1", MosPins { d: &ib, g: &ib, s: &ms, b: &vss }));
     for unit in 1..=MB2_UNITS {
-        c.add(BiasUnit::new(&format!("MB2_{unit}"), MosPins { d: &pb, g: &ib, s: vss.net(), b: &vss }));
+        c.add(BiasUnit::new(&format!("MB2_{unit}"), MosPins { d: &pb, g: &ib, s: &ms, b: &vss }));
     }
     c.add(PmosUnit::new("MB3", MosPins { d: &pb, g: &pb, s: vdd.net(), b: &vdd }));
 
     // enable: with the reference off, MB1 and MB2 still pass the leakage of iref's output,
     // which the mirror steps multiply into MP, so EN low holds PB and MP's gate at VDD
     c.add(EnablePmos::new("MEN", MosPins { d: &pb, g: &en, s: vdd.net(), b: &vdd }));
+    // with PB at VDD, MB2 would leak its full width at VGS = 0, about 3 uA at ff_125, so both
+    // mirror devices share one source switch that EN opens
+    c.add(EnableNmos::new("MSW", MosPins { d: &ms, g: &en, s: vss.net(), b: &vss }));
 
     // core: MN and MP share one current and both amplify RFIN
     for unit in 1..=MN_UNITS {
@@ -67,7 +71,10 @@ mod tests {
             other => panic!("X1: {other:?}"),
         }
         let mb1 = c.mos("MB1").unwrap();
-        assert_eq!((mb1.d.name(), mb1.g.name(), mb1.w_nm, mb1.l_nm), ("IB", "IB", 2000, 1000));
+        assert_eq!((mb1.d.name(), mb1.g.name(), mb1.s.name(), mb1.w_nm, mb1.l_nm), ("IB", "IB", "MS", 2000, 1000));
+        for unit in 1..=MB2_UNITS {
+            assert_eq!(c.mos(&format!("MB2_{unit}")).unwrap().s.name(), "MS");
+        }
     }
 
     #[test]
@@ -91,6 +98,8 @@ mod tests {
         let c = circuit();
         let switch = c.mos("MEN").unwrap();
         assert_eq!((switch.d.name(), switch.g.name(), switch.s.name(), switch.kind), ("PB", "EN", "VDD", crate::netlist::MosKind::Pmos));
+        let footer = c.mos("MSW").unwrap();
+        assert_eq!((footer.d.name(), footer.g.name(), footer.s.name(), footer.kind), ("MS", "EN", "VSS", crate::netlist::MosKind::Nmos));
     }
 
     #[test]

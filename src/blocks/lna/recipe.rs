@@ -1,5 +1,6 @@
 //! The sizing recipe of the amplifier, worked from the gm/ID tables.
 
+use super::parasitics::{self, Wiring};
 use crate::blocks::iref::recipe as reference;
 use crate::blocks::Sized;
 use crate::equations::{self, Complex};
@@ -58,8 +59,9 @@ pub const RECIPE: Recipe = Recipe {
     load_farad: 100e-15,
     band_hz: (0.4e9, 1.0e9),
     signal_hz: 868e6,
-    // the locked limit is 1.5 mA at every corner
-    supply_target: 1.40e-3,
+    // the locked limit is 1.5 mA at every corner and supply, and the extracted cell drew 2 to 3%
+    // more than the schematic, which drew up to 5% more than the tables predict
+    supply_target: 1.36e-3,
     // the textbook 1 read the noise bench 0.7 to 1.1 dB low, and with the sizer's own gm
     // 1.63 to 1.65 fits all 15 corners of the first sizes (signoff run signoff/lna.toml at
     // commit 0bc88d2)
@@ -74,7 +76,12 @@ pub const RECIPE: Recipe = Recipe {
     caps: Parasitics { nmos_overlap: 0.41e-15, pmos_overlap: 0.37e-15, nmos_junction: 0.19e-15, pmos_junction: 0.155e-15 },
 };
 
-const VDD: f64 = 1.2;
+/// The supplies of the locked rows, and the two ends at which the search judges a size.
+pub const SUPPLIES: [f64; 3] = [1.08, 1.2, 1.32];
+const SEARCH_SUPPLIES: [usize; 2] = [0, 2];
+
+/// The parasitics file of the last extraction, which `kumbiasizer parasitics lna` writes.
+pub const WIRING_FILE: &str = include_str!("parasitics.toml");
 
 const SEARCH_CORNERS: [&str; 9] = ["tt_27", "tt_125", "ss_125", "ff_125", "sf_125", "fs_125", "ff_m40", "sf_m40", "tt_m40"];
 
@@ -140,6 +147,7 @@ fn rppd_length(w_nm: u32, ohm: f64, sheet: f64) -> Result<u32, String> {
 #[derive(Debug, Clone, PartialEq)]
 pub struct Prediction {
     pub corner: String,
+    pub vdd: f64,
     pub iref: f64,
     pub core: f64,
     pub supply: f64,
@@ -216,8 +224,8 @@ impl Core {
 }
 
 /// MN's VGS, which is also RFOUT's dc level, where it carries MP's current.
-fn settle_output(nmos: &Table, pmos: &Table, sizes: &Sizes, l_nm: u32, vsg: f64) -> Result<(f64, f64), String> {
-    let mp_current = |vout: f64| -> Result<f64, String> { Ok(pmos.ids(l_nm, VDD - vout, 0.0, vsg)? * sizes.mp_w_um()) };
+fn settle_output(nmos: &Table, pmos: &Table, sizes: &Sizes, l_nm: u32, vsg: f64, vdd: f64) -> Result<(f64, f64), String> {
+    let mp_current = |vout: f64| -> Result<f64, String> { Ok(pmos.ids(l_nm, vdd - vout, 0.0, vsg)? * sizes.mp_w_um()) };
     let mn_current = |vout: f64| -> Result<f64, String> { Ok(nmos.ids(l_nm, vout, 0.0, vout)? * sizes.mn_w_um()) };
     let (mut low, mut high) = (0.1, 1.1);
     for _ in 0..36 {
@@ -232,8 +240,9 @@ fn settle_output(nmos: &Table, pmos: &Table, sizes: &Sizes, l_nm: u32, vsg: f64)
     Ok((vout, mp_current(vout)?))
 }
 
-/// Bias, gain, match and noise at one corner from the tables.
-pub fn predict(recipe: &Recipe, tables: &Tables, sizes: &Sizes, corner: &str, iref: f64) -> Result<Prediction, String> {
+/// Bias, gain, match and noise at one corner and supply from the tables, with the wiring
+/// scaled by the core width.
+pub fn predict(recipe: &Recipe, tables: &Tables, sizes: &Sizes, wiring: &Wiring, corner: &str, vdd: f64, iref: f64) -> Result<Prediction, String> {
     let nmos = tables.get(MosKind::Nmos, corner)?;
     let pmos = tables.get(MosKind::Pmos, corner)?;
     let l = recipe.l_nm;
@@ -247,7 +256,7 @@ pub fn predict(recipe: &Recipe, tables: &Tables, sizes: &Sizes, corner: &str, ir
     let mut vsg = 0.5;
     let mut diode = 0.0;
     for _ in 0..50 {
-        diode = f64::from(sizes.mb2_units) * iref * nmos.ids(unit.l_nm, VDD - vsg, 0.0, vgs_mb1)? / mb1;
+        diode = f64::from(sizes.mb2_units) * iref * nmos.ids(unit.l_nm, vdd - vsg, 0.0, vgs_mb1)? / mb1;
         let next = pmos.vgs_for(l, vsg, 0.0, per_um(diode, &sizes.pmos_unit))?;
         let settled = (next - vsg).abs() < 1e-7;
         vsg = next;
@@ -255,24 +264,26 @@ pub fn predict(recipe: &Recipe, tables: &Tables, sizes: &Sizes, corner: &str, ir
             break;
         }
     }
-    let (vout, core) = settle_output(nmos, pmos, sizes, l, vsg)?;
+    let (vout, core) = settle_output(nmos, pmos, sizes, l, vsg, vdd)?;
 
     let n = nmos.at(l, vout, 0.0, vout)?;
-    let p = pmos.at(l, VDD - vout, 0.0, vsg)?;
+    let p = pmos.at(l, vdd - vout, 0.0, vsg)?;
     let (wn, wp) = (sizes.mn_w_um(), sizes.mp_w_um());
     let caps = &recipe.caps;
+    let wire = |net: &str| wiring.to_others(net, wn + wp);
+    let across = |a: &str, b: &str| wiring.between(a, b, wn + wp);
     let small = Core {
         gm_n: n.gm * wn,
         gm_p: p.gm * wp,
         gds: n.gds * wn + p.gds * wp,
-        c_in: (n.cgg + caps.nmos_overlap) * wn,
-        c_gate_p: (p.cgg + caps.pmos_overlap) * wp,
-        c_feedback_n: caps.nmos_overlap * wn,
-        c_feedback_p: caps.pmos_overlap * wp,
-        c_out: caps.nmos_junction * wn + caps.pmos_junction * wp,
+        c_in: (n.cgg + caps.nmos_overlap) * wn + wire("RFIN"),
+        c_gate_p: (p.cgg + caps.pmos_overlap) * wp + wire("PGATE"),
+        c_feedback_n: caps.nmos_overlap * wn + across("RFIN", "RFOUT"),
+        c_feedback_p: caps.pmos_overlap * wp + across("RFOUT", "PGATE"),
+        c_out: caps.nmos_junction * wn + caps.pmos_junction * wp + wire("RFOUT"),
         rf: sizes.rf_ohm(recipe),
         rb: sizes.rb_ohm(recipe),
-        cc: sizes.cc_farad(),
+        cc: sizes.cc_farad() + across("RFIN", "PGATE"),
     };
 
     let mut worst = (f64::NEG_INFINITY, 0.0);
@@ -291,6 +302,7 @@ pub fn predict(recipe: &Recipe, tables: &Tables, sizes: &Sizes, corner: &str, ir
 
     Ok(Prediction {
         corner: corner.to_string(),
+        vdd,
         iref,
         core,
         // the reference draws about three times its output: two branches and IOUT
@@ -306,7 +318,7 @@ pub fn predict(recipe: &Recipe, tables: &Tables, sizes: &Sizes, corner: &str, ir
         gain_db: 20.0 * gain.abs().log10(),
         nf_db: 10.0 * factor.log10(),
         wake_tau: small.rb * gate,
-        slew: gate * vsg / diode,
+        slew: (gate + wire("PB")) * vsg / diode,
     })
 }
 
@@ -329,7 +341,7 @@ pub struct Choice {
 }
 
 /// Sizes the amplifier for a core current `core` at tt, 27 C.
-fn size_at(recipe: &Recipe, tables: &Tables, iref_tt: f64, core: f64, choice: Choice) -> Result<Sizes, String> {
+fn size_at(recipe: &Recipe, tables: &Tables, wiring: &Wiring, iref_tt: f64, core: f64, choice: Choice) -> Result<Sizes, String> {
     let nmos = tables.get(MosKind::Nmos, "tt_27")?;
     let pmos = tables.get(MosKind::Pmos, "tt_27")?;
     let l = recipe.l_nm;
@@ -348,7 +360,7 @@ fn size_at(recipe: &Recipe, tables: &Tables, iref_tt: f64, core: f64, choice: Ch
     // Miller factor of the least gain, because RFOUT swings against the gate.
     let mp_w = core / density_p;
     let miller = 1.0 + 10f64.powf(recipe.gain_min_db / 20.0);
-    let gate_p = (p.cgg + recipe.caps.pmos_overlap * (1.0 + miller)) * mp_w;
+    let gate_p = (p.cgg + recipe.caps.pmos_overlap * (1.0 + miller)) * mp_w + wiring.to_others("PGATE", core / density_n + mp_w);
     let cc_side_nm = square_cmim(gate_p * recipe.coupling / (1.0 - recipe.coupling))?;
     let cc = kit::cmim_farad(cc_side_nm, cc_side_nm);
     let rb = 1.0 / (2.0 * std::f64::consts::PI * recipe.band_hz.0 / recipe.highpass_below * (cc + gate_p));
@@ -381,11 +393,16 @@ fn least_margin(recipe: &Recipe, predictions: &[Prediction]) -> f64 {
 /// and MP's gm/ID and the input resistance that sets RF are searched on a grid at the hot
 /// corners, where gain and noise are poorest, the fast cold ones, where the match is, and
 /// tt, 27 C, and the best is then predicted at every corner.
-fn size_for_margin(recipe: &Recipe, tables: &Tables, iref: &[(String, f64)], core: f64) -> Result<Outcome, String> {
+fn size_for_margin(recipe: &Recipe, tables: &Tables, wiring: &Wiring, iref: &[(String, [f64; 3])], core: f64) -> Result<Outcome, String> {
     let current = |corner: &str| iref.iter().find(|(c, _)| c == corner).map(|(_, i)| *i).ok_or(format!("no reference current at {corner}"));
-    let iref_tt = current("tt_27")?;
-    let search: Vec<(&str, f64)> =
-        SEARCH_CORNERS.iter().map(|corner| Ok((*corner, current(corner)?))).collect::<Result<_, String>>()?;
+    let iref_tt = current("tt_27")?[1];
+    let mut search: Vec<(&str, f64, f64)> = Vec::new();
+    for corner in SEARCH_CORNERS {
+        let currents = current(corner)?;
+        for k in SEARCH_SUPPLIES {
+            search.push((corner, SUPPLIES[k], currents[k]));
+        }
+    }
 
     let mut best: Option<(f64, Choice, Sizes)> = None;
     let mut misses = Vec::new();
@@ -393,10 +410,10 @@ fn size_for_margin(recipe: &Recipe, tables: &Tables, iref: &[(String, f64)], cor
         for p in 0..=14 {
             for m in 0..=8 {
                 let choice = Choice { gm_id_n: 8.0 + f64::from(n), gm_id_p: 6.0 + f64::from(p), match_ohm: 50.0 + 5.0 * f64::from(m) };
-                let trial = size_at(recipe, tables, iref_tt, core, choice).and_then(|sizes| {
+                let trial = size_at(recipe, tables, wiring, iref_tt, core, choice).and_then(|sizes| {
                     let predictions = search
                         .iter()
-                        .map(|(corner, i)| predict(recipe, tables, &sizes, corner, *i))
+                        .map(|(corner, vdd, i)| predict(recipe, tables, &sizes, wiring, corner, *vdd, *i))
                         .collect::<Result<Vec<_>, String>>()?;
                     Ok((least_margin(recipe, &predictions), sizes))
                 });
@@ -415,20 +432,28 @@ fn size_for_margin(recipe: &Recipe, tables: &Tables, iref: &[(String, f64)], cor
         misses.truncate(2);
         return Err(format!("no size on the grid can be predicted; {}", misses.join("; ")));
     };
-    let predictions = iref
-        .iter()
-        .map(|(corner, current)| predict(recipe, tables, &sizes, corner, *current))
-        .collect::<Result<Vec<_>, String>>()?;
+    let predictions = predict_all(recipe, tables, &sizes, wiring, iref)?;
     Ok(Outcome { sizes, choice, predictions })
 }
 
+/// Every corner at every supply.
+pub fn predict_all(recipe: &Recipe, tables: &Tables, sizes: &Sizes, wiring: &Wiring, iref: &[(String, [f64; 3])]) -> Result<Vec<Prediction>, String> {
+    let mut predictions = Vec::new();
+    for (corner, currents) in iref {
+        for (vdd, current) in SUPPLIES.iter().zip(currents) {
+            predictions.push(predict(recipe, tables, sizes, wiring, corner, *vdd, *current)?);
+        }
+    }
+    Ok(predictions)
+}
+
 /// Sizes the amplifier with the most core current whose predicted supply stays under the
-/// target at every corner.
-pub fn size(recipe: &Recipe, tables: &Tables, iref: &[(String, f64)]) -> Result<Outcome, String> {
+/// target at every corner and supply.
+pub fn size(recipe: &Recipe, tables: &Tables, wiring: &Wiring, iref: &[(String, [f64; 3])]) -> Result<Outcome, String> {
     // the supply follows the core current, so a few rescaled rounds land under the target
     let mut core = recipe.supply_target;
     for _ in 0..8 {
-        let outcome = size_for_margin(recipe, tables, iref, core)?;
+        let outcome = size_for_margin(recipe, tables, wiring, iref, core)?;
         let (supply, _) = outcome.worst(|p| p.supply, true);
         if supply <= recipe.supply_target {
             return Ok(outcome);
@@ -438,18 +463,21 @@ pub fn size(recipe: &Recipe, tables: &Tables, iref: &[(String, f64)]) -> Result<
     Err(format!("no core current keeps the predicted supply under {:.2} mA at every corner", recipe.supply_target * 1e3))
 }
 
-/// The reference's predicted output current at 1.2 V at every corner.
-fn reference_currents(kit: &Kit, tables: &Tables) -> Result<Vec<(String, f64)>, String> {
+/// The reference's predicted output current at every corner, at 1.08, 1.2 and 1.32 V.
+fn reference_currents(kit: &Kit, tables: &Tables) -> Result<Vec<(String, [f64; 3])>, String> {
     let rppd = kit::rppd::read(kit)?;
     let outcome = reference::size(&reference::RECIPE, tables, &rppd)?;
-    Ok(outcome.predictions.iter().map(|p| (p.corner.clone(), p.bias[1].iout)).collect())
+    Ok(outcome.predictions.iter().map(|p| (p.corner.clone(), p.bias.map(|b| b.iout))).collect())
 }
 
 /// The amplifier's entry in the block list.
 pub fn sized(kit: &Kit, tables: &Tables, model_hash: &str) -> Result<Sized, String> {
+    let wiring = parasitics::parse(WIRING_FILE).map_err(|e| format!("src/blocks/lna/parasitics.toml: {e}"))?;
     let iref = reference_currents(kit, tables)?;
-    let outcome = size(&RECIPE, tables, &iref)?;
-    Ok(Sized { summary: summary(&RECIPE, &outcome), sizes_rs: render(&RECIPE, &outcome, model_hash) })
+    let outcome = size(&RECIPE, tables, &wiring, &iref)?;
+    let mut lines = vec![format!("wiring from {}", wiring.run)];
+    lines.extend(summary(&RECIPE, &outcome));
+    Ok(Sized { summary: lines, sizes_rs: render(&RECIPE, &outcome, model_hash) })
 }
 
 /// What the sizer chose and what the tables predict, a line each.
@@ -469,12 +497,13 @@ pub fn summary(recipe: &Recipe, outcome: &Outcome) -> Vec<String> {
         format!("RF {}/{} um, {:.0} Ohm", um(recipe.rf_w_nm), um(s.rf_l_nm), s.rf_ohm(recipe)),
         format!("RB {} segments of {}/{} um, {:.1} kOhm", s.rb_segments, um(recipe.rb_w_nm), um(s.rb_segment_l_nm), s.rb_ohm(recipe) / 1e3),
         format!("CC {} um square, {:.3} pF", um(s.cc_side_nm), s.cc_farad() * 1e12),
-        "predicted at 1.2 V: corner, supply mA, RFOUT V, gm mS, S11 dB (worst, GHz), gain dB, NF dB, RB tau ns, slew ns".to_string(),
+        "predicted: corner, VDD, supply mA, RFOUT V, gm mS, S11 dB (worst, GHz), gain dB, NF dB, RB tau ns, slew ns".to_string(),
     ];
     for p in &outcome.predictions {
         lines.push(format!(
-            "{:<7} {:.3} {:.3} {:.1} {:.2} ({:.2}) {:.2} {:.2} {:.1} {:.1}",
+            "{:<7} {:.2} {:.3} {:.3} {:.1} {:.2} ({:.2}) {:.2} {:.2} {:.1} {:.1}",
             p.corner,
+            p.vdd,
             p.supply * 1e3,
             p.vout,
             (p.gm_n + p.gm_p) * 1e3,
@@ -486,14 +515,17 @@ pub fn summary(recipe: &Recipe, outcome: &Outcome) -> Vec<String> {
             p.slew * 1e9
         ));
     }
-    let (s11, s11_at) = outcome.worst(|p| p.s11_worst_db, true);
-    let (gain, gain_at) = outcome.worst(|p| p.gain_db, false);
-    let (nf, nf_at) = outcome.worst(|p| p.nf_db, true);
-    let (supply, supply_at) = outcome.worst(|p| p.supply, true);
-    lines.push(format!(
-        "predicted worst: S11 {s11:.2} dB ({s11_at}), gain {gain:.2} dB ({gain_at}), NF {nf:.2} dB ({nf_at}), supply {:.3} mA ({supply_at})",
-        supply * 1e3
-    ));
+    for vdd in SUPPLIES {
+        let at: Vec<Prediction> = outcome.predictions.iter().filter(|p| p.vdd == vdd).cloned().collect();
+        let (s11, s11_at) = worst_by(&at, |p| &p.corner, |p| p.s11_worst_db, true);
+        let (gain, gain_at) = worst_by(&at, |p| &p.corner, |p| p.gain_db, false);
+        let (nf, nf_at) = worst_by(&at, |p| &p.corner, |p| p.nf_db, true);
+        let (supply, supply_at) = worst_by(&at, |p| &p.corner, |p| p.supply, true);
+        lines.push(format!(
+            "predicted worst at {vdd} V: S11 {s11:.2} dB ({s11_at}), gain {gain:.2} dB ({gain_at}), NF {nf:.2} dB ({nf_at}), supply {:.3} mA ({supply_at})",
+            supply * 1e3
+        ));
+    }
     lines
 }
 
@@ -519,8 +551,9 @@ pub type BiasSegment = Rppd<{rbw}, {rbl}, 0>;
 pub const RB_SEGMENTS: usize = {rbn};
 pub type Coupling = Cmim<{cc}, {cc}>;
 
-// fixed by the recipe: EN low holds MP's gate at VDD
+// fixed by the recipe: EN low holds MP's gate at VDD and opens the bias mirror's sources
 pub type EnablePmos = Pmos<500, 130, 1>;
+pub type EnableNmos = Nmos<3000, 130, 2>;
 ",
         bias = mos("Nmos", &recipe.bias_unit),
         mb2 = s.mb2_units,
@@ -544,6 +577,7 @@ mod tests {
     fn prediction(corner: &str, s11: f64, gain: f64, nf: f64, supply: f64) -> Prediction {
         Prediction {
             corner: corner.to_string(),
+            vdd: 1.2,
             iref: 2e-6,
             core: supply,
             supply,
@@ -655,6 +689,7 @@ mod tests {
             "pub type BiasSegment = Rppd<500, 38_000, 0>;",
             "pub type Coupling = Cmim<36_500, 36_500>;",
             "pub type EnablePmos = Pmos<500, 130, 1>;",
+            "pub type EnableNmos = Nmos<3000, 130, 2>;",
         ] {
             assert!(text.contains(line), "{line}");
         }

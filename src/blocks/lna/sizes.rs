@@ -3,17 +3,18 @@ use crate::netlist::{Cmim, Nmos, Pmos, Rppd};
 
 // bias mirror: MB1 is the standard load, MB2 repeats it and MB3 is one unit of MP
 pub type BiasUnit = Nmos<2000, 1000, 1>;
-pub const MB2_UNITS: usize = 23;
-pub type PmosUnit = Pmos<43_230, 130, 22>;
-pub const MP_UNITS: usize = 15;
+pub const MB2_UNITS: usize = 12;
+pub type PmosUnit = Pmos<9425, 130, 5>;
+pub const MP_UNITS: usize = 29;
 
 // core
 pub type NmosUnit = Nmos<4000, 130, 2>;
-pub const MN_UNITS: usize = 103;
-pub type Feedback = Rppd<1000, 2865, 0>;
-pub type BiasSegment = Rppd<500, 7530, 0>;
+pub const MN_UNITS: usize = 51;
+pub type Feedback = Rppd<1000, 2495, 0>;
+pub type BiasSegment = Rppd<500, 16_010, 0>;
 pub const RB_SEGMENTS: usize = 1;
-pub type Coupling = Cmim<72_750, 72_750>;
+pub type Coupling = Cmim<50_360, 50_360>;
 
-// fixed by the recipe: EN low holds MP's gate at VDD
+// fixed by the recipe: EN low holds MP's gate at VDD and opens the bias mirror's sources
 pub type EnablePmos = Pmos<500, 130, 1>;
+pub type EnableNmos = Nmos<3000, 130, 2>;
