@@ -61,7 +61,7 @@ pub const RECIPE: Recipe = Recipe {
     signal_hz: 868e6,
     // the locked limit is 1.5 mA at every corner and supply, and the extracted cell drew 2 to 3%
     // more than the schematic, which drew up to 5% more than the tables predict
-    supply_target: 1.36e-3,
+    supply_target: 1.42e-3,
     // the textbook 1 read the noise bench 0.7 to 1.1 dB low, and with the sizer's own gm
     // 1.63 to 1.65 fits all 15 corners of the first sizes (signoff run signoff/lna.toml at
     // commit 0bc88d2)

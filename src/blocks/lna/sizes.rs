@@ -3,17 +3,17 @@ use crate::netlist::{Cmim, Nmos, Pmos, Rppd};
 
 // bias mirror: MB1 is the standard load, MB2 repeats it and MB3 is one unit of MP
 pub type BiasUnit = Nmos<2000, 1000, 1>;
-pub const MB2_UNITS: usize = 12;
-pub type PmosUnit = Pmos<9425, 130, 5>;
-pub const MP_UNITS: usize = 29;
+pub const MB2_UNITS: usize = 13;
+pub type PmosUnit = Pmos<10_200, 130, 6>;
+pub const MP_UNITS: usize = 28;
 
 // core
 pub type NmosUnit = Nmos<4000, 130, 2>;
-pub const MN_UNITS: usize = 51;
-pub type Feedback = Rppd<1000, 2495, 0>;
-pub type BiasSegment = Rppd<500, 16_010, 0>;
+pub const MN_UNITS: usize = 54;
+pub type Feedback = Rppd<1000, 2605, 0>;
+pub type BiasSegment = Rppd<500, 14_450, 0>;
 pub const RB_SEGMENTS: usize = 1;
-pub type Coupling = Cmim<50_360, 50_360>;
+pub type Coupling = Cmim<52_960, 52_960>;
 
 // fixed by the recipe: EN low holds MP's gate at VDD and opens the bias mirror's sources
 pub type EnablePmos = Pmos<500, 130, 1>;
