@@ -2,7 +2,7 @@
 
 kumbiasizer sizes low-voltage bias circuits for the IHP SG13G2 `sg13_lv_nmos` and `sg13_lv_pmos` devices at 1.2 V. It emits netlists whose device sizes and terminals are checked by the Rust compiler, draws the layout from the kit's own PCells, and hands both to `signoff` for DRC, LVS, extraction and the specification's benches.
 
-The first block is `iref`, a threshold-referenced current reference that sources about 2 uA into a diode-connected NMOS. Its sizes come from gm/ID tables that the tool sweeps with ngspice at the 15 locked corners. Every row of its specification is measured on the extracted netlist at those corners, the mismatch rows with 40 samples. The wake, off-current, start-up, recovery and phase-margin rows are run again at 1.08 and 1.32 V as the project's own rows. MN1 is 10 um long and runs at the current density where its VGS over RREF, the branch current, is flattest from -40 to 125 C, with RREF following the temperature coefficients of the kit's rppd model. The layout places MP1 to MP3 as one interleaved row of two-finger units and MN1 and MN2 as halves in A B B A, each group between two dummies, so that every device's centroid falls on its group centre, and RREF as straight rppd segments between two dummy segments. The mirror sits in an n-well ring on VDD, the pair and RREF each in a p+ ring on VSS, and the whole cell in a p+ ring on VSS inside an n-well ring on VDD. The start-up, enable and compensation devices sit outside the groups' rings. RREF's head is Kelvin-connected: MN2's sources reach it on one wire and MN1's gates on another, which meet only at the head contact. The cell is extracted with wire resistance (`parasitics = "rc"`). The netlist repeats every unit and half as an instance of its own. `kumbiasizer check iref` (`make check`) judges the project's own layout rules on the built GDS: a closed, contacted and tied guard ring round every group, the substrate tie distance of LU.b, and the spacing beside wide metal. It exits 1 when a rule fails and 2 when it cannot judge. `make crossings` runs the dc and line benches with rppd at its bcs and wcs corners against every process and temperature (`signoff/iref-crossings.toml`); its iout row is not met, and `docs/crossings.md` explains why. `views/` holds the LEF, an xschem symbol (`iref.sym`) with a testbench (`iref_tb.sch`), and a behavioural Verilog-A model (`iref.va`) fitted to the extracted netlist at tt_27 by `make model` and compiled by OpenVAF in `make build`. `docs/iref.md` is the datasheet, written by `make datasheet` from a whole sign-off run. The second block, `lna`, is an inductorless resistive-feedback LNA for 0.4 to 1.0 GHz that contains an `iref` instance and wakes with it from EN. MN and MP share one current and both amplify RFIN, MP through the MIM capacitor CC, and RF holds RFOUT at MN's VGS. `iref` feeds the standard load MB1, which MB2 copies into the PMOS diode MB3, of which MP is a number of units. `kumbiasizer size lna` chooses MN, MP, RF, RB, CC and the two mirror steps from the same tables, and prints its predicted S11, gain, noise figure and supply current at every corner. The LNA is drawn by the same generator: the `iref` layout is placed whole as a subcell whose ports come up on Metal3, MP with MB3 and MN each form a matched row with dummies and a ring, MB2 with MB1 a third, RF and RB are rppd segments in rings of their own, and CC is the kit's cmim, whose TopMetal1 and Metal5 plates come down to Metal1 through via stacks. `kumbiasizer check lna` judges its rings, LU.b and the wide-metal spacing on every metal from Metal1 to TopMetal1. `signoff/lna.toml` extracts the cell with wire resistance and measures its rows at the 15 corners, S11, gain, noise figure and supply current at 1.08, 1.2 and 1.32 V (`make lna`), and `make crosscheck` compares S11, gain and noise figure at tt_27 with a second simulation and the hand relations (`docs/lna.md`). `signoff/pending` lists every row, cell and fault that is not built or not met yet.
+The first block is `iref`, a threshold-referenced current reference that sources about 2 uA into a diode-connected NMOS. Its sizes come from gm/ID tables that the tool sweeps with ngspice at the 15 locked corners. Every row of its specification is measured on the extracted netlist at those corners, the mismatch rows with 40 samples. The wake, off-current, start-up, recovery and phase-margin rows are run again at 1.08 and 1.32 V as the project's own rows. MN1 is 10 um long and runs at the current density where its VGS over RREF, the branch current, is flattest from -40 to 125 C, with RREF following the temperature coefficients of the kit's rppd model. The layout places MP1 to MP3 as one interleaved row of two-finger units and MN1 and MN2 as halves in A B B A, each group between two dummies, so that every device's centroid falls on its group centre, and RREF as straight rppd segments between two dummy segments. The mirror sits in an n-well ring on VDD, the pair and RREF each in a p+ ring on VSS, and the whole cell in a p+ ring on VSS inside an n-well ring on VDD. The start-up, enable and compensation devices sit outside the groups' rings. RREF's head is Kelvin-connected: MN2's sources reach it on one wire and MN1's gates on another, which meet only at the head contact. The cell is extracted with wire resistance (`parasitics = "rc"`). The netlist repeats every unit and half as an instance of its own. `kumbiasizer check iref` (`make check`) judges the project's own layout rules on the built GDS: a closed, contacted and tied guard ring round every group, the substrate tie distance of LU.b, and the spacing beside wide metal. It exits 1 when a rule fails and 2 when it cannot judge. `make crossings` runs the dc and line benches with rppd at its bcs and wcs corners against every process and temperature (`signoff/iref-crossings.toml`); its iout row is not met, and `docs/crossings.md` explains why. `views/` holds the LEFs, xschem symbols (`iref.sym`, `lna.sym`) with testbenches (`iref_tb.sch`, `lna_tb.sch`), and a behavioural Verilog-A model (`iref.va`) fitted to the extracted netlist at tt_27 by `make model` and compiled by OpenVAF in `make build`. `docs/iref.md` is the datasheet, written by `make datasheet` from a whole sign-off run. The second block, `lna`, is an inductorless resistive-feedback LNA for 0.4 to 1.0 GHz that contains an `iref` instance and wakes with it from EN. MN and MP share one current and both amplify RFIN, MP through the MIM capacitor CC, and RF holds RFOUT at MN's VGS. `iref` feeds the standard load MB1, which MB2 copies into the PMOS diode MB3, of which MP is a number of units. `kumbiasizer size lna` chooses MN, MP, RF, RB, CC and the two mirror steps from the same tables, counts the wiring capacitance that `kumbiasizer parasitics lna` fits from extracted netlists (`src/blocks/lna/parasitics.toml`), and prints its predicted S11, gain, noise figure and supply current at every corner at 1.08, 1.2 and 1.32 V, keeping the supply under 1.42 mA at all of them. While EN is low, MEN holds MP's gate at VDD and MSW opens the bias mirror's sources. The LNA is drawn by the same generator: the `iref` layout is placed whole as a subcell whose ports come up on Metal3, MP with MB3 and MN each form a matched row with dummies and a ring, MB2 with MB1 a third, RF and RB are rppd segments in rings of their own, and CC is the kit's cmim, whose TopMetal1 and Metal5 plates come down to Metal1 through via stacks. `kumbiasizer check lna` judges its rings, LU.b and the wide-metal spacing on every metal from Metal1 to TopMetal1. `signoff/lna.toml` extracts the cell with wire resistance and measures its rows at the 15 corners, S11, gain, noise figure and supply current at 1.08, 1.2 and 1.32 V (`make lna`), and `make crosscheck` compares S11, gain and noise figure at tt_27 with a second simulation and the hand relations (`docs/lna-design.md`). `signoff/pending` lists every row, cell and fault that is not built or not met yet.
 
 ## Use
 
@@ -65,13 +65,16 @@ Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGN
 | `cells/iref.spice`, `cells/lna.spice` | the generated netlists, compared with the built ones by signoff |
 | `views/iref.lef`, `views/lna.lef` | the generated LEF abstracts, compared with the built ones by signoff |
 | `views/iref.sym`, `views/iref_tb.sch` | the xschem symbol and its testbench on the standard load |
+| `views/lna.sym`, `views/lna_tb.sch` | the LNA's xschem symbol and its ac testbench with the 50 Ohm source and 100 fF load |
 | `views/iref.va` | the behavioural model, written by `scripts/fit_iref_model.py` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `reports/iref-budget.md` | the voltage budget of the committed design |
 | `reports/iref-mc.md` | the 500-sample Monte Carlo run of IOUT |
 | `tests/faults/` | planted faults that sign-off must catch |
 | `docs/review.md` | the design review's findings and what covers each |
-| `docs/lna.md` | the LNA: circuit, sizes, layout, its rows after extraction beside the schematic's and the sizer's, what the wiring costs, and the cross-checks |
+| `docs/lna.md` | the LNA's datasheet, written by `make datasheet-lna` from a whole sign-off run |
+| `docs/lna-design.md` | the LNA's sizing, wiring model, predictions beside the extracted run, off current, layout and cross-checks, included in its datasheet |
+| `src/blocks/lna/parasitics.toml` | the wiring capacitance that the LNA's sizer counts, written by `kumbiasizer parasitics lna` |
 | `docs/stb.md` | how the loop is broken and the cross-check of its phase margin |
 | `docs/crossings.md` | the spread of IOUT over the crossing corners, and its parts |
 | `docs/attempts/iref-crossings.md` | the three attempts on the crossings |

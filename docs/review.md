@@ -23,7 +23,7 @@ The design review found sixteen faults in the architecture, eleven in its first 
 | 17 | A trim of RREF cannot meet its own step row | the trimmed reference is not built | `trimsweep` and both trim faults, when built | unbuilt (`unbuilt:cell:iref_trim`) |
 | 18 | The mixer's transients do not fit CI | the mixer is not built | the mixer's run time, when built | unbuilt (`unbuilt:cell:mixer`) |
 | 19 | The CTAT option leaves `iref`'s start-up device on | the CTAT option is not built | the start-up current test and fault `ctat_iref_startup`, when built | unbuilt (`unbuilt:cell:iref_ctat`) |
-| 20 | The LNA's supply row held at 1.2 V only | the locked supply row now runs the ac bench at 1.08, 1.2 and 1.32 V, and so do the S11, gain and noise-figure rows; no replica bias yet | `isupply` at three supplies in `signoff run signoff/lna.toml` | open; after extraction the supply drew 1.601 mA at sf_125 and 1.32 V, 1.434 mA at 1.2 V and 1.274 mA at 1.08 V (`taskset -c 2,3 signoff run signoff/lna.toml` at commit 03f22de), and 1.563 mA at sf_125 and 1.32 V on the schematic (the same command at commit b9cba67); the row stands in `signoff/pending` for the next LNA issue |
+| 20 | The LNA's supply row held at 1.2 V only | the locked supply row runs the ac bench at 1.08, 1.2 and 1.32 V, and so do the S11, gain and noise-figure rows; `kumbiasizer size lna` predicts every corner at the three supplies and scales the core current until the greatest predicted supply, at 1.32 V, stays under 1.42 mA; the nominal current came down rather than adding a replica bias for MB3 | `isupply` at three supplies in `signoff run signoff/lna.toml`; the sizer's supply column at 1.32 V | met; after extraction the cell draws at most 1.433 mA, at sf_125 and 1.32 V, against 1.417 mA predicted (`taskset -c 2-5 signoff run signoff/lna.toml` of the working tree committed as 237f91a); the same run at commit 03f22de, before, drew 1.601 mA there |
 | 21 | The mixer's bias chain could not bias MG | the mixer is not built | the mixer's dc point and `isupply_off`, when built | unbuilt (`unbuilt:cell:mixer`) |
 
 ## Found while building
