@@ -17,6 +17,19 @@ const STRAP_PITCH: i32 = 10_000;
 const STRAP_CLEAR: i32 = 600;
 const STRAP_TRIES: i32 = 4;
 
+// a pin of a wide net that is wider than a stub, such as a MIM pad or an rppd head, keeps up
+// to this width and reaches its track through a row of Via1 (0.22 um apart, 0.05 um inside
+// the Metal1 pad), because one Via1 is 9 Ohm
+const WIDE_STUB_MOST: i32 = 2000;
+const VIA1_SPACE: i32 = 220;
+const VIA1_ENCLOSURE: i32 = 50;
+
+/// The centres of the Via1 row that a stub `width` wide holds, centred on `x`.
+pub fn via_row(x: i32, width: i32) -> Vec<i32> {
+    let cuts = ((width - 2 * VIA1_ENCLOSURE + VIA1_SPACE) / (VIA + VIA1_SPACE)).max(1);
+    (0..cuts).map(|k| x + (2 * k - (cuts - 1)) * (VIA + VIA1_SPACE) / 2).collect()
+}
+
 /// One Metal2 track: a net's run through one channel.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Track {
@@ -133,11 +146,12 @@ pub fn route(rows: &[Vec<Item>], channels: &[Channel], spans: &[(i32, i32)], lef
     // stubs, pads and vias
     for (r, row) in rows.iter().enumerate() {
         for pin in row.iter().flat_map(|item| &item.pins) {
-            let y = match pin.side {
-                Side::Up => channels[r].below(&pin.net, spans[r].0).expect("every up pin has a track"),
-                Side::Down => channels[r + 1].above(&pin.net, spans[r + 1].1).expect("every down pin has a track"),
+            let (y, channel) = match pin.side {
+                Side::Up => (channels[r].below(&pin.net, spans[r].0).expect("every up pin has a track"), &channels[r]),
+                Side::Down => (channels[r + 1].above(&pin.net, spans[r + 1].1).expect("every down pin has a track"), &channels[r + 1]),
             };
-            let width = pin.rect.width().min(STUB_MOST);
+            let wide = channel.pitches(&pin.net) == 2;
+            let width = pin.rect.width().min(if wide { WIDE_STUB_MOST } else { STUB_MOST });
             let x = pin.rect.centre_x();
             let x0 = snap(x - width / 2);
             let stub = match pin.side {
@@ -147,9 +161,16 @@ pub fn route(rows: &[Vec<Item>], channels: &[Channel], spans: &[(i32, i32)], lef
             let net = Some(pin.net.as_str());
             routing.shapes.push(Shape::new(layers::METAL1, stub, net));
             routing.shapes.push(Shape::new(layers::METAL1, Rect::centred(x, y, width.max(PAD_LEAST), PAD_HEIGHT), net));
-            routing.shapes.push(Shape::new(layers::VIA1, Rect::centred(x, y, VIA, VIA), None));
+            let cuts = if wide { via_row(x, width) } else { vec![x] };
+            for cut in &cuts {
+                routing.shapes.push(Shape::new(layers::VIA1, Rect::centred(*cut, y, VIA, VIA), None));
+            }
             let index = run_of(&pin.net, y, &mut runs);
             runs[index].2.push(x);
+            // the track reaches past the outer cuts
+            for end in [cuts[0], cuts[cuts.len() - 1]].into_iter().filter(|end| *end != x) {
+                runs[index].2.push(end);
+            }
         }
     }
 
@@ -190,50 +211,67 @@ pub fn route(rows: &[Vec<Item>], channels: &[Channel], spans: &[(i32, i32)], lef
     Ok(routing)
 }
 
-/// Joins the Metal2 tracks of `net` in neighbouring channels by Metal3 straps where the two
-/// overlap: first at the pins of the track that has fewer, then one every STRAP_PITCH, so that
-/// the net's current crosses the rows between them where it flows instead of along the tracks
-/// to the spine. A strap moves along by a track pitch, up to STRAP_TRIES times, where it would
-/// come nearer than STRAP_CLEAR to Metal3 of another net in `taken`; the straps drawn are added
-/// to `taken`. Returns how many were drawn.
+/// Joins the Metal2 tracks of `net` by Metal3 straps wherever two of them overlap and no
+/// track of the net between them already spans that stretch: first at the pins of the track
+/// that has fewer, then one every STRAP_PITCH, so that the net's current crosses the rows
+/// where it flows instead of along the tracks to the spine. A strap moves along by a track
+/// pitch, up to STRAP_TRIES times, where it would come nearer than STRAP_CLEAR to Metal3 of
+/// another net in `taken`; the straps drawn are added to `taken`. Returns how many were drawn.
 pub fn strap(routing: &mut Routing, net: &str, taken: &mut Vec<(String, Rect)>) -> usize {
     let mut tracks: Vec<Track> = routing.tracks.iter().filter(|t| t.net == net).cloned().collect();
     tracks.sort_by_key(|t| t.y);
     let mut count = 0;
-    for pair in tracks.windows(2) {
-        let (low, high) = (&pair[0], &pair[1]);
-        let from = low.rect.x0.max(high.rect.x0) + STRAP_WIDTH / 2 + TRACK_END;
-        let to = low.rect.x1.min(high.rect.x1) - STRAP_WIDTH / 2 - TRACK_END;
-        if from > to {
+    for i in 0..tracks.len() {
+        for j in i + 1..tracks.len() {
+            let (low, high) = (&tracks[i], &tracks[j]);
+            let mut open = vec![(low.rect.x0.max(high.rect.x0), low.rect.x1.min(high.rect.x1))];
+            for between in &tracks[i + 1..j] {
+                open = open.into_iter().flat_map(|(a, b)| [(a, b.min(between.rect.x0)), (a.max(between.rect.x1), b)]).filter(|(a, b)| a < b).collect();
+            }
+            for (start, end) in open {
+                count += strap_between(routing, net, low, high, (start, end), taken);
+            }
+        }
+    }
+    count
+}
+
+fn strap_between(routing: &mut Routing, net: &str, low: &Track, high: &Track, (start, end): (i32, i32), taken: &mut Vec<(String, Rect)>) -> usize {
+    let from = start + STRAP_WIDTH / 2 + TRACK_END;
+    let to = end - STRAP_WIDTH / 2 - TRACK_END;
+    if from > to {
+        return 0;
+    }
+    let mut count = 0;
+    let fewer = if low.pins.len() <= high.pins.len() { &low.pins } else { &high.pins };
+    let mut wanted: Vec<i32> = fewer.iter().filter(|x| (start..=end).contains(*x)).map(|x| (*x).clamp(from, to)).collect();
+    if wanted.is_empty() {
+        wanted = fewer.iter().map(|x| (*x).clamp(from, to)).collect();
+    }
+    wanted.extend((0..).map(|k| from + k * STRAP_PITCH).take_while(|x| *x <= to));
+    let mut drawn: Vec<i32> = Vec::new();
+    for x in wanted {
+        if drawn.iter().any(|d| (d - x).abs() < STRAP_PITCH) {
             continue;
         }
-        let fewer = if low.pins.len() <= high.pins.len() { &low.pins } else { &high.pins };
-        let mut wanted: Vec<i32> = fewer.iter().map(|x| (*x).clamp(from, to)).collect();
-        wanted.extend((0..).map(|k| from + k * STRAP_PITCH).take_while(|x| *x <= to));
-        let mut drawn: Vec<i32> = Vec::new();
-        for x in wanted {
-            if drawn.iter().any(|d| (d - x).abs() < STRAP_PITCH) {
-                continue;
+        let at = |x: i32| Rect::new(x - STRAP_WIDTH / 2, low.y - PAD_HEIGHT / 2, x + STRAP_WIDTH / 2, high.y + PAD_HEIGHT / 2);
+        let clear = |x: i32| taken.iter().all(|(n, t)| n == net || t.gap(&at(x)) >= STRAP_CLEAR);
+        let Some(x) = (0..=STRAP_TRIES)
+            .flat_map(|k| [x + k * TRACK_PITCH, x - k * TRACK_PITCH])
+            .find(|x| (from..=to).contains(x) && clear(*x))
+        else {
+            continue;
+        };
+        let strap = at(x);
+        routing.shapes.push(Shape::new(layers::METAL3, strap, Some(net)));
+        for y in [low.y, high.y] {
+            for dx in [-STRAP_VIA_OFFSET, STRAP_VIA_OFFSET] {
+                routing.shapes.push(Shape::new(layers::VIA2, Rect::centred(x + dx, y, VIA, VIA), None));
             }
-            let at = |x: i32| Rect::new(x - STRAP_WIDTH / 2, low.y - PAD_HEIGHT / 2, x + STRAP_WIDTH / 2, high.y + PAD_HEIGHT / 2);
-            let clear = |x: i32| taken.iter().all(|(n, t)| n == net || t.gap(&at(x)) >= STRAP_CLEAR);
-            let Some(x) = (0..=STRAP_TRIES)
-                .flat_map(|k| [x + k * TRACK_PITCH, x - k * TRACK_PITCH])
-                .find(|x| (from..=to).contains(x) && clear(*x))
-            else {
-                continue;
-            };
-            let strap = at(x);
-            routing.shapes.push(Shape::new(layers::METAL3, strap, Some(net)));
-            for y in [low.y, high.y] {
-                for dx in [-STRAP_VIA_OFFSET, STRAP_VIA_OFFSET] {
-                    routing.shapes.push(Shape::new(layers::VIA2, Rect::centred(x + dx, y, VIA, VIA), None));
-                }
-            }
-            taken.push((net.to_string(), strap));
-            drawn.push(x);
-            count += 1;
         }
+        taken.push((net.to_string(), strap));
+        drawn.push(x);
+        count += 1;
     }
     count
 }
@@ -280,6 +318,19 @@ pub fn spacing_fault(shapes: &[Shape]) -> Option<String> {
 
 #[cfg(test)]
 mod tests {
+    #[test]
+    fn a_wide_stub_holds_a_row_of_vias_inside_its_pad() {
+        assert_eq!(via_row(0, 300), vec![0]);
+        // 1 um holds two cuts and 2 um five, each at least 50 nm inside the pad
+        assert_eq!(via_row(0, 1000), vec![-205, 205]);
+        let five = via_row(1000, 2000);
+        assert_eq!(five, vec![180, 590, 1000, 1410, 1820]);
+        assert!(five[0] - VIA / 2 >= VIA1_ENCLOSURE && five[4] + VIA / 2 <= 2000 - VIA1_ENCLOSURE);
+        // just under the width of two cuts stays at one
+        assert_eq!(via_row(0, 2 * VIA + VIA1_SPACE + 2 * VIA1_ENCLOSURE - 5).len(), 1);
+        assert_eq!(via_row(0, 2 * VIA + VIA1_SPACE + 2 * VIA1_ENCLOSURE).len(), 2);
+    }
+
     use super::*;
 
     fn metal1(net: &str, rect: Rect) -> Shape {
@@ -334,6 +385,25 @@ mod tests {
         }
         let mut apart = Routing { shapes: Vec::new(), tracks: vec![track("A", 0, 0, 4000), track("A", 5000, 9000, 20_000)] };
         assert_eq!(strap(&mut apart, "A", &mut Vec::new()), 0);
+    }
+
+    #[test]
+    fn tracks_two_channels_apart_are_strapped_where_no_track_between_spans() {
+        // the middle track covers the first 10 um only, so the outer two meet over the rest
+        let tracks = vec![track("A", 0, 0, 50_000), track("A", 10_000, 0, 10_000), track("A", 20_000, 0, 50_000)];
+        for order in [tracks.clone(), tracks.iter().rev().cloned().collect()] {
+            let mut routing = Routing { shapes: Vec::new(), tracks: order };
+            strap(&mut routing, "A", &mut Vec::new());
+            let straps = straps_of(&routing);
+            let outer: Vec<i32> = straps.iter().filter(|r| r.y0 < 0 && r.y1 > 20_000).map(|r| r.centre_x()).collect();
+            let first = 10_000 + STRAP_WIDTH / 2 + TRACK_END;
+            assert_eq!(outer, [first, first + STRAP_PITCH, first + 2 * STRAP_PITCH, first + 3 * STRAP_PITCH]);
+            assert!(straps.iter().filter(|r| r.y1 < 20_000 || r.y0 > 0).all(|r| r.x1 <= 10_000), "{straps:?}");
+        }
+        // a middle track as long as both leaves nothing between the outer two
+        let mut full = Routing { shapes: Vec::new(), tracks: vec![track("A", 0, 0, 50_000), track("A", 10_000, 0, 50_000), track("A", 20_000, 0, 50_000)] };
+        strap(&mut full, "A", &mut Vec::new());
+        assert!(straps_of(&full).iter().all(|r| r.height() < 20_000));
     }
 
     #[test]
