@@ -15,7 +15,7 @@ CHECK_POINTS := 40
 CHECK_SEED := 1
 CHECK_CORNERS := --corner tt_27 --corner ss_m40 --corner ff_125
 
-.PHONY: all size build check tables venv signoff crossings lna crosscheck model datasheet mc picture test clean
+.PHONY: all size build check tables venv signoff crossings lna crosscheck model datasheet datasheet-lna mc picture test clean
 
 all: size build signoff
 
@@ -79,6 +79,11 @@ model: build
 datasheet: venv
 	$(VENV)/bin/python scripts/datasheet.py --commit $$(git rev-parse --short HEAD) \
 		--command "signoff run signoff/iref.toml" --crossings-command "signoff run signoff/iref-crossings.toml"
+
+# from the last whole run of make lna, which must be of HEAD, with the notes of docs/lna-design.md when that file exists
+datasheet-lna: venv
+	$(VENV)/bin/python scripts/datasheet.py --block lna -j 2 --commit $$(git rev-parse --short HEAD) \
+		--command "signoff run signoff/lna.toml" $(if $(wildcard docs/lna-design.md),--design docs/lna-design.md)
 
 picture:
 	klayout -zz -rd gds=build/gds/iref.gds -rd lyp=$(KLAYOUT_KIT)/tech/sg13g2.lyp -rd out=docs/iref-layout.png -r scripts/layout_png.py

@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 PORTS = ["VDD", "VSS", "EN", "IOUT"]
 SUPPLIES = [1.08, 1.2, 1.32]
+BLOCKS = ["iref", "lna"]
 COMPLIANCE_CORNERS = [("tt_27", "tt", 27), ("ss_m40", "ss", -40), ("ff_125", "ff", 125)]
 COMPLIANCE_SUPPLIES = [1.08, 1.2]
 COMPLIANCE_REFERENCE = 0.5
@@ -767,6 +768,7 @@ def invocation(argv):
 
 def parse_arguments(argv):
     parser = argparse.ArgumentParser(prog="datasheet.py")
+    parser.add_argument("--block", choices=BLOCKS, default="iref", help="the block whose datasheet is written; lna takes arguments of its own")
     parser.add_argument("run", nargs="?", type=Path, default=Path("build/signoff/iref"), help="folder of the whole sign-off run")
     parser.add_argument("crossings", nargs="?", type=Path, default=Path("build/signoff/iref-crossings"), help="folder of the crossings run")
     parser.add_argument("--spec", type=Path, help="the run's spec folder, when it is not RUN/spec")
@@ -843,8 +845,18 @@ def check_extracted(extracted, spec):
         raise Refused(f"{extracted} differs from the cell that the run simulated ({run_netlist}); extract the run's layout again")
 
 
+def block_of(argv):
+    parser = argparse.ArgumentParser(add_help=False)
+    parser.add_argument("--block", choices=BLOCKS, default="iref")
+    return parser.parse_known_args(argv)[0].block
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if block_of(argv) == "lna":
+        import lna_datasheet
+
+        return lna_datasheet.main(argv)
     args = parse_arguments(argv)
     try:
         data = gather(args)

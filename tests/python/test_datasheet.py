@@ -3,6 +3,7 @@ import io
 import shutil
 import sys
 import tempfile
+import types
 import unittest
 from pathlib import Path
 from unittest import mock
@@ -152,6 +153,27 @@ class Command(unittest.TestCase):
         status, errors = run_main(arguments(extracted=extracted, out=out))
         self.assertEqual(status, 1)
         self.assertIn("differs from the cell that the run simulated", errors)
+
+
+class Block(unittest.TestCase):
+    def test_iref_is_the_default(self):
+        self.assertEqual(datasheet.block_of(arguments()), "iref")
+        self.assertEqual(datasheet.parse_arguments(arguments()).block, "iref")
+        self.assertEqual(datasheet.parse_arguments(["--block", "iref"] + arguments()).run, CASES / "run")
+
+    def test_lna_is_handed_the_whole_command(self):
+        handed = []
+        stand_in = types.SimpleNamespace(main=lambda argv: handed.append(argv) or 7)
+        argv = ["--block", "lna", "build/signoff/lna", "--commit", "HEAD", "--command", "signoff run signoff/lna.toml"]
+        with mock.patch.dict(sys.modules, {"lna_datasheet": stand_in}):
+            self.assertEqual(datasheet.main(argv), 7)
+        self.assertEqual(handed, [argv])
+
+    def test_unknown_block(self):
+        with contextlib.redirect_stderr(io.StringIO()) as errors, self.assertRaises(SystemExit) as raised:
+            datasheet.main(["--block", "mixer"] + COMMANDS)
+        self.assertEqual(raised.exception.code, 2)
+        self.assertIn("invalid choice: 'mixer'", errors.getvalue())
 
 
 if __name__ == "__main__":

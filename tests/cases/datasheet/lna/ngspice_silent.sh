@@ -1,0 +1,3 @@
+#!/bin/sh
+# stand-in for ngspice that exits cleanly and prints nothing
+exit 0

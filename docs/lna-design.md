@@ -1,4 +1,4 @@
-## Circuit
+## Bias and enable
 
 MN and MP share one current and both amplify RFIN. MN's gate is RFIN itself, and MP's gate PGATE follows RFIN through the MIM capacitor CC. RF, from RFOUT to RFIN, carries no dc current and holds RFOUT at MN's VGS. MP sets the current, so MN settles wherever it carries that current. `iref` sources 2 uA into MB1, the standard load of `iref`. MB2, a number of units of MB1, copies it into the PMOS diode MB3, and MP is a number of units of MB3. RB feeds MB3's gate voltage to PGATE. CC's top plate is on RFIN and its Metal5 bottom plate on PGATE, because the bottom plate has the larger capacitance to the substrate (48.5 fF against 12.3 fF for the top plate, in a Magic extraction of a lone 72.75 um cmim with its via stacks).
 
@@ -26,28 +26,38 @@ The fit through the first two gives RFOUT 50.6 fF plus 0.399 fF per um, RFIN 36.
 
 ### Predictions beside the extracted run
 
-The worst corner of every RF row is fs_125 and of the supply row sf_125, both in the prediction and after extraction. The extracted figures are from `taskset -c 2-5 signoff run signoff/lna.toml` of the working tree committed as 237f91a (148 s), the predictions from `kumbiasizer size lna` of the same commit.
+The worst corner of every RF row is fs_125 and of the supply row sf_125, both in the prediction and after extraction. The extracted figures are from `taskset -c 2-5 signoff run signoff/lna.toml` at commit bca7541 (120 s on four cores), the predictions from `kumbiasizer size lna` of the same commit, whose sizes are those of 237f91a.
 
 | Row | VDD | Extracted | Predicted |
 |---|---|---|---|
-| s11 | 1.08 V | -8.17 dB | -8.66 dB |
-| s11 | 1.2 V | -8.75 dB | -9.30 dB |
-| s11 | 1.32 V | -9.30 dB | -9.90 dB |
-| gain | 1.08 V | 13.04 dB | 13.60 dB |
-| gain | 1.2 V | 13.64 dB | 14.20 dB |
-| gain | 1.32 V | 14.17 dB | 14.73 dB |
-| noise_figure | 1.08 V | 5.22 dB | 4.47 dB |
-| noise_figure | 1.2 V | 5.00 dB | 4.24 dB |
-| noise_figure | 1.32 V | 4.81 dB | 4.04 dB |
-| isupply | 1.08 V | 1.153 mA | 1.142 mA |
-| isupply | 1.2 V | 1.292 mA | 1.278 mA |
+| s11 | 1.08 V | -8.47 dB | -8.66 dB |
+| s11 | 1.2 V | -9.08 dB | -9.30 dB |
+| s11 | 1.32 V | -9.67 dB | -9.90 dB |
+| gain | 1.08 V | 13.45 dB | 13.60 dB |
+| gain | 1.2 V | 14.07 dB | 14.20 dB |
+| gain | 1.32 V | 14.62 dB | 14.73 dB |
+| noise_figure | 1.08 V | 4.83 dB | 4.47 dB |
+| noise_figure | 1.2 V | 4.60 dB | 4.24 dB |
+| noise_figure | 1.32 V | 4.40 dB | 4.04 dB |
+| isupply | 1.08 V | 1.152 mA | 1.142 mA |
+| isupply | 1.2 V | 1.291 mA | 1.278 mA |
 | isupply | 1.32 V | 1.433 mA | 1.417 mA |
 
-With the wiring capacitance counted, the sizer reads S11 about 0.5 dB and the gain about 0.56 dB better than the extracted cell, and the noise figure 0.75 dB better. The rest is wire resistance, which the model leaves out. On the extracted netlist of this run at fs_125 and 1.08 V, the noise deck of the run was repeated in ngspice outside signoff with the wire resistors of one net divided by 1000. The noise figure fell from 5.22 to 4.82 dB with RFIN's, to 4.99 dB with PGATE's, to 5.18 dB with VSS's, and to 4.58 dB with every net's, which is within 0.1 dB of the schematic's 4.49 dB. On RFIN, MN's gates lie 1.7 Ohm from the pin on average, but Magic puts 43.2 Ohm between the RFIN wiring and RF's terminal and 29.6 Ohm between the wiring and CC's top-plate terminal, against 44 Ohm of CC's reactance at 868 MHz. The extraction's figures were taken as they are.
+With the wiring capacitance counted, the sizer reads S11 and the gain within 0.23 dB of the extracted cell and the noise figure 0.36 dB better. The rest is wire resistance, which the model leaves out. On the extracted netlist of this run at fs_125 and 1.08 V, the noise deck of the run was repeated in ngspice outside signoff with the wire resistors of one net divided by 1000. The noise figure fell from 4.83 to 4.71 dB with RFIN's, to 4.69 dB with PGATE's, and to 4.58 dB with every net's, against 4.49 dB on the schematic. RFIN reaches MN's gates through 1.6 Ohm on average from the pin, CC's top plate through 9.1 Ohm and RF's terminal through 40 Ohm, most of which lies between the net and the rppd's own terminal in the extraction.
+
+### Wiring resistance of this sizing
+
+The first extraction of these sizes (the run at 237f91a) put CC's top plate 31.7 Ohm from the RFIN pin, against 44 Ohm of CC's reactance at 868 MHz. CC's RFIN track, in the channel under RF's row, met the rest of RFIN only through the short track of RF's pin at the left end of the cell, because straps joined each track only to the next track of its net. Two generator changes, each measured with `signoff sim signoff/lna.toml noise` and `ac` at fs_125 and 1.08 V on the working tree, were kept.
+
+| Layout | Noise figure | Gain |
+|---|---|---|
+| the run at 237f91a | 5.22 dB | 13.04 dB |
+| a row of Via1 under every wide pin of an RF net (CC's pads and the rppd heads), in place of one | 5.02 dB | 13.21 dB |
+| straps between every two tracks of a net over the stretch that no track between them spans (e5050f8) | 4.83 dB | 13.45 dB |
 
 ### Stretch rows
 
-After extraction the S11, gain and noise-figure rows miss at fs_125 at every supply, by 1.83, 1.96 and 1.22 dB at 1.08 V, and the sizer's model predicts misses of 1.34, 1.40 and 0.47 dB there. The layout, not the sizing, holds them back: the schematic of the same sizes gives 17.02 dB of gain and 3.26 dB of noise figure at tt_27 and 1.2 V (`make crosscheck`), and the extracted cell 14.60 and 3.98 dB. At 868 MHz the gain is close to gm / (2 pi f Cout), and RFOUT carries 274 fF of wiring beside 100 fF of load and about 300 fF of MN's and MP's drains, so more width buys gm only with more capacitance, and more current is barred by the supply row. The next steps are on the layout side: CC split into several plates in parallel so that no single top-plate terminal carries the whole of its current, a wider RF with a second contact row, and RFOUT's channel kept off the VDD ring, which takes about half of its wiring capacitance.
+After extraction the S11, gain and noise-figure rows miss at fs_125 at every supply, by 1.53, 1.55 and 0.83 dB at 1.08 V, and the sizer's model predicts misses of 1.34, 1.40 and 0.47 dB there. At tt_27 and 1.2 V the extracted cell meets all three (-10.41 dB, 15.10 dB and 3.60 dB), and the schematic of the same sizes gives 17.02 dB of gain and 3.26 dB of noise figure there (`make crosscheck`). At 868 MHz the gain is close to gm / (2 pi f Cout), and RFOUT carries about 270 fF of wiring beside 100 fF of load and about 300 fF of MN's and MP's drains. Most of the wiring is the coupling of every drain stub to the source stubs beside it, so it grows with the finger count, and more width buys gm only with more capacitance while more current is barred by the supply row. The current falls with VDD (1.152 mA at 1.08 V against 1.433 mA at 1.32 V at sf_125), so the rows are poorest at 1.08 V. A bias that held the current at 1.08 V would need MB3's drain at RFOUT's level, which a diode cannot give, so it needs a loop: either a replica of MN under MB3 with a mirror back to PB, or an error amplifier that sets PGATE from RFOUT's dc level against a replica of MN. Both add a pole to the wake path. Neither was built.
 
 The match, gain and noise figure are stretch rows, so signoff prints them and gates nothing, and `signoff/pending` cannot hold them, because signoff refuses a row under which nothing fails. Their figures at every corner are in the tables above.
 
@@ -55,7 +65,7 @@ The match, gain and noise figure are stretch rows, so signoff prints them and ga
 
 MSW took the off current at ff_125 from 11.95 to 3.71 uA (both after extraction, at 03f22de and 237f91a), and the rest is the subthreshold leakage of MP and MN at the hot fast corners. A PMOS header between VDD and MP's sources was tried in scratch ngspice decks on the schematic of 044f832 (MP 648 um), with a switch in series with MB2 in place of MSW. It cuts the leakage further only where it is narrow or long, and then it degenerates MP: 300 um at L = 0.3 um left 0.82 uA at ff_125 but stands about 22 Ohm in MP's source at ss_125 and 1.08 V. At L = 0.13 um, 1200 um left 3.7 uA at ff_125 and cost 0.31 dB of gain at fs_125 and 1.08 V with 4% less supply current, and 2400 um cost 0.15 dB. No header was kept, because the gain row already misses after extraction. Leaving out `iref`'s own 0.21 uA, the stack of MP and MN leaks about 12 nA per um of MP at ff_125, so reaching 1 uA there needs MP of some 65 um or a gate driven above VDD while EN is low, which needs a charge pump.
 
-## Layout
+## Rows of the layout
 
 `kumbiasizer layout lna` draws the cell from the kit's PCells in rows, from the top down, with the Metal2 routing channels between them.
 
@@ -70,7 +80,7 @@ MSW took the off current at ff_125 from 11.95 to 3.71 uA (both after extraction,
 
 The whole cell sits in a p+ ring on VSS inside an n-well ring on VDD, as `iref` does. With an even number of units, MB3 and MB1 sit just left of their group's centre, half a unit pitch from it, and their copies' centroid lies to the right by the same share, so that the two balance (test `the_lna_groups_hold_their_units_round_one_centre`). MSW is 3 um wide so that its PCell differs from MN's unit, because the ring check counts every placement of a group's PCell as the group's.
 
-`iref` is placed whole, so its GDS structure is the one that `kumbiasizer layout iref` writes. Its ports lie on its Metal2 tracks, and each is brought up by a Via2 and a Metal3 column to a pad above the subcell. CC is the kit's cmim. Its TopMetal1 top plate reaches past the Metal5 bottom plate on a TopMetal1 strap at its left end, where 4 by 4 TopVia1 take it to a Metal5 island 1 um clear of the plate, and each stack goes on down to Metal1 through pads of 3 um with 6 by 6 vias on every cut. The RF nets RFIN, RFOUT and PGATE run on Metal2 tracks two pitches wide, and Metal3 straps join each of their tracks to the same net's track in the next channel, at the pins of the shorter track first and then every 10 um. The rings of MP and MN are wired to the channel below them at every source.
+`iref` is placed whole, so its GDS structure is the one that `kumbiasizer layout iref` writes. Its ports lie on its Metal2 tracks, and each is brought up by a Via2 and a Metal3 column to a pad above the subcell. CC is the kit's cmim. Its TopMetal1 top plate reaches past the Metal5 bottom plate on a TopMetal1 strap at its left end, where 4 by 4 TopVia1 take it to a Metal5 island 1 um clear of the plate, and each stack goes on down to Metal1 through pads of 3 um with 6 by 6 vias on every cut. The RF nets RFIN, RFOUT and PGATE run on Metal2 tracks two pitches wide, and a pin of theirs wider than a stub reaches its track through a row of Via1. Metal3 straps join every two tracks of such a net wherever they overlap and no track of the net between them spans the stretch, at the pins of the shorter track first and then every 10 um. The rings of MP and MN are wired to the channel below them at every source.
 
 ## Wiring before this sizing
 
@@ -86,7 +96,7 @@ The first extracted run, at the sizes of the schematic (MN 412 um, MP 648 um), g
 
 ## Benches
 
-Every bench reaches RFIN and RFOUT through 1 nF, so no port or source moves the bias point, and the ac, noise and sp benches stop with an error when the operating point draws under 0.1 mA, which is the reference held at zero. Every bench solves with KLU. The sp bench steps 4 MHz: taking every other point of the 45 Touchstone files of an earlier run at 2 MHz moved no `s11_max_db` by more than 3e-6 dB. The wake bench steps 25 ns: on the layout of 7ab11ce it moved `t_settle_us` by 26 ns at most against a 5 ns step, and a 50 ns step moved it by 37 ns, more than a tenth of the margin.
+Every bench reaches RFIN and RFOUT through 1 nF, so no port or source moves the bias point, and the ac, noise and sp benches stop with an error when the operating point draws under 0.1 mA, which is the reference held at zero. Every bench but the noise bench solves with KLU, which lacks the noise analysis. The sp bench steps 4 MHz: taking every other point of the 45 Touchstone files of an earlier run at 2 MHz moved no `s11_max_db` by more than 3e-6 dB. The wake bench steps 25 ns: on the layout of 7ab11ce it moved `t_settle_us` by 26 ns at most against a 5 ns step, and a 50 ns step moved it by 37 ns, more than a tenth of the margin.
 
 | Bench | Analysis | Figures |
 |---|---|---|
