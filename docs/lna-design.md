@@ -116,3 +116,7 @@ Every bench reaches RFIN and RFOUT through 1 nF, so no port or source moves the 
 | noise figure at 868 MHz | 3.263 dB, noise bench | 2.427 dB, F = 1 + gamma / (gm Rs) + Rs / RF with gamma = 1 and gm = gm_n + 0.792 gm_p | 0.836 dB | 1 dB |
 
 The operating point gave gm of 16.81 mS for MN and 15.87 mS for MP, and PGATE moves 0.792 V per volt at RFIN. The hand formula keeps gamma at the textbook 1, so that it stays a check apart from the sizer's fitted value.
+
+## Hand checks of the datasheet's transients
+
+The pulse response and the compression point are figures that signoff does not simulate, so each was set once beside a hand figure at tt_27 and 1.2 V, from the operating point of `make crosscheck` above. A pulse long against RFOUT's time constant sees the low-frequency gain (gm - 1/RF) Rout = 8.54, with gm = 29.38 mS (MN's gm and 0.792 of MP's), Rout = RF || 1/gds = 304.5 Ohm, and the divider of the input resistance (RF + Rout) / (1 + gm Rout) = 104.9 Ohm with the 50 Ohm source, 0.677. A 10 mV pulse then gives -57.8 mV at RFOUT, against -51.97 mV in the datasheet's run, which is lower by the wiring's share and points the same way. RFOUT's time constant is Rout times about 670 fF (the load, the drains and the wiring), 0.20 ns, so it settles to 1% in about 0.94 ns, against 0.85 ns. The compression point is given from two sweeps of different step, and the datasheet sets the ratio of RFOUT to RFIN at the smallest level beside the ac bench's gain.
