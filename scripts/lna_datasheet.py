@@ -813,12 +813,12 @@ def render(data):
             cells.append(value_text(table[key]) if inside else f"**{value_text(table[key])}**")
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
 
-    # hand-written notes
+    # design notes
     lines += ["", "## Design notes", ""]
     if data["design"] is not None:
-        lines += [f"<!-- begin of the hand-written notes, {data['design_path']} -->", ""] + data["design"] + ["", "<!-- end of the hand-written notes -->"]
+        lines += [f"<!-- begin of the design notes, {data['design_path']} -->", ""] + data["design"] + ["", "<!-- end of the design notes -->"]
     else:
-        lines += ["<!-- hand-written notes go here, from the file given to --design -->", "", "No design notes were given."]
+        lines += ["<!-- the design notes go here, from the file given to --design -->", "", "No design notes were given."]
 
     # layout
     area = data["area"]
@@ -847,7 +847,7 @@ def parse_arguments(argv):
     parser.add_argument("--config", type=Path, default=Path("signoff/lna.toml"))
     parser.add_argument("--netlist", type=Path, default=Path("cells/lna.spice"))
     parser.add_argument("--layout-picture", type=Path, default=Path("docs/lna-layout.png"))
-    parser.add_argument("--design", type=Path, help="hand-written notes to include under Design notes")
+    parser.add_argument("--design", type=Path, help="notes to include under Design notes")
     parser.add_argument("--out", type=Path, default=Path("docs"))
     parser.add_argument("--work", type=Path, default=Path("build/datasheet/lna"), help="folder for the decks and results of the own runs")
     parser.add_argument("-j", "--jobs", type=int, default=1, help="ngspice runs at once")

@@ -369,7 +369,8 @@ class Netlist(unittest.TestCase):
         picture = ROOT / "docs/lna-layout.png"
         self.assertIn(", after the run's commit 03f22de", lna_datasheet.committed(picture, "03f22de"))
         self.assertNotIn("after the run's commit", lna_datasheet.committed(picture, "HEAD"))
-        self.assertEqual(lna_datasheet.committed(Path("/tmp/picture.png"), "HEAD"), "`/tmp/picture.png`, outside the repository")
+        outside = Path(tempfile.gettempdir()) / "picture.png"
+        self.assertEqual(lna_datasheet.committed(outside, "HEAD"), f"`{outside}`, outside the repository")
         with self.assertRaisesRegex(Refused, "commit 0000000 is not in this repository"):
             lna_datasheet.committed(picture, "0000000")
 

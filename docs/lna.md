@@ -184,7 +184,7 @@ This section and the two after it were simulated by `datasheet.py --block lna` i
 | fs_m40 | 0.709 | 2.63 | 0.464 | 0.759 | 2.19 |
 | fs_125 | 0.744 | 2.63 | 0.487 | 0.794 | 2.29 |
 
-The least K is 0.698 at 2.63 GHz (sf_m40) and the least mu 0.747 at 2.19 GHz (ff_m40). mu falls to 1 or below at 15 of 15 corners, so there the amplifier is only conditionally stable, and some passive source or load impedance gives a reflection gain above 1 at the other port. The 15 runs took 49 s of ngspice time.
+The least K is 0.698 at 2.63 GHz (sf_m40) and the least mu 0.747 at 2.19 GHz (ff_m40). mu falls to 1 or below at 15 of 15 corners, so there the amplifier is only conditionally stable, and some passive source or load impedance gives a reflection gain above 1 at the other port. The 15 runs took 37 s of ngspice time.
 
 ## Pulse response
 
@@ -208,7 +208,7 @@ A 10 mV pulse, 1 ns long with 50 ps edges, starts 0.5 ns after the operating poi
 | fs_m40 | 0.4999 | -53.64 | 1.06 | 0.1 | 0.89 | 0.667 | yes |
 | fs_125 | 0.4074 | -47.88 | 1.06 | 0.1 | 0.87 | 0.569 | yes |
 
-RFOUT rings down within the window at 15 of 15 corners, the slowest in 0.89 ns (ss_27). The 15 runs took 109 s of ngspice time for 7785 time points, 14 ms a point with the operating point and the netlist's loading included.
+RFOUT rings down within the window at 15 of 15 corners, the slowest in 0.89 ns (ss_27). The 15 runs took 93 s of ngspice time for 7785 time points, 12 ms a point with the operating point and the netlist's loading included.
 
 ![RFOUT after a 10 mV pulse at every corner, 4bd52ab](lna-pulse.png)
 
@@ -223,7 +223,7 @@ A sine at 868 MHz on the 50 Ohm source is simulated at 1.2 V for 10 periods at e
 | tt_27 | -11.50 | -11.47 | +0.03 | 15.081 | 15.096 |
 | ff_125 | -12.83 | -12.82 | +0.01 | 14.433 | 14.447 |
 
-The 4 sweeps took 261 s of ngspice time.
+The 4 sweeps took 268 s of ngspice time.
 
 ![Compression against available power at tt_27, ff_125, 4bd52ab](lna-compression.png)
 
@@ -251,7 +251,7 @@ With EN low the cell draws only leakage, and after EN rises it takes the wake ti
 
 ## Design notes
 
-<!-- begin of the hand-written notes, docs/lna-design.md -->
+<!-- begin of the design notes, docs/lna-design.md -->
 
 ### Bias and enable
 
@@ -376,7 +376,7 @@ The operating point gave gm of 16.81 mS for MN and 15.87 mS for MP, and PGATE mo
 
 The pulse response and the compression point are figures that signoff does not simulate, so each was set once beside a hand figure at tt_27 and 1.2 V, from the operating point of `make crosscheck` above. A pulse long against RFOUT's time constant sees the low-frequency gain (gm - 1/RF) Rout = 8.54, with gm = 29.38 mS (MN's gm and 0.792 of MP's), Rout = RF || 1/gds = 304.5 Ohm, and the divider of the input resistance (RF + Rout) / (1 + gm Rout) = 104.9 Ohm with the 50 Ohm source, 0.677. A 10 mV pulse then gives -57.8 mV at RFOUT, against -51.97 mV in the datasheet's run, which is lower by the wiring's share and points the same way. RFOUT's time constant is Rout times about 670 fF (the load, the drains and the wiring), 0.20 ns, so it settles to 1% in about 0.94 ns, against 0.85 ns. The compression point is given from two sweeps of different step, and the datasheet sets the ratio of RFOUT to RFIN at the smallest level beside the ac bench's gain.
 
-<!-- end of the hand-written notes -->
+<!-- end of the design notes -->
 
 ## Layout
 
