@@ -114,3 +114,47 @@ fn a_resistor_that_rises_with_temperature_moves_mn1_to_a_higher_density() {
     assert!(up > none * 1.05, "{up} {none}");
     assert!(down < none / 1.05, "{down} {none}");
 }
+
+mod lna {
+    use super::tables;
+    use kumbiasizer::blocks::lna::parasitics::{self, Wiring};
+    use kumbiasizer::blocks::lna::recipe::{predict, Sizes, RECIPE, WIRING_FILE};
+    use kumbiasizer::sizer::MosSize;
+
+    // the sizes of cells/lna.spice at 237f91a
+    fn sizes() -> Sizes {
+        Sizes {
+            mb2_units: 13,
+            pmos_unit: MosSize { w_nm: 10_200, l_nm: 130, nf: 6 },
+            mp_units: 28,
+            nmos_unit: MosSize { w_nm: 4000, l_nm: 130, nf: 2 },
+            mn_units: 54,
+            rf_l_nm: 2605,
+            rb_segments: 1,
+            rb_segment_l_nm: 14_450,
+            cc_side_nm: 52_960,
+        }
+    }
+
+    #[test]
+    fn the_supply_rises_with_vdd_so_the_cap_binds_at_1v32() {
+        let wiring = parasitics::parse(WIRING_FILE).unwrap();
+        let at = |vdd: f64| predict(&RECIPE, tables(), &sizes(), &wiring, "sf_125", vdd, 2e-6).unwrap();
+        let (low, high) = (at(1.08), at(1.32));
+        // MP follows its VSD: the extracted cell drew 1.152 and 1.433 mA there (bca7541)
+        assert!(high.supply > 1.15 * low.supply, "{} against {}", high.supply, low.supply);
+        assert!(high.supply < 1.5e-3 && low.supply > 1.0e-3, "{} and {}", low.supply, high.supply);
+    }
+
+    #[test]
+    fn the_wiring_costs_gain_and_match() {
+        let committed = parasitics::parse(WIRING_FILE).unwrap();
+        let with = predict(&RECIPE, tables(), &sizes(), &committed, "fs_125", 1.08, 2e-6).unwrap();
+        let without = predict(&RECIPE, tables(), &sizes(), &Wiring::none(), "fs_125", 1.08, 2e-6).unwrap();
+        assert!(without.gain_db > with.gain_db + 0.5, "{} against {}", without.gain_db, with.gain_db);
+        assert!(without.s11_worst_db < with.s11_worst_db, "{} against {}", without.s11_worst_db, with.s11_worst_db);
+        // capacitance leaves the bias and the noise relation alone
+        assert_eq!(without.supply, with.supply);
+        assert_eq!(without.nf_db, with.nf_db);
+    }
+}

@@ -57,7 +57,7 @@ The first extraction of these sizes (the run at 237f91a) put CC's top plate 31.7
 
 ### Stretch rows
 
-After extraction the S11, gain and noise-figure rows miss at fs_125 at every supply, by 1.53, 1.55 and 0.83 dB at 1.08 V, and the sizer's model predicts misses of 1.34, 1.40 and 0.47 dB there. At tt_27 and 1.2 V the extracted cell meets all three (-10.41 dB, 15.10 dB and 3.60 dB), and the schematic of the same sizes gives 17.02 dB of gain and 3.26 dB of noise figure there (`make crosscheck`). At 868 MHz the gain is close to gm / (2 pi f Cout), and RFOUT carries about 270 fF of wiring beside 100 fF of load and about 300 fF of MN's and MP's drains. Most of the wiring is the coupling of every drain stub to the source stubs beside it, so it grows with the finger count, and more width buys gm only with more capacitance while more current is barred by the supply row. The current falls with VDD (1.152 mA at 1.08 V against 1.433 mA at 1.32 V at sf_125), so the rows are poorest at 1.08 V. A bias that held the current at 1.08 V would need MB3's drain at RFOUT's level, which a diode cannot give, so it needs a loop: either a replica of MN under MB3 with a mirror back to PB, or an error amplifier that sets PGATE from RFOUT's dc level against a replica of MN. Both add a pole to the wake path. Neither was built.
+After extraction the S11, gain and noise-figure rows miss at fs_125 at every supply, by 1.53, 1.55 and 0.83 dB at 1.08 V, and the sizer's model predicts misses of 1.34, 1.40 and 0.47 dB there. At tt_27 and 1.2 V the extracted cell meets all three (-10.41 dB, 15.10 dB and 3.60 dB), and the schematic of the same sizes gives 17.02 dB of gain and 3.26 dB of noise figure there (`make crosscheck`). At 868 MHz the gain is close to gm / (2 pi f Cout), and RFOUT carries about 270 fF of wiring beside 100 fF of load and about 300 fF of MN's and MP's drains. Most of the wiring is the coupling of every drain stub to the source stubs beside it, so it grows with the finger count, and more width buys gm only with more capacitance while more current is barred by the supply row. The current falls with VDD (1.152 mA at 1.08 V against 1.433 mA at 1.32 V at sf_125), so the rows are poorest at 1.08 V. Two causes share the slope, and scratch ngspice decks on the schematic of f20940a (not kept) measured each at tt_27. The supply current rose from 0.974 mA at 1.08 V to 1.274 mA at 1.32 V, a ratio of 1.31. With MB2's drain held at 0.5 V by an ideal source whose current an ideal current-controlled source drew from PB, the ratio fell to 1.20 (0.928 to 1.110 mA), so MB2's VDS, which is PB's level and rises with VDD, gives about a third of the slope and MP's VSD against MB3's the rest. An error amplifier that sets PB from RFOUT's dc level against a replica unit of MN, fed 1/54 of the core current through a PMOS mirror at L = 1 um, took the ratio to 1.17 alone and to 1.05 with MB2's drain held ideal, which would give about 19% more current at 1.08 V under the same cap at 1.32 V. A real cascode of MB2 with its gate on IB or on the replica node left MB2's drain under 0.08 V in those decks, and the amplifier adds a pole to the wake path, so neither was built.
 
 The match, gain and noise figure are stretch rows, so signoff prints them and gates nothing, and `signoff/pending` cannot hold them, because signoff refuses a row under which nothing fails. Their figures at every corner are in the tables above.
 

@@ -184,7 +184,7 @@ This section and the two after it were simulated by `datasheet.py --block lna` i
 | fs_m40 | 0.709 | 2.63 | 0.464 | 0.759 | 2.19 |
 | fs_125 | 0.744 | 2.63 | 0.487 | 0.794 | 2.29 |
 
-The least K is 0.698 at 2.63 GHz (sf_m40) and the least mu 0.747 at 2.19 GHz (ff_m40). mu falls to 1 or below at 15 of 15 corners, so there the amplifier is only conditionally stable, and some passive source or load impedance gives a reflection gain above 1 at the other port. The 15 runs took 37 s of ngspice time.
+The least K is 0.698 at 2.63 GHz (sf_m40) and the least mu 0.747 at 2.19 GHz (ff_m40). mu falls to 1 or below at 15 of 15 corners, so there the amplifier is only conditionally stable, and some passive source or load impedance gives a reflection gain above 1 at the other port. The 15 runs took 55 s of ngspice time.
 
 ## Pulse response
 
@@ -208,7 +208,7 @@ A 10 mV pulse, 1 ns long with 50 ps edges, starts 0.5 ns after the operating poi
 | fs_m40 | 0.4999 | -53.64 | 1.06 | 0.1 | 0.89 | 0.667 | yes |
 | fs_125 | 0.4074 | -47.88 | 1.06 | 0.1 | 0.87 | 0.569 | yes |
 
-RFOUT rings down within the window at 15 of 15 corners, the slowest in 0.89 ns (ss_27). The 15 runs took 93 s of ngspice time for 7785 time points, 12 ms a point with the operating point and the netlist's loading included.
+RFOUT rings down within the window at 15 of 15 corners, the slowest in 0.89 ns (ss_27). The 15 runs took 112 s of ngspice time for 7785 time points, 14 ms a point with the operating point and the netlist's loading included.
 
 ![RFOUT after a 10 mV pulse at every corner, 4bd52ab](lna-pulse.png)
 
@@ -223,7 +223,7 @@ A sine at 868 MHz on the 50 Ohm source is simulated at 1.2 V for 10 periods at e
 | tt_27 | -11.50 | -11.47 | +0.03 | 15.081 | 15.096 |
 | ff_125 | -12.83 | -12.82 | +0.01 | 14.433 | 14.447 |
 
-The 4 sweeps took 268 s of ngspice time.
+The 4 sweeps took 280 s of ngspice time.
 
 ![Compression against available power at tt_27, ff_125, 4bd52ab](lna-compression.png)
 
@@ -312,7 +312,7 @@ The first extraction of these sizes (the run at 237f91a) put CC's top plate 31.7
 
 #### Stretch rows
 
-After extraction the S11, gain and noise-figure rows miss at fs_125 at every supply, by 1.53, 1.55 and 0.83 dB at 1.08 V, and the sizer's model predicts misses of 1.34, 1.40 and 0.47 dB there. At tt_27 and 1.2 V the extracted cell meets all three (-10.41 dB, 15.10 dB and 3.60 dB), and the schematic of the same sizes gives 17.02 dB of gain and 3.26 dB of noise figure there (`make crosscheck`). At 868 MHz the gain is close to gm / (2 pi f Cout), and RFOUT carries about 270 fF of wiring beside 100 fF of load and about 300 fF of MN's and MP's drains. Most of the wiring is the coupling of every drain stub to the source stubs beside it, so it grows with the finger count, and more width buys gm only with more capacitance while more current is barred by the supply row. The current falls with VDD (1.152 mA at 1.08 V against 1.433 mA at 1.32 V at sf_125), so the rows are poorest at 1.08 V. A bias that held the current at 1.08 V would need MB3's drain at RFOUT's level, which a diode cannot give, so it needs a loop: either a replica of MN under MB3 with a mirror back to PB, or an error amplifier that sets PGATE from RFOUT's dc level against a replica of MN. Both add a pole to the wake path. Neither was built.
+After extraction the S11, gain and noise-figure rows miss at fs_125 at every supply, by 1.53, 1.55 and 0.83 dB at 1.08 V, and the sizer's model predicts misses of 1.34, 1.40 and 0.47 dB there. At tt_27 and 1.2 V the extracted cell meets all three (-10.41 dB, 15.10 dB and 3.60 dB), and the schematic of the same sizes gives 17.02 dB of gain and 3.26 dB of noise figure there (`make crosscheck`). At 868 MHz the gain is close to gm / (2 pi f Cout), and RFOUT carries about 270 fF of wiring beside 100 fF of load and about 300 fF of MN's and MP's drains. Most of the wiring is the coupling of every drain stub to the source stubs beside it, so it grows with the finger count, and more width buys gm only with more capacitance while more current is barred by the supply row. The current falls with VDD (1.152 mA at 1.08 V against 1.433 mA at 1.32 V at sf_125), so the rows are poorest at 1.08 V. Two causes share the slope, and scratch ngspice decks on the schematic of f20940a (not kept) measured each at tt_27. The supply current rose from 0.974 mA at 1.08 V to 1.274 mA at 1.32 V, a ratio of 1.31. With MB2's drain held at 0.5 V by an ideal source whose current an ideal current-controlled source drew from PB, the ratio fell to 1.20 (0.928 to 1.110 mA), so MB2's VDS, which is PB's level and rises with VDD, gives about a third of the slope and MP's VSD against MB3's the rest. An error amplifier that sets PB from RFOUT's dc level against a replica unit of MN, fed 1/54 of the core current through a PMOS mirror at L = 1 um, took the ratio to 1.17 alone and to 1.05 with MB2's drain held ideal, which would give about 19% more current at 1.08 V under the same cap at 1.32 V. A real cascode of MB2 with its gate on IB or on the replica node left MB2's drain under 0.08 V in those decks, and the amplifier adds a pole to the wake path, so neither was built.
 
 The match, gain and noise figure are stretch rows, so signoff prints them and gates nothing, and `signoff/pending` cannot hold them, because signoff refuses a row under which nothing fails. Their figures at every corner are in the tables above.
 
