@@ -10,6 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import datasheet
+import lna_crosscheck
 import lna_rf
 import spec_files
 from spec_files import Refused, number
@@ -17,8 +18,6 @@ from spec_files import Refused, number
 ROOT = Path(__file__).resolve().parents[1]
 PORTS = ["VDD", "VSS", "EN", "RFIN", "RFOUT"]
 WHERE = re.compile(r"^(\w+)(?: vdd=(\S+))?$")
-SPICE_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.I)
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 PINS = [
     ("VDD", "power", "supply"),
@@ -69,10 +68,11 @@ SUPPLY_TOLERANCE = 1e-3
 def spice_microns(word, where):
     if word is None:
         return "-"
-    match = SPICE_NUMBER.fullmatch(word.strip())
-    if not match:
-        raise Refused(f"{where}: {word!r} is not a size")
-    return f"{float(match[1]) * SCALE.get((match[2] or '').lower(), 1.0) * 1e6:.6g}"
+    try:
+        metres = lna_crosscheck.spice_number(word, where)
+    except lna_crosscheck.Unjudged as error:
+        raise Refused(f"{error}, so it is not a size") from None
+    return f"{metres * 1e6:.6g}"
 
 
 # run
@@ -215,16 +215,6 @@ def pending_rows(report):
 
 # netlist
 
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.strip())
-    return lines
-
-
 def device_name(instance):
     if instance[:1] in "Xx" and instance[1:2].isalpha():
         return instance[1:]
@@ -240,18 +230,17 @@ def group_of(name):
 
 
 def read_devices(path):
-    lines = logical_lines(datasheet.read_text(path))
-    start = next((index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", "lna"]), None)
-    if start is None:
-        raise Refused(f"{path} holds no .subckt lna")
-    if lines[start].split()[2:] != PORTS:
-        raise Refused(f"{path}: the ports of lna are {' '.join(lines[start].split()[2:])}, not {' '.join(PORTS)}")
-    end = next((index for index in range(start + 1, len(lines)) if lines[index].lower().startswith(".ends")), None)
-    if end is None:
-        raise Refused(f"{path}: .subckt lna has no .ends")
+    try:
+        lines = lna_crosscheck.logical_lines(datasheet.read_text(path))
+        body = lna_crosscheck.cell_lines(lines, "lna")
+    except lna_crosscheck.Unjudged as error:
+        raise Refused(f"{path}: {error}") from None
+    header = next(line for line in lines if line.lower().split()[:2] == [".subckt", "lna"])
+    if header.split()[2:] != PORTS:
+        raise Refused(f"{path}: the ports of lna are {' '.join(header.split()[2:])}, not {' '.join(PORTS)}")
 
     groups = {}
-    for line in lines[start + 1:end]:
+    for line in body:
         words = line.split()
         if not words or words[0][0] in "*.":
             continue

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy
 
+import lna_crosscheck
 from spec_files import Refused, number
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -213,13 +214,10 @@ def compression_point(levels, gains):
 # decks and runs
 
 def kit_folder():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise Refused("PDK_ROOT is not set, and the runs need the kit's .spiceinit")
-    folder = Path(root) / KIT
-    if not (folder / "libs.tech/ngspice/.spiceinit").is_file():
-        raise Refused(f"PDK_ROOT holds no {KIT} with an ngspice .spiceinit")
-    return folder
+    try:
+        return lna_crosscheck.kit_folder(KIT)
+    except lna_crosscheck.Unjudged as error:
+        raise Refused(f"{error}, and the runs need the kit's .spiceinit") from None
 
 
 def run_head(run_deck, corner):

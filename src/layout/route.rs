@@ -25,7 +25,7 @@ const VIA1_SPACE: i32 = 220;
 const VIA1_ENCLOSURE: i32 = 50;
 
 /// The centres of the Via1 row that a stub `width` wide holds, centred on `x`.
-pub fn via_row(x: i32, width: i32) -> Vec<i32> {
+fn via_row(x: i32, width: i32) -> Vec<i32> {
     let cuts = ((width - 2 * VIA1_ENCLOSURE + VIA1_SPACE) / (VIA + VIA1_SPACE)).max(1);
     (0..cuts).map(|k| x + (2 * k - (cuts - 1)) * (VIA + VIA1_SPACE) / 2).collect()
 }
@@ -244,10 +244,7 @@ fn strap_between(routing: &mut Routing, net: &str, low: &Track, high: &Track, (s
     }
     let mut count = 0;
     let fewer = if low.pins.len() <= high.pins.len() { &low.pins } else { &high.pins };
-    let mut wanted: Vec<i32> = fewer.iter().filter(|x| (start..=end).contains(*x)).map(|x| (*x).clamp(from, to)).collect();
-    if wanted.is_empty() {
-        wanted = fewer.iter().map(|x| (*x).clamp(from, to)).collect();
-    }
+    let mut wanted: Vec<i32> = fewer.iter().map(|x| (*x).clamp(from, to)).collect();
     wanted.extend((0..).map(|k| from + k * STRAP_PITCH).take_while(|x| *x <= to));
     let mut drawn: Vec<i32> = Vec::new();
     for x in wanted {
