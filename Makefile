@@ -15,7 +15,7 @@ CHECK_POINTS := 40
 CHECK_SEED := 1
 CHECK_CORNERS := --corner tt_27 --corner ss_m40 --corner ff_125
 
-.PHONY: all size build check tables venv signoff crossings lna crosscheck model datasheet datasheet-lna mc picture test clean
+.PHONY: all size build check tables venv signoff crossings lna iref-trim crosscheck model datasheet datasheet-lna mc picture test clean
 
 all: size build signoff
 
@@ -25,6 +25,7 @@ tables:
 
 size: tables
 	$(TOOL) size iref
+	$(TOOL) size iref_trim
 	$(TOOL) size lna
 
 # the Python that the scripts import, pinned; the stamp names the pins so that a new pin installs again
@@ -41,7 +42,9 @@ venv:
 build:
 	cargo build --release --locked
 	$(TOOL) netlist iref
+	$(TOOL) netlist iref_trim
 	$(TOOL) netlist lna
+	python3 benches/iref_trim/decks.py build/decks/iref_trim
 	$(TOOL) leaves lna
 	mkdir -p build/leaf/tmp
 	# the LNA's list holds its iref instance's leaves too, so one KLayout run draws every leaf
@@ -65,6 +68,11 @@ crossings:
 
 lna: venv
 	signoff run signoff/lna.toml
+
+# the trimmed reference and its resistor crossings, on the schematic until its layout is drawn
+iref-trim:
+	signoff run signoff/iref-trim.toml
+	signoff run signoff/iref-trim-crossings.toml
 
 # the S11, gain and noise figure at tt_27 against a second simulation and the hand relations
 crosscheck: venv

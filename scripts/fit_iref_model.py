@@ -19,12 +19,13 @@ TNOM = 27.0
 SUPPLIES = (1.08, 1.2, 1.32)
 TEMPERATURES = (-40.0, 27.0, 125.0)
 
-# wake run: VDD ramps to 1.2 V by 10 us, EN crosses half of it at 31 us and
-# the final value is the mean IOUT over the last 2 us, as in the wake bench
-EDGE = 31e-6
+# wake run as in the wake bench: VDD ramps to 1.2 V by 10 us, EN crosses half
+# of it rising at 31 and 67 us and falling at 46 us, and the final value is the
+# mean IOUT over the last 2 us
+EDGE = 67e-6
 OFF_AT = 30e-6
-STOP = 51e-6
-FINAL_FROM = 49e-6
+STOP = 87e-6
+FINAL_FROM = 85e-6
 BAND = 0.02
 TAIL_FROM = 1.0
 
@@ -51,9 +52,12 @@ def header(netlist, temperature, vdd=VNOM):
 """
 
 
-def run_ngspice(folder, deck):
+def run_ngspice(folder, deck, osdi=None):
     folder.mkdir(parents=True)
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
+    spiceinit = SPICEINIT.read_text()
+    if osdi is not None:
+        spiceinit += f"\nosdi '{osdi}'\n"
+    (folder / ".spiceinit").write_text(spiceinit)
     (folder / "run.sp").write_text(deck)
     environment = dict(os.environ, PDK_ROOT=str(KIT.parent), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     environment.pop("SPICE_USERINIT_DIR", None)
@@ -95,12 +99,12 @@ def static_point(folder, netlist, vdd, temperature):
 
 # wake
 
-def wake_run(folder, netlist):
+def wake_run(folder, netlist, osdi=None):
     # vpin carries the current that leaves the cell, before the 1 pF takes its share
     deck = header(netlist, TNOM) + f"""
 xdut vdd 0 en pin iref
 vdd vdd 0 pwl(0 0 10u {VNOM:g})
-ven en 0 pwl(0 0 30.995u 0 31.005u {VNOM:g})
+ven en 0 pwl(0 0 30.995u 0 31.005u {VNOM:g} 45.995u {VNOM:g} 46.005u 0 66.995u 0 67.005u {VNOM:g})
 vpin pin iout 0
 {LOAD}
 .option method=gear
@@ -113,7 +117,7 @@ wrdata wake.dat v(en) i(vload) i(vpin) i(vdd)
 .endc
 .end
 """
-    run_ngspice(folder, deck)
+    run_ngspice(folder, deck, osdi)
     path = folder / "wake.dat"
     if not path.is_file():
         raise FitError("the wake run wrote no wake.dat")
@@ -175,22 +179,34 @@ def fit_wake(rows):
         raise FitError("the tail of the wake does not decay")
     tau = -1 / slope
 
-    # the charge the cell delivers above its final current until IOUT settles
-    # sets the kick, since a first-order step of kick * i0 carries (kick - 1) i0 tau
-    charge = 0.0
-    previous = None
-    for row in rows:
-        if row[0] < edge:
-            continue
-        if previous is not None:
-            charge += 0.5 * (previous[3] + row[3] - 2 * final) * (row[0] - previous[0])
-        previous = row
-        if row[0] >= after[end][0]:
-            break
-    kick = max(1.0, 1 + charge / (final * tau))
+    # the model's output is 1 + (kick - 2) exp(-t / tau) of its final value after
+    # the edge, so this kick puts it into the 2% band when the cell's output
+    # enters it; main() then corrects it for the model's own delay
+    settle = settle_time(rows)
+    kick = max(1.0, 2 + BAND * math.exp(settle / tau))
 
     off = -at(rows, 4, OFF_AT)
-    return tau, kick, off
+    return tau, kick, off, settle
+
+
+def settle_time(rows):
+    """From the last EN edge to the last crossing out of the 2% band, as the wake bench reads it."""
+    edge = None
+    for previous, row in zip(rows, rows[1:]):
+        if previous[1] < VNOM / 2 <= row[1]:
+            edge = previous[0] + (row[0] - previous[0]) * (VNOM / 2 - previous[1]) / (row[1] - previous[1])
+    if edge is None:
+        raise FitError("EN never rises")
+    final = mean(rows, 2, FINAL_FROM)
+    after = [row for row in rows if row[0] > edge]
+    deviations = [abs(row[2] - final) / final for row in after]
+    outside = [index for index in range(len(after) - 1) if deviations[index] >= BAND]
+    if not outside:
+        return 0.0
+    last = outside[-1]
+    span = deviations[last] - deviations[last + 1]
+    fraction = (deviations[last] - BAND) / span if span > 0 else 0.0
+    return after[last][0] + fraction * (after[last + 1][0] - after[last][0]) - edge
 
 
 # fit
@@ -221,8 +237,8 @@ def fit(netlist):
     b = (cold_ratio * hot * hot - hot_ratio * cold * cold) / determinant
     c = (cold * hot_ratio - hot * cold_ratio) / determinant
 
-    tau, kick, off = fit_wake(rows)
-    return {
+    tau, kick, off, settle = fit_wake(rows)
+    return settle, {
         "i0": i0,
         "a": a,
         "b": b,
@@ -289,6 +305,38 @@ endmodule
 """
 
 
+WRAPPER = """.subckt iref VDD VSS EN IOUT
+nbehaviour VDD VSS EN IOUT iref_behaviour
+.model iref_behaviour iref
+.ends iref
+"""
+CALIBRATIONS = 3
+
+
+def calibrate(settle, parameters, netlist_argument, output_argument):
+    """Runs the model's own wake and moves the kick by the model's delay past the decay, so
+    that the model settles when the netlist does; returns the model's text."""
+    for attempt in range(CALIBRATIONS + 1):
+        text = MODEL.format(netlist=netlist_argument, output=output_argument, vnom=VNOM, tnom=TNOM, **parameters)
+        if attempt == CALIBRATIONS:
+            return text
+        with tempfile.TemporaryDirectory(prefix="fit_iref_model_") as scratch:
+            scratch = Path(scratch)
+            (scratch / "iref.va").write_text(text)
+            result = subprocess.run(
+                ["openvaf", "iref.va", "-o", "iref.osdi"], cwd=scratch, capture_output=True, text=True
+            )
+            if result.returncode != 0:
+                raise FitError(f"openvaf could not compile the model: {result.stdout}{result.stderr}")
+            (scratch / "wrapper.spice").write_text(WRAPPER)
+            rows = wake_run(scratch / "wake", scratch / "wrapper.spice", scratch / "iref.osdi")
+        tau, kick = parameters["tau"], parameters["kick"]
+        if kick <= 2:
+            return text
+        delay = settle_time(rows) - tau * math.log((kick - 2) / BAND)
+        parameters["kick"] = 2 + BAND * math.exp(max(settle - delay, 0.0) / tau)
+
+
 def main():
     if len(sys.argv) != 3:
         print("usage: fit_iref_model.py EXTRACTED_NETLIST MODEL_VA", file=sys.stderr)
@@ -302,12 +350,12 @@ def main():
             raise FitError(f"no {SPICEINIT}")
         if shutil.which("ngspice") is None:
             raise FitError("ngspice is not on PATH")
-        parameters = fit(netlist)
+        settle, parameters = fit(netlist)
+        text = calibrate(settle, parameters, netlist_argument, output_argument)
     except FitError as error:
         print(f"fit_iref_model: {error}", file=sys.stderr)
         return 1
 
-    text = MODEL.format(netlist=netlist_argument, output=output_argument, vnom=VNOM, tnom=TNOM, **parameters)
     Path(output_argument).write_text(text)
     for name, value in parameters.items():
         print(f"{name} = {value:.6g}")

@@ -13,21 +13,18 @@ STEP_POINTS = 5000
 
 
 def without_capacitors(text):
-    """Drops MCP and MCD, the PMOS capacitors from PG and ND to VDD."""
+    """Drops MCP and MCD, the MOS capacitors on PG and ND, whose drain, source and bulk share VDD or VSS."""
     lines = stb_probe.logical_lines(text)
     start, end = stb_probe.cell_span(lines, CELL)
     kept, dropped = [], []
     for index, line in enumerate(lines):
         tokens = stb_probe.tokens_of(line)
         names = stb_probe.positional(tokens)
-        if (
-            start < index < end
-            and len(names) == 6
-            and names[-1].lower() == "sg13_lv_pmos"
-            and all(net.lower() == "vdd" for net in (names[1], names[3], names[4]))
-        ):
+        if start < index < end and len(names) == 6:
+            model, rails = names[-1].lower(), {names[1].lower(), names[3].lower(), names[4].lower()}
             gate = names[2].lower()
-            if stb_probe.is_piece(gate, "pg") or stb_probe.is_piece(gate, "nd"):
+            on_loop = stb_probe.is_piece(gate, "pg") or stb_probe.is_piece(gate, "nd")
+            if on_loop and (model, rails) in (("sg13_lv_pmos", {"vdd"}), ("sg13_lv_nmos", {"vss"})):
                 dropped.append(gate)
                 continue
         kept.append(line)

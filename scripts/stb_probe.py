@@ -18,12 +18,19 @@ DEFAULT_CBIAS = "1p"
 # the enable transient
 MIN_IOUT = 0.1e-6
 OP_AGREEMENT = 0.02
-ENABLE_END = 21e-6
+ENABLE_END = 6e-6
+
+# the trimmed cell's transient lost its step while EN held the loop off at the
+# default abstol of 1 pA; 10 pA is three decades under the current it checks
+SOLVER_OPTIONS = {"iref_trim": " abstol=1e-11"}
 
 # a negative loop starts near 0 deg
 LOW_FREQUENCY_PHASE_LIMIT = 45.0
 
 PORT_NETS = {"vdd": "vdd", "vss": "0", "en": "en", "iout": "iout"}
+
+# trim bits of each cell the bench serves, TRIM0 the least significant
+TRIM_BITS = {"iref": 0, "iref_trim": 6}
 
 
 class StbError(Exception):
@@ -168,7 +175,17 @@ def split_gate(text, cell=CELL):
     return "\n".join(lines) + "\n", ports, gate
 
 
-def instance_nets(ports, gate):
+def port_nets(cell=CELL, code=None):
+    if TRIM_BITS[cell] and code is None:
+        raise StbError(f"{cell} needs a trim code")
+    nets = dict(PORT_NETS)
+    for bit in range(TRIM_BITS[cell]):
+        nets[f"trim{bit}"] = "vdd" if code >> bit & 1 else "0"
+    return nets
+
+
+def instance_nets(ports, gate, cell=CELL, code=None):
+    drives = port_nets(cell, code)
     nets = []
     for port in ports:
         name = port.lower()
@@ -176,24 +193,24 @@ def instance_nets(ports, gate):
             nets.append(DRIVE_NET)
         elif name == GATE_NET:
             nets.append(GATE_NET)
-        elif name in PORT_NETS:
-            nets.append(PORT_NETS[name])
+        elif name in drives:
+            nets.append(drives[name])
         else:
-            raise StbError(f"{CELL} has a port {port} that the bench does not drive")
-    missing = set(PORT_NETS) - {port.lower() for port in ports}
+            raise StbError(f"{cell} has a port {port} that the bench does not drive")
+    missing = set(drives) - {port.lower() for port in ports}
     if missing:
-        raise StbError(f"{CELL} lacks the ports {', '.join(sorted(missing))}")
+        raise StbError(f"{cell} lacks the ports {', '.join(sorted(missing))}")
     return nets
 
 
 # deck
 
-def probe_deck(header, cells, nets, vdd, cbias):
-    return f"""stb: loop gain of iref with a Tian probe at the gate of MN2
+def probe_deck(header, cells, nets, vdd, cbias, cell=CELL):
+    return f"""stb: loop gain of {cell} with a Tian probe at the gate of MN2
 .include {header}
 .include {cells}
 
-xdut {' '.join(nets)} {CELL}
+xdut {' '.join(nets)} {cell}
 vdd vdd 0 {vdd}
 ven en 0 dc {vdd} pwl(0 0 1u 0 1.01u {vdd})
 vload iout load 0
@@ -203,7 +220,7 @@ cbias iout 0 {cbias}
 vprobe {GATE_NET} {DRIVE_NET} dc 0 ac 1
 iprobe 0 {DRIVE_NET} dc 0 ac 0
 
-.option method=gear
+.option method=gear{SOLVER_OPTIONS.get(cell, "")}
 .control
 set num_threads=1
 set wr_vecnames
@@ -220,7 +237,7 @@ alter iprobe acmag=1
 ac {SWEEP}
 wrdata stb_current.dat i(vprobe) v({DRIVE_NET}) v({GATE_NET})
 
-tran 5n {ENABLE_END * 1e6:g}u
+tran 20n {ENABLE_END * 1e6:g}u
 wrdata stb_enable.dat i(vload)
 .endc
 .end
@@ -422,7 +439,31 @@ def spice_number(text, name):
     return text.strip()
 
 
-def measure(netlist, header, folder, vdd, cbias):
+def trim_code(cell):
+    bits = TRIM_BITS[cell]
+    if not bits:
+        if os.environ.get("SIGNOFF_CODE"):
+            raise StbError(f"SIGNOFF_CODE is set, but {cell} has no trim code")
+        return None
+    text = required("SIGNOFF_CODE")
+    if not re.fullmatch(r"[+-]?[0-9]+", text.strip()):
+        raise StbError(f"SIGNOFF_CODE is not a whole number: {text}")
+    code = int(text)
+    if not 0 <= code < 1 << bits:
+        raise StbError(f"SIGNOFF_CODE {code} is outside 0 to {(1 << bits) - 1}")
+    return code
+
+
+def cell_of(arguments):
+    if len(arguments) > 1:
+        raise StbError(f"expected one cell name, got {' '.join(arguments)}")
+    cell = arguments[0] if arguments else CELL
+    if cell not in TRIM_BITS:
+        raise StbError(f"no bench for cell {cell} (known: {', '.join(TRIM_BITS)})")
+    return cell
+
+
+def measure(netlist, header, folder, vdd, cbias, cell=CELL, code=None):
     if not netlist.is_file():
         raise StbError(f"no netlist {netlist}")
     if not header.is_file():
@@ -430,11 +471,11 @@ def measure(netlist, header, folder, vdd, cbias):
     if not folder.is_dir():
         raise StbError(f"no run folder {folder}")
 
-    text, ports, gate = split_gate(netlist.read_text(errors="replace"))
-    nets = instance_nets(ports, gate)
+    text, ports, gate = split_gate(netlist.read_text(errors="replace"), cell)
+    nets = instance_nets(ports, gate, cell, code)
     cells = folder / "stb_cells.spice"
     cells.write_text(text)
-    (folder / "stb.sp").write_text(probe_deck(header.resolve(), cells.name, nets, vdd, cbias))
+    (folder / "stb.sp").write_text(probe_deck(header.resolve(), cells.name, nets, vdd, cbias, cell))
     run_ngspice(folder, "stb.sp", OUTPUTS)
 
     op_rows = read_table(folder / "stb_op.dat", 2)
@@ -447,17 +488,21 @@ def measure(netlist, header, folder, vdd, cbias):
 
 def main():
     try:
+        cell = cell_of(sys.argv[1:])
         netlist = Path(required("SIGNOFF_NETLIST"))
         header = Path(required("SIGNOFF_HEADER"))
         folder = Path(required("SIGNOFF_DIR"))
         vdd = spice_number(required("SIGNOFF_VDD"), "SIGNOFF_VDD")
         cbias = spice_number(os.environ.get("SIGNOFF_CBIAS") or DEFAULT_CBIAS, "SIGNOFF_CBIAS")
-        figures = measure(netlist, header, folder, vdd, cbias)
+        code = trim_code(cell)
+        figures = measure(netlist, header, folder, vdd, cbias, cell, code)
     except StbError as error:
         print(f"stb_probe: {error}", file=sys.stderr)
         return 1
     for name in ("loop_gain_db", "pm_deg", "gm_db", "unity_hz"):
         print(f"{name} = {figures[name]:.6g}")
+    if code is not None:
+        print(f"code = {code}")
     return 0
 
 

@@ -1,8 +1,8 @@
 iref dc: operating point against the end of an enable transient
 
 * the operating point alone can land on the zero-current solution, so the
-* same figures are read again 20 us after EN rises and the run fails when
-* the two differ by more than 2%
+* same figures are read again 5 us after EN rises, over twice the wake
+* limit, and the run fails when the two differ by more than 2%
 
 xdut vdd 0 en iout iref
 vdd vdd 0 {vdd}
@@ -20,9 +20,9 @@ let isupply_op = -i(vdd) * 1e6
 set iout_op = $&iout_op
 set isupply_op = $&isupply_op
 
-tran 5n 21u
-meas tran iout_tran find i(vload) at=21u
-meas tran isupply_tran find i(vdd) at=21u
+tran 20n 6u
+meas tran iout_tran find i(vload) at=6u
+meas tran isupply_tran find i(vdd) at=6u
 let iout_end = iout_tran * 1e6
 let isupply_end = -isupply_tran * 1e6
 let iout_gap = abs($iout_op - iout_end) / iout_end

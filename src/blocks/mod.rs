@@ -1,4 +1,5 @@
 pub mod iref;
+pub mod iref_trim;
 pub mod lna;
 
 use std::path::Path;
@@ -24,8 +25,9 @@ pub struct Block {
     pub layout: Option<fn() -> Recipe>,
 }
 
-pub const BLOCKS: [Block; 2] = [
+pub const BLOCKS: [Block; 3] = [
     Block { name: "iref", circuit: iref::circuit, size: iref::recipe::sized, layout: Some(iref::layout::recipe) },
+    Block { name: "iref_trim", circuit: iref_trim::circuit, size: iref_trim::recipe::sized, layout: None },
     Block { name: "lna", circuit: lna::circuit, size: lna::recipe::sized, layout: Some(lna::layout::recipe) },
 ];
 

@@ -1,6 +1,7 @@
 use std::fmt;
 use std::path::PathBuf;
 
+pub mod cards;
 pub mod corners;
 pub mod layers;
 pub mod rppd;

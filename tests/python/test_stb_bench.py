@@ -26,10 +26,11 @@ class Run:
         self.files = {path.name: path.read_text(errors="replace") for path in Path(folder).iterdir()}
 
 
-def run_probe(netlist, header=LINEAR_MODELS, changes=None, removed=(), path=None):
+def run_probe(netlist, header=LINEAR_MODELS, changes=None, removed=(), path=None, cell=None):
     with tempfile.TemporaryDirectory() as folder:
         environment = dict(os.environ)
         environment.pop("SPICE_USERINIT_DIR", None)
+        environment.pop("SIGNOFF_CODE", None)
         environment.update(
             SIGNOFF_NETLIST=str(netlist),
             SIGNOFF_HEADER=str(header),
@@ -42,9 +43,8 @@ def run_probe(netlist, header=LINEAR_MODELS, changes=None, removed=(), path=None
             environment.pop(name, None)
         if path is not None:
             environment["PATH"] = path
-        result = subprocess.run(
-            [sys.executable, str(SCRIPT)], cwd=ROOT, env=environment, capture_output=True, text=True
-        )
+        command = [sys.executable, str(SCRIPT)] + ([cell] if cell else [])
+        result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
         return Run(result, folder)
 
 

@@ -262,19 +262,19 @@ class SweepTest(unittest.TestCase):
 
 class OperatingPointTest(unittest.TestCase):
     def test_accepts_agreement_inside_two_percent(self):
-        self.assertEqual(stb_probe.check_operating_point([[1.2, 2.03e-6]], [[0, 0], [21e-6, 2.0e-6]]), 2.03e-6)
+        self.assertEqual(stb_probe.check_operating_point([[1.2, 2.03e-6]], [[0, 0], [stb_probe.ENABLE_END, 2.0e-6]]), 2.03e-6)
 
     def test_refuses_agreement_past_two_percent_either_way(self):
         for op in (2.05e-6, 1.95e-6):
             with self.assertRaisesRegex(StbError, "disagree"):
-                stb_probe.check_operating_point([[1.2, op]], [[0, 0], [21e-6, 2.0e-6]])
+                stb_probe.check_operating_point([[1.2, op]], [[0, 0], [stb_probe.ENABLE_END, 2.0e-6]])
 
     def test_accepts_a_small_current_above_the_floor(self):
-        self.assertEqual(stb_probe.check_operating_point([[1.2, 0.11e-6]], [[0, 0], [21e-6, 0.11e-6]]), 0.11e-6)
+        self.assertEqual(stb_probe.check_operating_point([[1.2, 0.11e-6]], [[0, 0], [stb_probe.ENABLE_END, 0.11e-6]]), 0.11e-6)
 
     def test_refuses_the_zero_current_state(self):
         with self.assertRaisesRegex(StbError, "zero-current"):
-            stb_probe.check_operating_point([[1.2, 0.09e-6]], [[0, 0], [21e-6, 0.09e-6]])
+            stb_probe.check_operating_point([[1.2, 0.09e-6]], [[0, 0], [stb_probe.ENABLE_END, 0.09e-6]])
 
     def test_refuses_a_short_transient(self):
         with self.assertRaisesRegex(StbError, "stopped"):

@@ -27,7 +27,7 @@ class SplitTest(unittest.TestCase):
         found = devices(text)
         for half in ("XMN2_1", "XMN2_2"):
             self.assertEqual(found[half], ["PG", "stb_gate", "NX", "VSS"])
-        self.assertEqual(found["XMCD"], ["VDD", "ND", "VDD", "VDD"])
+        self.assertEqual(found["XMCD"], ["VSS", "ND", "VSS", "VSS"])
         self.assertEqual(found["XMSP"], ["SU", "ND", "VDD", "VDD"])
         for half in ("XMN1_1", "XMN1_2"):
             self.assertEqual(found[half], ["ND", "NX", "VSS", "VSS"])

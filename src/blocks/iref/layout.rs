@@ -9,7 +9,7 @@ pub fn recipe() -> Recipe {
         rows: vec![
             RowKind::Devices(vec![
                 Part::Matched { name: "mirror", order: mirror, ring: "mirror_ring" },
-                free(&["MCP", "MCD", "MENP", "MEN1", "MSP"]),
+                free(&["MCP", "MENP", "MEN1", "MSP"]),
             ]),
             RowKind::Devices(vec![
                 Part::Matched {
@@ -17,7 +17,7 @@ pub fn recipe() -> Recipe {
                     order: ["MN1_1", "MN2_1", "MN2_2", "MN1_2"].map(String::from).to_vec(),
                     ring: "pair_ring",
                 },
-                free(&["MENN", "MEN2", "MEN3", "MEN4", "MSN", "MSU"]),
+                free(&["MCD", "MENN", "MEN2", "MEN3", "MEN4", "MSN", "MSU"]),
             ]),
             RowKind::Serpentine { start: "NX", group: "resistor", ring: "resistor_ring" },
         ],

@@ -366,7 +366,8 @@ pub type MirrorUnit = {mirror};
 pub const MIRROR_UNITS: usize = {units};
 
 // fixed by the recipe: compensation, enable, start-up
-pub type Compensation = Pmos<10_000, 10_000, 1>;
+pub type PgCapacitor = Pmos<10_000, 10_000, 1>;
+pub type NdCapacitor = Nmos<10_000, 10_000, 1>;
 pub type EnablePmos = Pmos<500, 130, 1>;
 pub type EnableNmos = Nmos<500, 130, 1>;
 pub type Msu = Nmos<500, 500, 1>;

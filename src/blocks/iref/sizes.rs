@@ -14,7 +14,8 @@ pub type MirrorUnit = Pmos<9670, 1000, 2>;
 pub const MIRROR_UNITS: usize = 3;
 
 // fixed by the recipe: compensation, enable, start-up
-pub type Compensation = Pmos<10_000, 10_000, 1>;
+pub type PgCapacitor = Pmos<10_000, 10_000, 1>;
+pub type NdCapacitor = Nmos<10_000, 10_000, 1>;
 pub type EnablePmos = Pmos<500, 130, 1>;
 pub type EnableNmos = Nmos<500, 130, 1>;
 pub type Msu = Nmos<500, 500, 1>;

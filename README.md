@@ -2,7 +2,7 @@
 
 kumbiasizer sizes low-voltage bias circuits for the IHP SG13G2 `sg13_lv_nmos` and `sg13_lv_pmos` devices at 1.2 V. It emits netlists whose device sizes and terminals are checked by the Rust compiler, draws the layout from the kit's own PCells, and hands both to `signoff` for DRC, LVS, extraction and the specification's benches.
 
-The first block is `iref`, a threshold-referenced current reference that sources about 2 uA into a diode-connected NMOS. Its sizes come from gm/ID tables that the tool sweeps with ngspice at the 15 locked corners. Every row of its specification is measured on the extracted netlist at those corners, the mismatch rows with 40 samples. The wake, off-current, start-up, recovery and phase-margin rows are run again at 1.08 and 1.32 V as the project's own rows. MN1 is 10 um long and runs at the current density where its VGS over RREF, the branch current, is flattest from -40 to 125 C, with RREF following the temperature coefficients of the kit's rppd model. The layout places MP1 to MP3 as one interleaved row of two-finger units and MN1 and MN2 as halves in A B B A, each group between two dummies, so that every device's centroid falls on its group centre, and RREF as straight rppd segments between two dummy segments. The mirror sits in an n-well ring on VDD, the pair and RREF each in a p+ ring on VSS, and the whole cell in a p+ ring on VSS inside an n-well ring on VDD. The start-up, enable and compensation devices sit outside the groups' rings. RREF's head is Kelvin-connected: MN2's sources reach it on one wire and MN1's gates on another, which meet only at the head contact. The cell is extracted with wire resistance (`parasitics = "rc"`). The netlist repeats every unit and half as an instance of its own. `kumbiasizer check iref` (`make check`) judges the project's own layout rules on the built GDS: a closed, contacted and tied guard ring round every group, the substrate tie distance of LU.b, and the spacing beside wide metal. It exits 1 when a rule fails and 2 when it cannot judge. `make crossings` runs the dc and line benches with rppd at its bcs and wcs corners against every process and temperature (`signoff/iref-crossings.toml`); its iout row is not met, and `docs/crossings.md` explains why. `views/` holds the LEFs, xschem symbols (`iref.sym`, `lna.sym`) with testbenches (`iref_tb.sch`, `lna_tb.sch`), and a behavioural Verilog-A model (`iref.va`) fitted to the extracted netlist at tt_27 by `make model` and compiled by OpenVAF in `make build`. `docs/iref.md` is the datasheet, written by `make datasheet` from a whole sign-off run. The second block, `lna`, is an inductorless resistive-feedback LNA for 0.4 to 1.0 GHz that contains an `iref` instance and wakes with it from EN. MN and MP share one current and both amplify RFIN, MP through the MIM capacitor CC, and RF holds RFOUT at MN's VGS. `iref` feeds the standard load MB1, which MB2 copies into the PMOS diode MB3, of which MP is a number of units. `kumbiasizer size lna` chooses MN, MP, RF, RB, CC and the two mirror steps from the same tables, counts the wiring capacitance that `kumbiasizer parasitics lna` fits from extracted netlists (`src/blocks/lna/parasitics.toml`), and prints its predicted S11, gain, noise figure and supply current at every corner at 1.08, 1.2 and 1.32 V, keeping the supply under 1.42 mA at all of them. While EN is low, MEN holds MP's gate at VDD and MSW opens the bias mirror's sources. The LNA is drawn by the same generator: the `iref` layout is placed whole as a subcell whose ports come up on Metal3, MP with MB3 and MN each form a matched row with dummies and a ring, MB2 with MB1 a third, RF and RB are rppd segments in rings of their own, and CC is the kit's cmim, whose TopMetal1 and Metal5 plates come down to Metal1 through via stacks. `kumbiasizer check lna` judges its rings, LU.b and the wide-metal spacing on every metal from Metal1 to TopMetal1. `signoff/lna.toml` extracts the cell with wire resistance and measures its rows at the 15 corners, S11, gain, noise figure and supply current at 1.08, 1.2 and 1.32 V (`make lna`), and `make crosscheck` compares S11, gain and noise figure at tt_27 with a second simulation and the hand relations (`docs/lna-design.md`). `signoff/pending` lists every row, cell and fault that is not built or not met yet.
+The first block is `iref`, a threshold-referenced current reference that sources about 2 uA into a diode-connected NMOS. Its sizes come from gm/ID tables that the tool sweeps with ngspice at the 15 locked corners. Every row of its specification is measured on the extracted netlist at those corners, the mismatch rows with 40 samples. The wake, off-current, start-up, recovery and phase-margin rows are run again at 1.08 and 1.32 V as the project's own rows. MN1 is 10 um long and runs at the current density where its VGS over RREF, the branch current, is flattest from -40 to 125 C, with RREF following the temperature coefficients of the kit's rppd model. The layout places MP1 to MP3 as one interleaved row of two-finger units and MN1 and MN2 as halves in A B B A, each group between two dummies, so that every device's centroid falls on its group centre, and RREF as straight rppd segments between two dummy segments. The mirror sits in an n-well ring on VDD, the pair and RREF each in a p+ ring on VSS, and the whole cell in a p+ ring on VSS inside an n-well ring on VDD. The start-up, enable and compensation devices sit outside the groups' rings. RREF's head is Kelvin-connected: MN2's sources reach it on one wire and MN1's gates on another, which meet only at the head contact. The cell is extracted with wire resistance (`parasitics = "rc"`). The netlist repeats every unit and half as an instance of its own. `kumbiasizer check iref` (`make check`) judges the project's own layout rules on the built GDS: a closed, contacted and tied guard ring round every group, the substrate tie distance of LU.b, and the spacing beside wide metal. It exits 1 when a rule fails and 2 when it cannot judge. `make crossings` runs the dc and line benches with rppd at its bcs and wcs corners against every process and temperature (`signoff/iref-crossings.toml`); its iout row is not met, and `docs/crossings.md` explains why. `views/` holds the LEFs, xschem symbols (`iref.sym`, `lna.sym`) with testbenches (`iref_tb.sch`, `lna_tb.sch`), and a behavioural Verilog-A model (`iref.va`) fitted to the extracted netlist at tt_27 by `make model` and compiled by OpenVAF in `make build`. `docs/iref.md` is the datasheet, written by `make datasheet` from a whole sign-off run. The second block, `lna`, is an inductorless resistive-feedback LNA for 0.4 to 1.0 GHz that contains an `iref` instance and wakes with it from EN. MN and MP share one current and both amplify RFIN, MP through the MIM capacitor CC, and RF holds RFOUT at MN's VGS. `iref` feeds the standard load MB1, which MB2 copies into the PMOS diode MB3, of which MP is a number of units. `kumbiasizer size lna` chooses MN, MP, RF, RB, CC and the two mirror steps from the same tables, counts the wiring capacitance that `kumbiasizer parasitics lna` fits from extracted netlists (`src/blocks/lna/parasitics.toml`), and prints its predicted S11, gain, noise figure and supply current at every corner at 1.08, 1.2 and 1.32 V, keeping the supply under 1.42 mA at all of them. While EN is low, MEN holds MP's gate at VDD and MSW opens the bias mirror's sources. The LNA is drawn by the same generator: the `iref` layout is placed whole as a subcell whose ports come up on Metal3, MP with MB3 and MN each form a matched row with dummies and a ring, MB2 with MB1 a third, RF and RB are rppd segments in rings of their own, and CC is the kit's cmim, whose TopMetal1 and Metal5 plates come down to Metal1 through via stacks. `kumbiasizer check lna` judges its rings, LU.b and the wide-metal spacing on every metal from Metal1 to TopMetal1. `signoff/lna.toml` extracts the cell with wire resistance and measures its rows at the 15 corners, S11, gain, noise figure and supply current at 1.08, 1.2 and 1.32 V (`make lna`), and `make crosscheck` compares S11, gain and noise figure at tt_27 with a second simulation and the hand relations (`docs/lna-design.md`). The third block, `iref_trim`, is `iref` with a six-bit trim of its output mirror (ports TRIM0 to TRIM5, TRIM0 the least significant bit). MP1 and MP2 are K equal PMOS units each, and IOUT comes from a fixed group of N0 units and six binary groups of 1 to 32 units, each reaching IOUT through a PMOS switch with a finger for each of its units, so IOUT is (N0 + code) IREF / K. `kumbiasizer size iref_trim` takes the core from `iref`'s recipe and chooses the unit, K and N0 from the tables and from the kit's corner and mismatch cards, so that the 64 codes cover the untrimmed spread at 27 C over process, rppd's corners and 3-sigma mismatch with four codes to spare, and it prints the code it predicts at every corner of both trim configurations. Every bench in `benches/iref_trim/`, written by `benches/iref_trim/decks.py`, finds the code in its own ngspice run at 27 C and 1.2 V with the corner's process, resistors and mismatch sample, and then measures at the corner's temperature and supply. `make iref-trim` runs `signoff/iref-trim.toml` and `signoff/iref-trim-crossings.toml` on the schematic until the cell is drawn, and `docs/iref_trim.md` gives the figures. `signoff/pending` lists every row, cell and fault that is not built or not met yet.
 
 ## Use
 
@@ -10,7 +10,7 @@ Two commands do all the set-up on a fresh machine, from the project's root:
 
 | Command | Does |
 |---|---|
-| `make` | sweeps the gm/ID tables, sizes `iref` and `lna`, builds their netlists, leaves and layouts and the voltage budget of `iref`, and runs `signoff run signoff/iref.toml` |
+| `make` | sweeps the gm/ID tables, sizes `iref`, `iref_trim` and `lna`, builds their netlists, leaves and layouts and the voltage budget of `iref`, and runs `signoff run signoff/iref.toml` |
 | `make test` | sweeps the gm/ID tables (kept while their key and checksum match), compares them with direct operating points at 40 random biases at each of tt_27, ss_m40 and ff_125, installs matplotlib and scikit-rf at pinned versions in `build/venv`, runs the unit, compile-fail and bench tests (`cargo test`) and the script tests (`python3 -m unittest`, and the LNA's under `tests/rf` with the venv's Python) |
 
 `kumbiasizer lookup nmos tt_27 --l 5 --vgs 0.45 --vds 0.6` prints the tables' figures of one device at one bias, per um of width, and `kumbiasizer tables --check N --seed S` compares the tables with N direct operating points at each corner. `docs/gmid.md` gives the grid, the interpolation, its accuracy and when a table is swept again.
@@ -34,13 +34,13 @@ Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGN
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the specification's benches over corners and mismatch, rebuilt views and faults |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2`; the Makefile exports `PDK=ihp-sg13g2`, because the machine's default names another kit |
 
-`.ci/run` installs what is missing, runs `make test`, `make size`, `make build` and `make check` (both blocks), runs the main sign-off, the crossings and the LNA's sign-off whole and prints `signoff/pending`.
+`.ci/run` installs what is missing, runs `make test`, `make size`, `make build` and `make check` (`iref` and `lna`), runs the main sign-off, the crossings, the LNA's sign-off and both trim configurations whole and prints `signoff/pending`.
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
-| `src/kit/` | SG13G2 lv device limits, grid, layer numbers and rppd's temperature coefficients read from the kit's model |
+| `src/kit/` | SG13G2 lv device limits, grid, layer numbers, rppd's temperature coefficients read from the kit's model, and rppd's sheet at each resistor corner and the lv PMOS mismatch coefficients read from its corner and mismatch cards |
 | `src/netlist/` | typed devices and nets, the SPICE writer |
 | `src/ngspice.rs` | batch ngspice runs with strict reading of their output |
 | `src/gmid/` | table sweeps per corner, storage, monotone cubic interpolation and the spot check |
@@ -50,10 +50,12 @@ Only a last sign-off line of `SIGNOFF PASS` means the block is signed off. `SIGN
 | `src/budget.rs` | VDS minus VDSAT of every device at every corner and supply |
 | `src/blocks/mod.rs` | the list of blocks, each with its circuit, sizing recipe and layout recipe |
 | `src/blocks/iref/` | the reference circuit, its sizing recipe, its layout recipe and its sizes |
+| `src/blocks/iref_trim/` | the trimmed reference's circuit, its sizing recipe and its sizes |
 | `src/blocks/lna/` | the LNA circuit, its sizing recipe, its layout recipe and its sizes |
 | `src/layout/` | leaf import, the items, rings and routing grid that placement, rings and routing share (`item.rs`), matched groups with their dummies, guard rings, subcells and MIMs with their via stacks, routing, GDS and LEF writers, and the flat view of a GDS with the Kelvin check on its wires |
 | `scripts/leaf.py` | KLayout Python that draws the leaf devices |
 | `benches/iref/` | ngspice testbenches: dc, line, ramp, temp, psrr, wake and kick |
+| `benches/iref_trim/` | the trimmed reference's testbenches, written by `decks.py`, and `trim_post.py`, which reads the code margin and the step departure from a run |
 | `benches/lna/` | ngspice testbenches: sp with its scikit-rf post script, ac, noise and wake |
 | `scripts/lna_crosscheck.py` | S11, gain and noise figure at tt_27 against a one-port sp run and the hand relations |
 | `scripts/stb_probe.py` | the loop-gain bench, a Tian probe in the MN2 gate loop of the extracted netlist |

@@ -45,7 +45,11 @@ When the phase never reaches -180 deg below 10 GHz, the run fails with "gain mar
 
 ## Operating point
 
-The operating point can land on the zero-current state. The script runs an enable transient of 21 us with a 5 ns step after the ac runs and compares IOUT at its end with IOUT of the operating point. IOUT of the operating point must be at least 0.1 uA and within 2% of the transient's value, as in the dc bench.
+The operating point can land on the zero-current state. The script runs an enable transient of 6 us with a 20 ns step after the ac runs, so IOUT is read 5 us after EN rises, over twice the wake limit, and compares IOUT at its end with IOUT of the operating point. IOUT of the operating point must be at least 0.1 uA and within 2% of the transient's value, as in the dc bench.
+
+## iref_trim
+
+`iref_trim` contains the same loop under the same net names, so the script measures it when the cell name is given as its argument (`python3 scripts/stb_probe.py iref_trim`, while no argument means `iref`). The split then looks for `.subckt iref_trim`, and the instance line ties each pin TRIMk to VDD when bit k of `$SIGNOFF_CODE` is 1 and to VSS when it is 0, with TRIM0 as the least significant bit. The code must be a whole number from 0 to 63, and it is printed as the figure `code` so that the table shows which end of the range was run. A missing or malformed code is refused, as is a code set for `iref`, which has no trim pins. On the schematic at tt_27 a run takes about 50 s at code 0 and 100 s at code 63 on one core, nearly all of it in the enable transient.
 
 ## Failures
 
