@@ -195,7 +195,7 @@ cbias iout 0 {{cbias}}""",
 * IOUT must stay within 2% of it over that stretch to count as settled; a
 * final value under 0.5 uA is a loop held at zero, and either case prints
 * the window length
-tran 25n 87u
+tran 50n 87u
 
 * off currents
 meas tran isupply_powerup find i(vdd) at=30u
@@ -247,7 +247,7 @@ ven en 0 pwl(0 0 {{tramp}} {{vdd}})
 {LOAD}
 
 .csparam ramp_end={{tramp}}
-.tran {{max(tramp,20u)/500}} {{tramp+20u}}""",
+.tran {{max(tramp,20u)/250}} {{tramp+20u}}""",
     f"""{search()}
 
 * t_start_us runs to the first point where IOUT reaches 90% of iout_end_ua,
@@ -290,7 +290,7 @@ snx xdut.nx 0 kick 0 swkick
 .model swkick sw vt=0.5 vh=0 ron=10 roff=1e12""",
     f"""{search()}
 
-tran 20n 40.2u
+tran 50n 40.2u
 meas tran iout_before find i(vsense) at=20u
 meas tran iout_pulse find i(vsense) at=20.2u
 meas tran iout_after find i(vsense) at=40.2u

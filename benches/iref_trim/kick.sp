@@ -94,7 +94,7 @@ option temp=$temp_corner
 alter vdd dc=$vdd_dc
 alter ven dc=$en_dc
 
-tran 20n 40.2u
+tran 50n 40.2u
 meas tran iout_before find i(vsense) at=20u
 meas tran iout_pulse find i(vsense) at=20.2u
 meas tran iout_after find i(vsense) at=40.2u

@@ -7,7 +7,7 @@ vload iout load 0
 xload load load 0 0 sg13_lv_nmos w=2u l=1u ng=1
 
 .csparam ramp_end={tramp}
-.tran {max(tramp,20u)/500} {tramp+20u}
+.tran {max(tramp,20u)/250} {tramp+20u}
 vcode code 0 0
 btrim0 trim0 0 v = v(vdd) * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
 btrim1 trim1 0 v = v(vdd) * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))

@@ -89,7 +89,7 @@ alter ven dc=$en_dc
 * IOUT must stay within 2% of it over that stretch to count as settled; a
 * final value under 0.5 uA is a loop held at zero, and either case prints
 * the window length
-tran 25n 87u
+tran 50n 87u
 
 * off currents
 meas tran isupply_powerup find i(vdd) at=30u

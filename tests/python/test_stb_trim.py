@@ -6,6 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "scripts"))
 import stb_probe  # noqa: E402
 from stb_probe import StbError  # noqa: E402
+import test_stb_bench  # noqa: E402
 from test_stb_bench import CASES, run_probe  # noqa: E402
 
 TRIM_PINS = [f"TRIM{bit}" for bit in range(6)]
@@ -78,11 +79,7 @@ class TieTest(unittest.TestCase):
 
 
 class RefusedTrimTest(unittest.TestCase):
-    def refused(self, run, message):
-        self.assertNotEqual(run.code, 0, run.stdout)
-        self.assertEqual(run.figures, {}, run.stdout)
-        self.assertIn(message, run.stderr)
-        self.assertEqual(len(run.stderr.strip().splitlines()), 1, run.stderr)
+    refused = test_stb_bench.RefusedTest.refused
 
     def test_no_mn2(self):
         self.refused(run_trim(CASES / "trim_no_mn2.spice"), "no sg13_lv_nmos between PG and NX (MN2) in iref_trim")

@@ -1,6 +1,6 @@
 # Design review findings
 
-The design review found sixteen faults in the architecture, eleven in its first round and five in its second (layout, own rules, crossings and the LNA). This table names, for each, what the project has built against it, the test or run that covers it and its state. "Not built yet" findings stand in `signoff/pending` under an `unbuilt:` key.
+The design review found twenty-one faults in the architecture, eleven in its first round, five in its second (layout, own rules, crossings and the LNA) and five in its third (the later blocks and the LNA's supply). This table names, for each, what the project has built against it, the test or run that covers it and its state. "Not built yet" findings stand in `signoff/pending` under an `unbuilt:` key.
 
 | # | Finding | Built | Test or run | State |
 |---|---|---|---|---|
@@ -20,7 +20,7 @@ The design review found sixteen faults in the architecture, eleven in its first 
 | 14 | Centring RREF cannot bring the resistor crossing into the band | `signoff/iref-crossings.toml` runs the dc and line benches at the 31 crossing corners (`make crossings`, and `.ci/run` after the main sign-off); three attempts changed MN1, not RREF, and the one with MN1 at L = 10 um was kept | `docs/crossings.md` and `docs/attempts/iref-crossings.md` | study done; the crossings' iout row is not met (best ratio 1.776 against 1.667, at commit a7456bd) and stands in `signoff/pending`; isupply and line are met |
 | 15 | S11 judged with 50 Ohm on RFOUT and dc-coupled ports | every LNA bench reaches RFIN and RFOUT through 1 nF; the sp bench measures both ports at 50 Ohm and `benches/lna/sp_post.py` terminates port 2 in 100 fF with scikit-rf before it takes the worst reflection from 0.4 to 1.0 GHz | `tests/rf/test_sp_post.py` (a missing file, garbled lines and an empty band fail, the worst point is found at either end of the band, and a hand-computed termination); `make crosscheck` compares the terminated S11 at 868 MHz with a one-port ngspice `sp` run with 100 fF on RFOUT | built; -11.159 dB both ways at tt_27 in `make crosscheck` at commit 42e4da4; the s11 row is met on the schematic with -10.090 dB at worst (ff_m40) in `signoff run signoff/lna.toml` at the same commit. With 50 Ohm on RFOUT the S11 of the tt_27 Touchstone file of `signoff run signoff/lna.toml` at commit 0bc88d2 was only -2.90 dB at 868 MHz |
 | 16 | The generator could not wire the MIM capacitor | the typed netlist writes the kit's cmim with its top plate first (`XCC RFIN PGATE cap_cmim`) and refuses a side under 1.14 um (Mim.a), an area under 1.3 um2 (Mim.f) or over 5625 um2 (Mim.g) at compile time; `place::mim` brings the top plate down from TopMetal1 through a TopVia1 array onto a Metal5 island and the bottom plate through a Metal5 tab, each on to Metal1 by 6 by 6 vias on every cut; `kumbiasizer check lna` judges the wide-metal spacing on Metal1 to Metal5 and TopMetal1 | `tests/compile_fail/cmim_*.rs`; `the_mim_plates_come_down_to_metal1_through_every_via`; LVS of `lna` | built; `signoff run signoff/lna.toml` at commit ea6f60b found no DRC error and matched CC with its top plate on RFIN; a copy of the cmim with its plates swapped failed LVS in a scratch project ("lacks 1 cap_cmim bottom plate") |
-| 17 | A trim of RREF cannot meet its own step row | the trimmed reference is not built | `trimsweep` and both trim faults, when built | unbuilt (`unbuilt:cell:iref_trim`) |
+| 17 | A trim of RREF cannot meet its own step row | `iref_trim` trims its output mirror: MP1 and MP2 are K = 83 equal units, and IOUT comes from N0 = 59 fixed units and six binary groups of 1 to 32 units, each through a switch with a finger for each unit, so IOUT is (N0 + code) IREF / K | `trimsweep` at 15 corners in `signoff run signoff/iref-trim.toml` at commit cd3205a, its `dnl_lsb` read by `benches/iref_trim/trim_post.py` (`tests/python/test_trim_post.py`); the faults `trim_bits_swapped` and `trim_unit_short` come with the layout | circuit built; `trim_step` met on the schematic, 0.00034 to 0.0058 LSB (worst ff_125), against 0.75 to 0.92 for the RREF trim; the layout and both faults are unbuilt (`unbuilt:cell:iref_trim`) |
 | 18 | The mixer's transients do not fit CI | the mixer is not built | the mixer's run time, when built | unbuilt (`unbuilt:cell:mixer`) |
 | 19 | The CTAT option leaves `iref`'s start-up device on | the CTAT option is not built | the start-up current test and fault `ctat_iref_startup`, when built | unbuilt (`unbuilt:cell:iref_ctat`) |
 | 20 | The LNA's supply row held at 1.2 V only | the locked supply row runs the ac bench at 1.08, 1.2 and 1.32 V, and so do the S11, gain and noise-figure rows; `kumbiasizer size lna` predicts every corner at the three supplies and scales the core current until the greatest predicted supply, at 1.32 V, stays under 1.42 mA; the nominal current came down rather than adding a replica bias for MB3 | `isupply` at three supplies in `signoff run signoff/lna.toml`; the sizer's supply column at 1.32 V | met; after extraction the cell draws at most 1.433 mA, at sf_125 and 1.32 V, against 1.417 mA predicted (`taskset -c 2-5 signoff run signoff/lna.toml` of the working tree committed as 237f91a); the same run at commit 03f22de, before, drew 1.601 mA there |
