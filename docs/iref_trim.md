@@ -28,7 +28,7 @@ and each code step is one unit's current. Each binary group reaches IOUT through
 
 The sizer takes the untrimmed output at 27 C and 1.2 V at the five processes with rppd at its typical, bcs and wcs sheet (260, 234 and 286 Ohm per square, read from the kit's corner card), widens it by 6% at each end for 3-sigma mismatch, and takes the largest K whose 64 codes cover that spread with four codes to spare at each end. The 6% rounds up 3 times the sigma over mean of 500 mismatch samples of `iref` (0.0188, `reports/iref-mc.md`). N0 centres the spread in the range. The unit's W over L is MP1's W over L in `iref` divided by K, so the core keeps its operating point. The tables predicted 1.472 to 2.415 uA, or 1.384 to 2.559 uA with mismatch, and IOUT / IREF reaches from 0.7108 to 1.4699 in steps of 1/83.
 
-The unit's length is the longest of the tables' lengths at which every unit together puts at most 5 pF of gate capacitance on PG. The loop settles through PG, so long units match well but wake slowly. In scratch runs of the wake bench on the schematic at ff_125, units of 1.815/5 um (about 14 pF on PG) settled in 2.69 us against the 2 us limit, and units of 0.725/2 um (1.8 pF) in 0.96 us. The 2 um unit has a current sigma of 4.8% by the kit's mismatch card at its gm/ID, so the step at the 31 to 32 carry has a mismatch sigma of about 4.8% times the root of 63, 0.38 LSB. The `trim_step` row is measured at the corners without mismatch, so it does not see this spread. The project's stretch row `trim_step_mismatch` runs the step over 20 mismatch samples at tt_27, and `signoff sim signoff/iref-trim.toml trimsweep --corner tt_27 --schematic` at commit cd3205a gave 0.178 to 0.803 LSB, with 5 of the 20 samples over 0.5 LSB. A unit between 2 and 5 um long would need tables at that length.
+The unit's length is the longest of the tables' lengths at which every unit together puts at most 5 pF of gate capacitance on PG. The loop settles through PG, so long units match well but wake slowly. In scratch runs of the wake bench on the schematic at ff_125, units of 1.815/5 um (about 14 pF on PG) settled in 2.69 us against the 2 us limit, and units of 0.725/2 um (1.8 pF) in 0.96 us. The 2 um unit has a current sigma of 4.8% by the kit's mismatch card at its gm/ID, so the step at the 31 to 32 carry has a mismatch sigma of about 4.8% times the root of 63, 0.38 LSB. The `trim_step` row is measured at the corners without mismatch, so it does not see this spread. The project's stretch row `trim_step_mismatch` runs the step over 10 mismatch samples at tt_27 in CI. With 20 samples, `signoff sim signoff/iref-trim.toml trimsweep --corner tt_27 --schematic` on the cell and decks of commit cd3205a gave 0.178 to 0.803 LSB, with 5 of the 20 samples over 0.5 LSB. A unit between 2 and 5 um long would need tables at that length.
 
 The search aims at 1.95 uA, not 2 uA, because the trimmed current rises more at 125 C and 1.32 V than it falls at -40 C and 1.08 V. Aimed at 2 uA, IOUT spread from 1.976 to 2.120 uA over the 15 corners in a scratch run of the same circuit.
 
@@ -58,7 +58,7 @@ From `signoff run signoff/iref-trim.toml` and `signoff run signoff/iref-trim-cro
 | recovery | 1.5 to 2.5 uA | 1.9438 uA | ss_m40 | 1.9438 to 2.0516 uA | binding |
 | phase_margin | 60 deg or more | 87.706 deg | ss_m40, code 63 | 87.706 to 92.862 deg | binding |
 | tempco | 500 ppm/C or less | 315.88 ppm/C | ff_27 | 71.983 to 315.88 ppm/C | stretch |
-| trim_step_mismatch | 0.5 LSB or less | 0.80252 LSB, missed | tt_27, sample 8 | 0.17817 to 0.80252 LSB, 5 of 20 outside | stretch, the project's own; from `signoff sim` as above |
+| trim_step_mismatch | 0.5 LSB or less | 0.80252 LSB, missed | tt_27, sample 8 | 0.17817 to 0.80252 LSB, 5 of 20 outside | stretch, the project's own; 20 samples of `signoff sim` as above |
 | area | 10000 um2 or less | not measured | | | stretch |
 
 The crossings (`signoff/iref-trim-crossings.toml`, the 31 corners of `iref-crossings`):
