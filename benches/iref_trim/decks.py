@@ -169,7 +169,7 @@ ven en vdd 0
     f"""{search(enable=False)}
 
 * a point on the zero-current state would read as a large tc_ppm
-dc temp -40 125 1
+dc temp -40 125 5
 let iout = i(vload)
 meas dc iout_min min iout
 meas dc iout_max max iout

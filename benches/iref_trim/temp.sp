@@ -80,7 +80,7 @@ option temp=$temp_corner
 alter vdd dc=$vdd_dc
 
 * a point on the zero-current state would read as a large tc_ppm
-dc temp -40 125 1
+dc temp -40 125 5
 let iout = i(vload)
 meas dc iout_min min iout
 meas dc iout_max max iout

@@ -28,7 +28,7 @@ and each code step is one unit's current. Each binary group reaches IOUT through
 
 The sizer takes the untrimmed output at 27 C and 1.2 V at the five processes with rppd at its typical, bcs and wcs sheet (260, 234 and 286 Ohm per square, read from the kit's corner card), widens it by 6% at each end for 3-sigma mismatch, and takes the largest K whose 64 codes cover that spread with four codes to spare at each end. The 6% rounds up 3 times the sigma over mean of 500 mismatch samples of `iref` (0.0188, `reports/iref-mc.md`). N0 centres the spread in the range. The unit's W over L is MP1's W over L in `iref` divided by K, so the core keeps its operating point. The tables predicted 1.472 to 2.415 uA, or 1.384 to 2.559 uA with mismatch, and IOUT / IREF reaches from 0.7108 to 1.4699 in steps of 1/83.
 
-The unit's length is the longest of the tables' lengths at which every unit together puts at most 5 pF of gate capacitance on PG. The loop settles through PG, so long units match well but wake slowly. In scratch runs of the wake bench on the schematic at ff_125, units of 1.815/5 um (about 14 pF on PG) settled in 2.69 us against the 2 us limit, and units of 0.725/2 um (1.8 pF) in 0.96 us. The 2 um unit has a current sigma of 4.8% by the kit's mismatch card at its gm/ID, so the step at the 31 to 32 carry has a mismatch sigma of about 4.8% times the root of 63, 0.38 LSB. The `trim_step` row is measured at the corners without mismatch, so it does not see this spread. The project's stretch row `trim_step_mismatch` runs the step over 10 mismatch samples at tt_27 in CI. With 20 samples, `signoff sim signoff/iref-trim.toml trimsweep --corner tt_27 --schematic` on the cell and decks of commit cd3205a gave 0.178 to 0.803 LSB, with 5 of the 20 samples over 0.5 LSB. A unit between 2 and 5 um long would need tables at that length.
+The unit's length is the longest of the tables' lengths at which every unit together puts at most 5 pF of gate capacitance on PG. The loop settles through PG, so long units match well but wake slowly. In scratch runs of the wake bench on the schematic at ff_125, units of 1.815/5 um (about 14 pF on PG) settled in 2.69 us against the 2 us limit, and units of 0.725/2 um (1.8 pF) in 0.96 us. The 2 um unit has a current sigma of 4.8% by the kit's mismatch card at its gm/ID, so the step at the 31 to 32 carry has a mismatch sigma of about 4.8% times the root of 63, 0.38 LSB. The `trim_step` row is measured at the corners without mismatch, so it does not see this spread. A stretch row of the project, `trim_step_mismatch`, ran the step over 20 mismatch samples at tt_27 in the CI run of commit 8095476 (`signoff run signoff/iref-trim.toml`) and gave 0.178 to 0.803 LSB, with 5 of the 20 samples over 0.5 LSB. It was then taken out of the configuration to keep CI within its hour. A unit between 2 and 5 um long would need tables at that length.
 
 The search aims at 1.95 uA, not 2 uA, because the trimmed current rises more at 125 C and 1.32 V than it falls at -40 C and 1.08 V. Aimed at 2 uA, IOUT spread from 1.976 to 2.120 uA over the 15 corners in a scratch run of the same circuit.
 
@@ -58,7 +58,7 @@ From `signoff run signoff/iref-trim.toml` and `signoff run signoff/iref-trim-cro
 | recovery | 1.5 to 2.5 uA | 1.9438 uA | ss_m40 | 1.9438 to 2.0516 uA | binding |
 | phase_margin | 60 deg or more | 87.706 deg | ss_m40, code 63 | 87.706 to 92.862 deg | binding |
 | tempco | 500 ppm/C or less | 315.88 ppm/C | ff_27 | 71.983 to 315.88 ppm/C | stretch |
-| trim_step_mismatch | 0.5 LSB or less | 0.80252 LSB, missed | tt_27, sample 8 | 0.17817 to 0.80252 LSB, 5 of 20 outside | stretch, the project's own; 20 samples of `signoff sim` as above |
+| trim_step_mismatch | 0.5 LSB or less | 0.80252 LSB, missed | tt_27, sample 8 | 0.17817 to 0.80252 LSB, 5 of 20 outside | stretch, the project's own, from the CI run of 8095476 |
 | area | 10000 um2 or less | not measured | | | stretch |
 
 The crossings (`signoff/iref-trim-crossings.toml`, the 31 corners of `iref-crossings`):
@@ -90,7 +90,7 @@ The tables predict the untrimmed current about 3% under ngspice, so they predict
 
 ## Run time
 
-The cell simulates about ten times slower than `iref`, because it holds 288 PMOS units. Three choices keep both trim configurations near their budget. A `.nodeset` near the running state lets each operating point of the search converge without gmin stepping, which cut a scratch run of nine operating points at ss_27 from 5.7 to 2.4 s. The dc bench guards its final operating point instead of comparing it with an enable transient, because the only other state of the loop with EN high is the zero-current one. The wake and kick benches step at 50 ns and the ramp bench at max(tramp, 20 us)/250. A second run of those three benches at 25 ns, 20 ns and /500 (`signoff run signoff/iref-trim.toml` at commit cd3205a) moved no figure by more than a tenth of its margin: the wake time by 0.072 us at most (0.3426 against 0.2709 us at ss_m40, where a tenth of the margin is 0.104 us, and 0.9607 against 0.9356 us at ff_125), and the off current, the start-up and the recovery current by 0.00001 uA at most.
+The cell simulates about ten times slower than `iref`, because it holds 288 PMOS units. Three choices keep both trim configurations near their budget. A `.nodeset` near the running state lets each operating point of the search converge without gmin stepping, which cut a scratch run of nine operating points at ss_27 from 5.7 to 2.4 s. The dc bench guards its final operating point instead of comparing it with an enable transient, because the only other state of the loop with EN high is the zero-current one. The wake and kick benches step at 50 ns, the ramp bench at max(tramp, 20 us)/250 and the temp bench at 5 C. A second run of those three benches at 25 ns, 20 ns and /500 (`signoff run signoff/iref-trim.toml` at commit cd3205a) moved no figure by more than a tenth of its margin: the wake time by 0.072 us at most (0.3426 against 0.2709 us at ss_m40, where a tenth of the margin is 0.104 us, and 0.9607 against 0.9356 us at ff_125), and the off current, the start-up and the recovery current by 0.00001 uA at most. The temp bench at 5 C moved `tc_ppm` by 0.36 ppm/C at most against its 1 C steps in the CI run of 8095476, where a tenth of the margin is 18.4 ppm/C.
 
 ## Open items
 
